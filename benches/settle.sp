@@ -1,76 +1,61 @@
-settle: 1 V differential output steps, each channel's last amplify phase held
+settle: 1 V differential output steps on held amplify phases, and the one-sample memory
 .include $ROOT/spice/wendel_gain.spice
 .include $ROOT/spice/wg_logic.spice
+.include $ROOT/benches/wendel_gain_bench.inc
 
-.param fphase=50e6 tp={1/fphase} tnov=0.5n tedge=100p pw={tp/2-tnov-tedge}
-.param tramp=200n treset=300n tstart=0.6u talt=1.0u
+.param fphase=50e6 tp={1/fphase} tnov=0.5n pw={tp/2-tnov-tedge}
+* First period of the sequence, after calibration
+.param talt=1.3u kalt={talt/tp}
 * A held phase is longer by whole periods, at least nine normal phase widths
 .param thold={ceil(9*pw/tp)*tp}
-* Periods whose phase is held: ph2 of hone (channel 1), ph1 of htwo (channel 2)
-.param hone={talt/tp+3} htwo={talt/tp+6}
+* Held amplify phases: ph2 of hone (channel 1 after an opposite sample), ph1 of
+* htwo (channel 2 after an opposite sample), ph2 of hthree (channel 1 after a
+* sample of its own sign)
+.param hone={kalt+5} htwo={kalt+6} hthree={kalt+7}
 
-* Supply ramp from zero; the references follow it
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vss vss 0 0
-ib vdd ibias 20u
-vcm vcms 0 pwl(0 0 {tramp} 0.9)
-rcm vcms vcm 100
-vcalp calps 0 pwl(0 0 {tramp} 1.0)
-rcalp calps cal_p 200
-vcaln calns 0 pwl(0 0 {tramp} 0.8)
-rcaln calns cal_n 200
-vcmpp cmpps 0 pwl(0 0 {tramp} 1.1)
-rcmpp cmpps cmp_p 200
-vcmpn cmpns 0 pwl(0 0 {tramp} 0.7)
-rcmpn cmpns cmp_n 200
-
-* ph1: normal up to hone, then shifted by one hold, then held at htwo
+* ph1: normal up to hone, held at htwo, then shifted by two and three holds
 * A held pulse gets a period longer than itself, since a pulse never outlasts its period.
 vph1a ph1s ph1b pulse(0 {vdd} 0 {tedge} {tedge} {pw} {tp} {hone+1})
-vph1b ph1b ph1c pulse(0 {vdd} {(hone+1)*tp+thold} {tedge} {tedge} {pw} {tp} {htwo-hone-1})
-vph1c ph1c ph1d pulse(0 {vdd} {htwo*tp+thold} {tedge} {tedge} {pw+thold} {2*thold+tp} 1)
-vph1d ph1d 0 pulse(0 {vdd} {(htwo+1)*tp+2*thold} {tedge} {tedge} {pw} {tp} 3)
+vph1b ph1b ph1c pulse(0 {vdd} {htwo*tp+thold} {tedge} {tedge} {pw+thold} {2*thold+tp} 1)
+vph1c ph1c ph1d pulse(0 {vdd} {hthree*tp+2*thold} {tedge} {tedge} {pw} {2*thold+tp} 1)
+vph1d ph1d 0 pulse(0 {vdd} {(hthree+1)*tp+3*thold} {tedge} {tedge} {pw} {tp} 4)
 rph1 ph1s ph1 50
 
-* ph2: normal up to hone, held at hone, then shifted by one and two holds
+* ph2: normal up to hone, held at hone and hthree
 vph2a ph2s ph2b pulse(0 {vdd} {tp/2} {tedge} {tedge} {pw} {tp} {hone})
 vph2b ph2b ph2c pulse(0 {vdd} {hone*tp+tp/2} {tedge} {tedge} {pw+thold} {2*thold+tp} 1)
-vph2c ph2c ph2d pulse(0 {vdd} {(hone+1)*tp+thold+tp/2} {tedge} {tedge} {pw} {tp} {htwo-hone-1})
-vph2d ph2d 0 pulse(0 {vdd} {htwo*tp+2*thold+tp/2} {tedge} {tedge} {pw} {tp} 3)
+vph2c ph2c ph2d pulse(0 {vdd} {htwo*tp+tp/2+2*thold} {tedge} {tedge} {pw} {2*thold+tp} 1)
+vph2d ph2d ph2e pulse(0 {vdd} {hthree*tp+tp/2+2*thold} {tedge} {tedge} {pw+thold} {2*thold+tp} 1)
+vph2e ph2e 0 pulse(0 {vdd} {(hthree+1)*tp+tp/2+3*thold} {tedge} {tedge} {pw} {tp} 4)
 rph2 ph2s ph2 50
 
-* Reset during the ramp, start once the output common mode has settled
-vrst rsts 0 pwl(0 0 {tramp} {vdd} {treset} {vdd} {treset+tedge} 0)
-rrst rsts reset 50
-vstart starts 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
-rstart starts start 50
+* Input levels by period, channel 1 (ph1 tracks) and channel 2 (ph2 tracks)
+* kalt, kalt+1: channel 1 at +200 and -200 mV after zero samples (gain pair)
+* kalt+2 to kalt+4: -250 mV on both channels
+* kalt+5: channel 1 at +250 mV after -250 mV, the first 1 V step
+* kalt+6, kalt+7: +250 mV on both channels, so channel 2 steps and channel 1 repeats
+* kalt+9, kalt+10: the gain pair again, for the drift over the record
+* Each period starts 1.5 ns after its ph1 edge, which moves with the holds.
+.param t0={kalt*tp+1.5n} t1={t0+tp} t2={t1+tp} t5={t2+3*tp} t6={t5+tp+thold}
+.param t8={t6+2*tp+2*thold} t9={t8+tp} t10={t9+tp} t11={t10+tp}
+.func one(t) = t < t0 ? 0 : t < t1 ? 0.2 : t < t2 ? -0.2 : t < t5 ? -0.25 : t < t8 ? 0.25
++ : t < t9 ? 0 : t < t10 ? 0.2 : t < t11 ? -0.2 : 0
+.func two(t) = t < t2 ? 0 : t < t6 ? -0.25 : t < t8 ? 0.25 : 0
 
-* Input: -250 mV, then +250 mV, then +250 mV while ph1 tracks and -250 mV while ph2
-* tracks, from a copy of ph1 delayed 1.5 ns so that each change falls inside a track phase
+* Channel select from a copy of ph1 delayed 1.5 ns, so each change falls inside a track phase
 tdl ph1s 0 ph1late 0 z0=50 td=1.5n
 rdl ph1late 0 50
-binp inps 0 v = 0.9 + 0.125*(time < talt-3*tp+1.5n ? -1 : (time < talt-tp/2+1.5n ? 1 : 2*v(ph1late)/vdd - 1))
+.func vin(t) = (one(t) + two(t))/2 + (one(t) - two(t))/2*(2*v(ph1late)/vdd - 1)
+binp inps 0 v = 0.9 + vin(time)/2
 rinp inps inp 200
-binn inns 0 v = 0.9 - 0.125*(time < talt-3*tp+1.5n ? -1 : (time < talt-tp/2+1.5n ? 1 : 2*v(ph1late)/vdd - 1))
+binn inns 0 v = 0.9 - vin(time)/2
 rinn inns inn 200
 
-* The IP and its loads
-xdut vdd vss inp inn vcm cal_p cal_n cmp_p cmp_n ibias ph1 ph2 start reset outp outn
-+ code4 code3 code2 code1 code0 done wendel_gain
-cl1 outp vss 500f
-cl2 outn vss 500f
-cc4 code4 vss 50f
-cc3 code3 vss 50f
-cc2 code2 vss 50f
-cc1 code1 vss 50f
-cc0 code0 vss 50f
-cdone done vss 50f
-
-.tran 0.1n {(htwo+3)*tp+2*thold}
+.tran 0.1n {(hthree+5)*tp+3*thold}
 
 .control
 set num_threads=1
-save outp outn done ph1s
+save outp outn done ph1s inps inns
 run
 
 * Period from the phase source, since .param values do not reach this block
@@ -78,25 +63,41 @@ meas tran tp_meas trig v(ph1s) val=0.9 rise=1 targ v(ph1s) val=0.9 rise=2
 let tp = floor(tp_meas*1e12+0.5)*1e-12
 let pw = tp/2 - 0.6n
 let thold = ceil(9*pw/tp)*tp
-let talt = 1.0u
-let hone = floor(talt/tp+0.5) + 3
-let htwo = floor(talt/tp+0.5) + 6
+let kalt = floor(1.3u/tp+0.5)
+let hone = kalt + 5
+let htwo = kalt + 6
+let hthree = kalt + 7
 
 * Waveform for the measurement
 let vod = v(outp) - v(outn)
+let vid = v(inps) - v(inns)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vod
 
 * Instants 100 ps before each amplify phase ends, normal and held
-let tref1 = talt - 2*tp + tp/2 + 0.1n + pw - 0.1n
-let tnorm1 = hone*tp + tp/2 + 0.1n + pw - 0.1n
+let tnorm1 = hone*tp + tp/2 + pw
 let theld1 = tnorm1 + thold
-let tref2 = talt - 3*tp + 0.1n + pw - 0.1n
-let tnorm2 = htwo*tp + thold + 0.1n + pw - 0.1n
+let tnorm2 = htwo*tp + thold + pw
 let theld2 = tnorm2 + thold
-echo "settle 1 $&tnorm1 $&theld1 $&tref1" > schedule.txt
-echo "settle 2 $&tnorm2 $&theld2 $&tref2" >> schedule.txt
+let tsame1 = hthree*tp + tp/2 + 2*thold + pw + thold
+echo "settle 1 $&tnorm1 $&theld1" > schedule.txt
+echo "settle 2 $&tnorm2 $&theld2" >> schedule.txt
+echo "memory 1 $&theld1 $&tsame1" >> schedule.txt
+
+* Gain pairs on channel 1, with the input of the sample before each
+let k = 0
+while k < 4
+  let period = kalt + k + 7*floor(k/2)
+  let shift = 3*thold*floor(k/2)
+  let tout = period*tp + tp/2 + shift + pw
+  let tin = period*tp + shift + pw
+  let tprev = tin - tp/2
+  meas tran vin find vid at=$&tin
+  meas tran vprev find vid at=$&tprev
+  echo "pair $&tout 1 $&vin $&vprev" >> schedule.txt
+  let k = k + 1
+end
 
 meas tran done_at when v(done)=0.9 rise=1
 let done_ns = done_at*1e9

@@ -12,14 +12,22 @@ module wg_cal (
   output logic       cmp_en
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
+    SETTLE,
     SKIP,
     SEARCH,
     FINISHED
   } state_t;
 
   localparam logic [4:0] CODE_MID = 5'd16;
+
+  // Bias settling time after start, in clock periods
+  // start may follow reset at once, while the output common mode and the
+  // amplifier input bias are still settling from power-up, so the first
+  // trial waits for this many periods.
+  localparam int SETTLE_PERIODS = 32;
+  localparam int SETTLE_BITS = $clog2(SETTLE_PERIODS);
 
   logic [1:0] reset_sync;
   logic       rst;
@@ -30,6 +38,7 @@ module wg_cal (
   logic       keep;
   logic [4:0] resolved;
   logic [4:0] average;
+  logic [SETTLE_BITS-1:0] settle_count;
 
   // Release reset on the clock
   always_ff @(posedge clk or posedge reset)
@@ -54,6 +63,7 @@ module wg_cal (
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       state   <= IDLE;
+      settle_count <= '0;
       code    <= CODE_MID;
       trial   <= 5'd0;
       code_a  <= 5'd0;
@@ -63,9 +73,18 @@ module wg_cal (
       cmp_en  <= 1'b0;
     end else begin
       case (state)
-        // Select the calibration input one period ahead of the first trial
+        // Wait for the bias once start is seen
         IDLE:
           if (start_sync[1]) begin
+            state        <= SETTLE;
+            settle_count <= SETTLE_BITS'(SETTLE_PERIODS - 1);
+          end
+
+        // Select the calibration input one period ahead of the first trial
+        SETTLE:
+          if (settle_count != '0) begin
+            settle_count <= settle_count - 1'b1;
+          end else begin
             state   <= SKIP;
             cal_sel <= 1'b1;
             cmp_en  <= 1'b1;
@@ -100,6 +119,9 @@ module wg_cal (
 
         // Hold the result until reset
         FINISHED: ;
+
+        // Recover from an unused state encoding
+        default: state <= IDLE;
       endcase
     end
 

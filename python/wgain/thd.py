@@ -4,12 +4,14 @@ import sys
 
 import numpy as np
 
+from .pairs import drift_percent, pair_gains
 from .waves import (SCHEDULE_FILE, WAVE_FILE, MeasurementError, progress, read_schedule,
                     read_wave, run, single)
 
 RECORD_POINTS = 64
 HARMONICS = range(2, 10)
 FLOOR = 1e-30
+SPACING_TOLERANCE = 1e-3
 
 
 def fold(harmonic, signal_bin, points):
@@ -67,7 +69,7 @@ def distortion(record, signal_bin, origin=""):
 def measure(directory):
     wave = read_wave(directory / WAVE_FILE, ("vod",))
     schedule_path = directory / SCHEDULE_FILE
-    entries = read_schedule(schedule_path, {"sample", "bin", "points"})
+    entries = read_schedule(schedule_path, {"sample", "bin", "points", "pair"})
 
     # Check the record length and the signal bin
     points_entry = single(entries, "points", schedule_path)
@@ -96,13 +98,37 @@ def measure(directory):
                 f"{entry.origin}: channel {entry.values[1]} follows itself, "
                 f"so the record is not interleaved")
 
+    # Refuse a record whose samples are not evenly spaced, which is not coherent
+    gaps = np.diff([entry.values[0] for entry in samples])
+    spacing = np.median(gaps)
+    uneven = np.flatnonzero(np.abs(gaps - spacing) > SPACING_TOLERANCE * spacing)
+    if uneven.size:
+        entry = samples[uneven[0] + 1]
+        raise MeasurementError(
+            f"{entry.origin}: {gaps[uneven[0]]:g} s after the sample before it, where the "
+            f"record is spaced {spacing:g} s, so the record is not evenly spaced")
+
     record = [wave.at("vod", entry.values[0], entry.origin) for entry in samples]
+    inputs = np.array([entry.values[2] for entry in samples])
     progress("thd", f"read {wave.describe()} and {points} samples at bin {signal_bin} "
                     f"from {schedule_path}")
 
     thd_db, harmonics = distortion(record, signal_bin, bin_entry.origin)
+
+    # Gain at the signal bin, output fundamental over input fundamental
+    input_fundamental = np.abs(np.fft.rfft(inputs)[signal_bin])
+    if input_fundamental <= 0.01 * np.max(np.abs(inputs)) * points / 2:
+        raise MeasurementError(f"{schedule_path}: the sampled inputs hold no signal at bin {signal_bin}")
+    gain_signal = np.abs(np.fft.rfft(record)[signal_bin]) / input_fundamental
+
+    # Gain at the calibration level and its drift over the record
+    gains = pair_gains([entry for entry in entries if entry.key == "pair"], wave, schedule_path)
+
     figures = [("thd_db", thd_db)]
     figures += [(f"hd{harmonic}_dbc", level) for harmonic, level in harmonics.items()]
+    figures.append((f"gain_bin{signal_bin}", gain_signal))
+    figures += [("gain_level", values[0]) for values in gains.values()]
+    figures.append(("gain_drift_pct", drift_percent(gains, schedule_path)))
     return figures
 
 

@@ -13,9 +13,11 @@ CHANNELS = (1, 2)
 
 SCHEDULE_FIELDS = {
     "sample": ("instant", "channel", "value"),
+    "pair": ("instant", "channel", "value", "value"),
     "bin": ("count",),
     "points": ("count",),
-    "settle": ("channel", "instant", "instant", "instant"),
+    "settle": ("channel", "instant", "instant"),
+    "memory": ("channel", "instant", "instant"),
 }
 
 
@@ -49,7 +51,7 @@ class Entry:
         self.origin = f"{path}:{line}"
 
 
-def read_lines(path):
+def read_lines(path, whole_rows=False):
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -57,12 +59,22 @@ def read_lines(path):
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: cannot be read ({error})") from None
 
+    # Refuse a file cut in the middle of its last row
+    if whole_rows and text.strip() and not text.endswith("\n"):
+        raise MeasurementError(
+            f"{path}: last row does not end with a newline, so the file is cut")
+
     lines = text.splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines:
         raise MeasurementError(f"{path}: empty")
     return lines
+
+
+def mantissa_digits(token):
+    mantissa = token.lower().split("e")[0]
+    return sum(character.isdigit() for character in mantissa), "e" in token.lower()
 
 
 def is_number(token):
@@ -84,7 +96,7 @@ def parse_number(token, origin):
 
 
 def read_wave(path, required):
-    lines = read_lines(path)
+    lines = read_lines(path, whole_rows=True)
 
     # Check the header
     names = lines[0].split()
@@ -111,6 +123,15 @@ def read_wave(path, required):
         rows.append([parse_number(token, origin) for token in tokens])
     if len(rows) < 2:
         raise MeasurementError(f"{path}: {len(rows)} rows, too few to interpolate")
+
+    # Refuse a last row whose numbers are shorter than the first row's
+    # wrdata writes every value with the same digits, so a shorter one was cut.
+    first, last = lines[1].split(), lines[-1].split()
+    for column, (whole, tail) in enumerate(zip(first, last)):
+        if mantissa_digits(tail) != mantissa_digits(whole):
+            raise MeasurementError(
+                f"{path}:{len(lines)}: '{tail}' in column {names[column]} has fewer digits "
+                f"than '{whole}' on line 2, so the last row is cut")
 
     # Check that time never runs back
     table = np.array(rows)

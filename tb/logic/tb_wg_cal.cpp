@@ -22,7 +22,8 @@ constexpr double kTrimBase = 0.87;
 constexpr double kTrimStep = 0.00858;
 constexpr int kCodeMid = 16;
 constexpr int kCodeMax = 31;
-constexpr int kEdgeLimit = 60;
+constexpr int kSettlePeriods = 32;
+constexpr int kEdgeLimit = 60 + kSettlePeriods;
 
 struct Case {
   std::string label;
@@ -282,9 +283,10 @@ void test_reset_and_start() {
 
   harness.set_reset(false);
   int edge = 0;
-  while (edge < 20 && !harness.cycle(false).cal_sel) ++edge;
-  tally.check(edge + 1 == 5, "with start high, cal_sel rises on the fifth edge after reset is released (seen on edge " +
-                                 std::to_string(edge + 1) + ")");
+  while (edge < 20 + kSettlePeriods && !harness.cycle(false).cal_sel) ++edge;
+  tally.check(edge + 1 == 5 + kSettlePeriods,
+              "with start high, cal_sel rises on edge " + std::to_string(5 + kSettlePeriods) +
+                  " after reset is released, the fifth plus the bias wait (seen on edge " + std::to_string(edge + 1) + ")");
 
   Harness idle;
   idle.set_reset(true);
@@ -296,9 +298,32 @@ void test_reset_and_start() {
 
   idle.set_start(true);
   edge = 0;
-  while (edge < 20 && !idle.cycle(false).cal_sel) ++edge;
-  tally.check(edge + 1 == 3,
-              "start rising while idle is seen on the third edge (seen on edge " + std::to_string(edge + 1) + ")");
+  bool waiting = true;
+  Outputs seen{};
+  while (edge < 20 + kSettlePeriods && !(seen = idle.cycle(edge % 2 == 0)).cal_sel) {
+    waiting = waiting && at_reset_values(seen);
+    ++edge;
+  }
+  tally.check(edge + 1 == 3 + kSettlePeriods, "start rising while idle is seen on the third edge and cal_sel follows the "
+                                              "bias wait, on edge " + std::to_string(3 + kSettlePeriods) +
+                                                  " (seen on edge " + std::to_string(edge + 1) + ")");
+  tally.check(waiting, "outputs keep their reset values during the bias wait, whatever the decisions");
+
+  // Restart the wait on a reset inside it
+  Harness rewait;
+  rewait.set_reset(true);
+  rewait.cycle(false);
+  rewait.set_reset(false);
+  rewait.set_start(true);
+  for (int i = 0; i < 2 + kSettlePeriods / 2; ++i) rewait.cycle(false);
+  rewait.set_reset(true);
+  rewait.cycle(false);
+  rewait.set_reset(false);
+  edge = 0;
+  while (edge < 20 + kSettlePeriods && !rewait.cycle(false).cal_sel) ++edge;
+  tally.check(edge + 1 == 5 + kSettlePeriods, "a reset inside the bias wait starts the whole wait again (cal_sel on edge " +
+                                                  std::to_string(edge + 1) + " after release, expected " +
+                                                  std::to_string(5 + kSettlePeriods) + ")");
 
   std::printf("  %d checks, %d failed\n", tally.checks - before, tally.failures - failed);
 }
@@ -454,16 +479,17 @@ void test_reset_midway() {
       started = started || o.cal_sel;
       if (o.done) break;
     }
-    tally.check(started && o.done && o.code == expected && release_edges == 17,
+    tally.check(started && o.done && o.code == expected && release_edges == 17 + kSettlePeriods,
                 "restart " + where + ": code " + std::to_string(o.code) + ", expected " + std::to_string(expected) +
-                    ", done on edge " + std::to_string(release_edges) + " after release, expected 17");
+                    ", done on edge " + std::to_string(release_edges) + " after release, expected " +
+                    std::to_string(17 + kSettlePeriods));
   }
 
   Harness harness;
   Channel channel(c);
   power_up(harness);
   harness.set_start(true);
-  for (int i = 0; i < 8; ++i) model_cycle(harness, channel);
+  for (int i = 0; i < 8 + kSettlePeriods; ++i) model_cycle(harness, channel);
   harness.set_reset(true);
   harness.set_start(false);
   model_cycle(harness, channel);
@@ -479,7 +505,7 @@ void test_reset_midway() {
   Outputs o{};
   for (int i = 0; i < kEdgeLimit; ++i) {
     o = model_cycle(dropped, dropped_channel);
-    if (i == 6) dropped.set_start(false);
+    if (i == 6 + kSettlePeriods) dropped.set_start(false);
     if (o.done) break;
   }
   tally.check(o.done && o.code == expected, "calibration completes when start falls midway");

@@ -1,0 +1,53 @@
+# Gain from +-200 mV pairs after a zero sample
+
+from .waves import CHANNELS, MeasurementError
+
+GAIN_LEVEL = 0.2
+LEVEL_TOLERANCE = 1e-3
+
+
+def pair_gains(entries, wave, origin):
+    """Gain of each pair, per channel in time order, from 'pair' schedule lines.
+
+    A pair line gives the instant, the channel, the input and the input of the
+    sample before it on the shared amplifier input, which must be zero: the
+    calibration takes its gain after a zero sample, so the gain rows do too.
+    """
+    by_channel = {channel: {GAIN_LEVEL: [], -GAIN_LEVEL: []} for channel in CHANNELS}
+    for entry in entries:
+        instant, channel, value, previous = entry.values
+        if abs(previous) > LEVEL_TOLERANCE:
+            raise MeasurementError(
+                f"{entry.origin}: the sample before this pair sample is {previous:+g} V, not zero")
+        level = next((level for level in (GAIN_LEVEL, -GAIN_LEVEL)
+                      if abs(value - level) <= LEVEL_TOLERANCE), None)
+        if level is None:
+            raise MeasurementError(
+                f"{entry.origin}: pair input {value:+g} V is not {GAIN_LEVEL:+g} or {-GAIN_LEVEL:+g} V")
+        by_channel[channel][level].append((instant, value, wave.at("vod", instant, entry.origin)))
+
+    # Match the k-th +200 mV sample with the k-th -200 mV sample of its channel
+    gains = {}
+    for channel, levels in by_channel.items():
+        high = sorted(levels[GAIN_LEVEL])
+        low = sorted(levels[-GAIN_LEVEL])
+        if not high and not low:
+            continue
+        if len(high) != len(low):
+            raise MeasurementError(
+                f"{origin}: channel {channel} has {len(high)} pair samples at {GAIN_LEVEL:+g} V "
+                f"and {len(low)} at {-GAIN_LEVEL:+g} V")
+        gains[channel] = [-(plus[2] - minus[2]) / (plus[1] - minus[1])
+                          for plus, minus in zip(high, low)]
+    if not gains:
+        raise MeasurementError(f"{origin}: no pair lines")
+    return gains
+
+
+def drift_percent(gains, origin):
+    """Largest change between a channel's first and last pair, in percent."""
+    drifts = [abs(values[-1] / values[0] - 1) * 100
+              for values in gains.values() if len(values) > 1]
+    if not drifts:
+        raise MeasurementError(f"{origin}: no channel has two pairs, so no drift")
+    return max(drifts)
