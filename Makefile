@@ -7,7 +7,10 @@ SIGNOFF ?= signoff
 
 include mk/logic.mk
 
-.PHONY: setup build test pytest signoff pending main stab thd settle untrim clean
+# Every bench of the configuration, listed or not in a row
+BENCHES := $(filter-out logic,$(shell awk '/^\[\[bench\]\]/ { bench = 1; next } bench && $$1 == "name" { gsub(/"/, "", $$3); print $$3; bench = 0 }' $(CONFIG)))
+
+.PHONY: setup build test pytest signoff pending clean $(BENCHES)
 
 # Install the Python packages the measurements and tests import
 setup:
@@ -31,13 +34,9 @@ test: setup build pytest
 	PYTHONPATH=python $(PYTHON) -m wgain.runtimes build/signoff/wendel_gain || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# Main bench at one corner, with a short summary
-main: setup build
-	$(SIGNOFF) sim $(CONFIG) main --corner $(CORNER)
-
-# One bench at one corner
-stab thd settle untrim: setup build
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+# One bench at one corner, in a folder of its own
+$(BENCHES): setup build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@_$(CORNER)
 
 clean:
 	rm -rf build

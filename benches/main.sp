@@ -6,6 +6,9 @@ main: power-up, calibration, gain pairs, a staircase with sign changes, gain pai
 .param tp=20n tnov=0.5n th={tp/2}
 * Sequence start, a ph1 edge after calibration, and input change after each phase edge
 .param tseq=1.3u tchange=200p
+* Signal input held during calibration, up to two phases before the sequence
+* (design review R4: calibration must not depend on it)
+.param calin=0
 
 * Phases: ph1 rises at k tp, ph2 at k tp + tp/2, 0.5 ns apart at mid-swing
 vph1 ph1s 0 pulse(0 {vdd} 0 {tedge} {tedge} {tp/2-tnov-tedge} {tp})
@@ -34,9 +37,10 @@ rph2 ph2s ph2 50
 .func phase(t) = floor((t - tseq - tchange)/th)
 .func blend(t) = min(1, (t - tseq - tchange - phase(t)*th)/(2*tedge))
 .func vin(t) = sequence(phase(t)-1) + (sequence(phase(t)) - sequence(phase(t)-1))*blend(t)
-binp inps 0 v = 0.9 + vin(time)/2
+.func held(t) = calin*(t < tseq - 2*th + tchange)
+binp inps 0 v = 0.9 + (vin(time) + held(time))/2
 rinp inps inp 200
-binn inns 0 v = 0.9 - vin(time)/2
+binn inns 0 v = 0.9 - (vin(time) + held(time))/2
 rinn inns inn 200
 
 .tran 0.1n {tseq+45*th+20n}

@@ -19,63 +19,77 @@ from wgain.waves import run  # noqa: E402
 
 STEP = 10e-9
 END = 400e-9
-INSTANTS = {1: (100e-9, 190e-9, 300e-9), 2: (110e-9, 290e-9, 350e-9)}
+# Normal and held ends of each channel's step, then channel 1 held after a same-sign sample
+SETTLE = {1: (100e-9, 190e-9), 2: (110e-9, 290e-9)}
+SAME = 300e-9
+# Channel 1 gain pairs at the start and end of the record
+PAIRS = ((40e-9, 0.2), (60e-9, -0.2), (340e-9, 0.2), (360e-9, -0.2))
 
 
 def run_module(directory):
     return runfiles.run_module("wgain.settle", directory)
 
 
-def make_run(directory, levels, columns=("time", "vod", "vocm")):
-    # Put each channel's three levels on rows of their own, zero elsewhere
+def make_run(directory, levels, same=0.512, gains=(2.0, 2.0), columns=("time", "vod", "vocm")):
+    # Put each level on a row of its own, zero elsewhere
     count = round(END / STEP) + 1
     time = [index * STEP for index in range(count)]
     vod = [0.0] * count
-    for channel, instants in INSTANTS.items():
+    for channel, instants in SETTLE.items():
         for instant, level in zip(instants, levels[channel]):
             vod[round(instant / STEP)] = level
+    vod[round(SAME / STEP)] = same
+    for index, (instant, value) in enumerate(PAIRS):
+        vod[round(instant / STEP)] = -gains[index // 2] * value
     data = {"time": time, "vod": vod, "vocm": [0.9] * count}
     write_wave(directory, {name: data[name] for name in columns})
 
-    write_schedule(directory, [
-        "settle {} {:G} {:G} {:G}".format(channel, *instants)
-        for channel, instants in INSTANTS.items()])
+    lines = ["settle {} {:G} {:G}".format(channel, *instants) for channel, instants in SETTLE.items()]
+    lines.append(f"memory 1 {SETTLE[1][1]:G} {SAME:G}")
+    lines += [f"pair {instant:G} 1 {value:G} 0" for instant, value in PAIRS]
+    write_schedule(directory, lines)
     return directory
 
 
 def good_run(directory):
-    return make_run(directory, {1: (0.503, 0.5, 0.512), 2: (-0.495, -0.5, -0.507)})
+    return make_run(directory, {1: (0.503, 0.5), 2: (-0.495, -0.5)})
 
 
-# Levels as (normal, held, reference), so that every pairing gives its own figure
-@pytest.mark.parametrize("levels, expected", [
-    ({1: (0.503, 0.5, 0.512), 2: (-0.495, -0.5, -0.507)},
+# Levels as (normal, held) and the same-sign held level, so that every pairing gives its own figure
+@pytest.mark.parametrize("levels, same, expected", [
+    ({1: (0.503, 0.5), 2: (-0.495, -0.5)}, 0.512,
      [("err_mv", 5), ("memory_mv", 12), ("err_mv_ch1", 3), ("err_mv_ch2", 5),
-      ("memory_mv_ch1", 12), ("memory_mv_ch2", 7)]),
-    ({1: (0.509, 0.5, 0.504), 2: (-0.498, -0.5, -0.515)},
-     [("err_mv", 9), ("memory_mv", 15), ("err_mv_ch1", 9), ("err_mv_ch2", 2),
-      ("memory_mv_ch1", 4), ("memory_mv_ch2", 15)]),
+      ("memory_mv_ch1", 12), ("gain_drift_pct", 0)]),
+    ({1: (0.509, 0.5), 2: (-0.498, -0.5)}, 0.496,
+     [("err_mv", 9), ("memory_mv", 4), ("err_mv_ch1", 9), ("err_mv_ch2", 2),
+      ("memory_mv_ch1", 4), ("gain_drift_pct", 0)]),
 ], ids=["channel_2_worse_error", "channel_1_worse_error"])
-def test_worst_channel(tmp_path, levels, expected):
-    figures = measure(make_run(tmp_path, levels))
+def test_worst_channel(tmp_path, levels, same, expected):
+    figures = measure(make_run(tmp_path, levels, same))
     assert [name for name, _ in figures] == [name for name, _ in expected]
     for (_, value), (_, wanted) in zip(figures, expected):
         assert value == pytest.approx(wanted, abs=1e-6)
 
 
+@pytest.mark.parametrize("gains, drift", [((2.0, 2.01), 0.5), ((2.0, 1.99), 0.5), ((1.98, 2.0), 1.0101)],
+                         ids=["up", "down", "from_low"])
+def test_gain_drift(tmp_path, gains, drift):
+    figures = dict(measure(make_run(tmp_path, {1: (0.5, 0.5), 2: (-0.5, -0.5)}, gains=gains)))
+    assert figures["gain_drift_pct"] == pytest.approx(drift, abs=1e-3)
+
+
 def test_without_common_mode_column(tmp_path):
-    make_run(tmp_path, {1: (0.503, 0.5, 0.512), 2: (-0.495, -0.5, -0.507)},
-             columns=("time", "vod"))
+    make_run(tmp_path, {1: (0.503, 0.5), 2: (-0.495, -0.5)}, columns=("time", "vod"))
     assert dict(measure(tmp_path))["err_mv"] == pytest.approx(5, abs=1e-6)
 
 
 def test_ngspice_case():
-    # The case was written by ngspice wrdata and echo from a PWL source
+    # The case was written by ngspice wrdata and echo from a PWL source (case.sp beside it)
     result = run_module(ROOT / "tests" / "cases" / "settle")
     assert result.returncode == 0, result.stderr
-    assert "settle: read 21 rows" in result.stderr
+    assert "settle: read 120 rows" in result.stderr
     expected = [("err_mv", 5), ("memory_mv", 12), ("err_mv_ch1", 3), ("err_mv_ch2", 5),
-                ("memory_mv_ch1", 12), ("memory_mv_ch2", 7)]
+                ("memory_mv_ch1", 12), ("gain_drift_pct", 0.5)]
     figures = parse_figures(result.stdout)
     assert [name for name, _ in figures] == [name for name, _ in expected]
     for (_, value), (_, wanted) in zip(figures, expected):
@@ -92,9 +106,15 @@ def time_reversal(directory):
 
 
 def no_vod(directory):
-    make_run(directory, {1: (0, 0, 0), 2: (0, 0, 0)}, columns=("time", "vocm"))
+    make_run(directory, {1: (0, 0), 2: (0, 0)}, columns=("time", "vocm"))
 
 
+def cut_last_row(directory):
+    text = (directory / "wave.txt").read_text().rstrip("\n")
+    (directory / "wave.txt").write_text(text[:-5])
+
+
+# Schedule lines: 1 and 2 settle, 3 memory, 4 to 7 pairs
 FAILURES = {
     "missing_wave": (remove("wave.txt"), "wave.txt: missing"),
     "missing_schedule": (remove("schedule.txt"), "schedule.txt: missing"),
@@ -108,19 +128,24 @@ FAILURES = {
                     "wave.txt:12: value '-nan' is not finite"),
     "missing_column": (no_vod, "wave.txt:1: no column vod"),
     "too_few_rows": (single_row, "too few"),
+    "cut_last_row": (cut_last_row, "last row does not end with a newline"),
     "time_runs_backward": (time_reversal, "wave.txt:6: time runs backward"),
-    "garbled_schedule": (schedule_line(1, "settle 1 1E-07 1.9E-07"), "schedule.txt:1: 'settle' takes 4"),
-    "unknown_key": (schedule_append("hold 1 2E-07"), "schedule.txt:3: unknown key 'hold'"),
-    "foreign_key": (schedule_append("sample 1E-07 1 0.2"), "schedule.txt:3: key 'sample' has no place"),
-    "nan_in_schedule": (schedule_line(2, "settle 2 1.1E-07 NaN 3.5E-07"),
+    "garbled_schedule": (schedule_line(1, "settle 1 1E-07"), "schedule.txt:1: 'settle' takes 3"),
+    "unknown_key": (schedule_append("hold 1 2E-07"), "unknown key 'hold'"),
+    "foreign_key": (schedule_append("sample 1E-07 1 0.2"), "key 'sample' has no place"),
+    "nan_in_schedule": (schedule_line(2, "settle 2 1.1E-07 NaN"),
                         "schedule.txt:2: value 'NaN' is not finite"),
-    "channel_3": (schedule_line(2, "settle 3 1.1E-07 2.9E-07 3.5E-07"), "schedule.txt:2: channel '3'"),
+    "channel_3": (schedule_line(2, "settle 3 1.1E-07 2.9E-07"), "schedule.txt:2: channel '3'"),
     "missing_channel": (schedule_line(2), "no settle line for channel 2"),
-    "repeated_channel": (schedule_append("settle 1 1E-07 1.9E-07 3E-07"), "schedule.txt:3: channel 1 repeats"),
-    "held_before_normal": (schedule_line(1, "settle 1 1.9E-07 1E-07 3E-07"), "schedule.txt:1: held end"),
-    "instant_after_wave": (schedule_line(2, "settle 2 1.1E-07 2.9E-07 4.5E-07"),
+    "repeated_channel": (schedule_append("settle 1 1E-07 1.9E-07"), "channel 1 repeats"),
+    "held_before_normal": (schedule_line(1, "settle 1 1.9E-07 1E-07"), "schedule.txt:1: held end"),
+    "no_memory": (schedule_line(3), "no memory line"),
+    "same_before_opposite": (schedule_line(3, "memory 1 3E-07 1.9E-07"), "schedule.txt:3: same-sign instant"),
+    "no_pairs": (lambda directory: [schedule_line(4)(directory) for _ in range(4)], "no pair lines"),
+    "one_pair": (lambda directory: [schedule_line(6)(directory) for _ in range(2)], "no channel has two pairs"),
+    "instant_after_wave": (schedule_line(2, "settle 2 1.1E-07 4.5E-07"),
                            "schedule.txt:2: instant 4.5e-07 s is outside"),
-    "instant_before_wave": (schedule_line(1, "settle 1 1E-07 1.9E-07 -1E-09"),
+    "instant_before_wave": (schedule_line(1, "settle 1 -1E-09 1.9E-07"),
                             "schedule.txt:1: instant -1e-09 s is outside"),
 }
 

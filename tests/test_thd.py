@@ -30,7 +30,8 @@ def run_module(directory):
     return runfiles.run_module("wgain.thd", directory)
 
 
-def make_run(directory, levels=None, shuffle=False, columns=("time", "vod")):
+def make_run(directory, levels=None, shuffle=False, columns=("time", "vod"), scale=1.0,
+             pair_gains=(2.0, 2.0), late_half=False):
     # Sum the signal and each harmonic at its level in dBc, with unrelated phases
     levels = levels or {}
     index = np.arange(POINTS)
@@ -41,18 +42,29 @@ def make_run(directory, levels=None, shuffle=False, columns=("time", "vod")):
                                      + 0.7 * harmonic)
 
     # Start each phase at zero, so that a wrong instant reads nothing
+    # The input of each sample is its ideal -vod/2, and scale moves the output alone.
     time, vod, schedule = [], [], []
     for sample, value in enumerate(record):
-        end = (sample + 1) * PHASE - 0.5e-9
-        time += [sample * PHASE + 0.5e-9, end]
-        vod += [0.0, value]
+        phase = sample + 2 if late_half and sample >= POINTS // 2 else sample
+        end = (phase + 1) * PHASE - 0.5e-9
+        time += [phase * PHASE + 0.5e-9, end]
+        vod += [0.0, scale * value]
         schedule.append(f"sample {end:G} {1 + sample % 2} {-value / 2:G}")
+
+    # Channel 1 gain pairs after the record, each after a zero sample
+    pairs = []
+    for index, value in enumerate((0.2, -0.2, 0.2, -0.2)):
+        phase = POINTS + 2 + 2 * index + (2 if late_half else 0)
+        end = (phase + 1) * PHASE - 0.5e-9
+        time += [phase * PHASE + 0.5e-9, end]
+        vod += [0.0, -pair_gains[index // 2] * value]
+        pairs.append(f"pair {end:G} 1 {value:G} 0")
     data = {"time": time, "vod": vod, "vocm": [0.9] * len(time)}
     write_wave(directory, {name: data[name] for name in columns})
 
     if shuffle:
         random.Random(7).shuffle(schedule)
-    write_schedule(directory, [f"bin {SIGNAL_BIN}", f"points {POINTS}"] + schedule)
+    write_schedule(directory, [f"bin {SIGNAL_BIN}", f"points {POINTS}"] + schedule + pairs)
     return directory
 
 
@@ -61,9 +73,13 @@ def expected_thd(levels):
 
 
 def check(figures, levels):
-    names = ["thd_db"] + [f"hd{harmonic}_dbc" for harmonic in range(2, 10)]
+    names = (["thd_db"] + [f"hd{harmonic}_dbc" for harmonic in range(2, 10)]
+             + ["gain_bin29", "gain_level", "gain_drift_pct"])
     assert [name for name, _ in figures] == names
     values = dict(figures)
+    assert values["gain_bin29"] == pytest.approx(2.0, abs=1e-6)
+    assert values["gain_level"] == pytest.approx(2.0, abs=1e-6)
+    assert values["gain_drift_pct"] == pytest.approx(0.0, abs=1e-6)
     assert values["thd_db"] == pytest.approx(expected_thd(levels), abs=0.01)
     for harmonic in range(2, 10):
         if harmonic in levels:
@@ -106,11 +122,24 @@ def test_schedule_in_any_order(tmp_path):
     check(measure(make_run(tmp_path, levels, shuffle=True)), levels)
 
 
+@pytest.mark.parametrize("scale", [0.95, 1.05], ids=["low", "high"])
+def test_gain_at_signal_bin(tmp_path, scale):
+    figures = dict(measure(make_run(tmp_path, {3: -45.0}, scale=scale)))
+    assert figures["gain_bin29"] == pytest.approx(2.0 * scale, abs=1e-6)
+    assert figures["gain_level"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_gain_drift(tmp_path):
+    figures = dict(measure(make_run(tmp_path, {3: -45.0}, pair_gains=(2.0, 1.99))))
+    assert figures["gain_level"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["gain_drift_pct"] == pytest.approx(0.5, abs=1e-6)
+
+
 def test_as_module(tmp_path):
     levels = {3: -45.0, 5: -55.0}
     result = run_module(make_run(tmp_path, levels, columns=("time", "vod", "vocm")))
     assert result.returncode == 0, result.stderr
-    assert "thd: read 128 rows" in result.stderr
+    assert "thd: read 136 rows" in result.stderr
     check(parse_figures(result.stdout), levels)
 
 
@@ -138,7 +167,19 @@ def repeated_instant(directory):
     edit_line(path, 4, " ".join(second))
 
 
-# Schedule lines 1 and 2 hold the bin and the length, line 3 onwards the samples
+def zero_inputs(directory):
+    path = directory / "schedule.txt"
+    lines = path.read_text().splitlines()
+    lines = [" ".join(line.split()[:3] + ["0"]) if line.startswith("sample") else line for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def cut_last_row(directory):
+    text = (directory / "wave.txt").read_text().rstrip("\n")
+    (directory / "wave.txt").write_text(text[:-4])
+
+
+# Schedule lines 1 and 2 hold the bin and the length, lines 3 to 66 the samples, 67 to 70 the pairs
 FAILURES = {
     "missing_wave": (remove("wave.txt"), "wave.txt: missing"),
     "missing_schedule": (remove("schedule.txt"), "schedule.txt: missing"),
@@ -151,25 +192,30 @@ FAILURES = {
     "nan_in_wave": (wave_line(7, " 2.05000000e-08  -nan "), "wave.txt:7: value '-nan' is not finite"),
     "missing_column": (no_vod, "wave.txt:1: no column vod"),
     "too_few_rows": (single_row, "too few"),
+    "cut_last_row": (cut_last_row, "last row does not end with a newline"),
+    "second_half_late": (lambda directory: make_run(directory, {3: -45.0}, late_half=True),
+                         "so the record is not evenly spaced"),
+    "no_input_signal": (zero_inputs, "the sampled inputs hold no signal at bin 29"),
+    "no_pairs": (lambda directory: [schedule_line(67)(directory) for _ in range(4)], "no pair lines"),
     "garbled_schedule": (schedule_line(5, "sample 2.95E-08 1 0.1 0.2"),
                          "schedule.txt:5: 'sample' takes 3"),
-    "unknown_key": (schedule_append("window hann"), "schedule.txt:67: unknown key 'window'"),
+    "unknown_key": (schedule_append("window hann"), "schedule.txt:71: unknown key 'window'"),
     "foreign_key": (schedule_append("settle 1 1E-08 2E-08 3E-08"),
-                    "schedule.txt:67: key 'settle' has no place"),
+                    "schedule.txt:71: key 'settle' has no place"),
     "nan_in_schedule": (schedule_line(5, "sample nan 1 0.1"), "schedule.txt:5: value 'nan' is not finite"),
     "too_few_samples": (schedule_line(66), "63 sample lines"),
-    "too_many_samples": (schedule_append("sample 6.4E-07 2 0"), "65 sample lines"),
+    "too_many_samples": (schedule_append("sample 6.5E-07 2 0"), "65 sample lines"),
     "short_record": (schedule_line(2, "points 32"), "schedule.txt:2: record of 32 points"),
     "missing_bin": (schedule_line(1), "no 'bin' line"),
     "missing_points": (schedule_line(2), "no 'points' line"),
-    "second_bin": (schedule_append("bin 29"), "schedule.txt:67: second 'bin' line"),
+    "second_bin": (schedule_append("bin 29"), "schedule.txt:71: second 'bin' line"),
     "bin_on_dc_and_signal": (schedule_line(1, "bin 16"), "harmonic 4 folds onto DC"),
     "bin_at_nyquist": (schedule_line(1, "bin 32"), "schedule.txt:1: bin 32 is not between"),
     "bin_zero": (schedule_line(1, "bin 0"), "schedule.txt:1: '0' is not a positive integer"),
     "channels_not_interleaved": (same_channel, "schedule.txt:4: channel 1 follows itself"),
     "repeated_instant": (repeated_instant, "schedule.txt:4: instant repeats"),
-    "instant_after_wave": (schedule_line(66, "sample 7E-07 2 0.1"),
-                           "schedule.txt:66: instant 7e-07 s is outside"),
+    "instant_after_wave": (schedule_line(70, "pair 9E-07 1 -0.2 0"),
+                           "schedule.txt:70: instant 9e-07 s is outside"),
 }
 
 
