@@ -1,6 +1,7 @@
 # wendel-gain
 
 CONFIG := signoff/wendel_gain.toml
+CONFIGS := signoff/wendel_gain.toml signoff/wg_core.toml
 CORNER ?= tt
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -23,15 +24,15 @@ pytest:
 
 # Sign-off of every configuration, then the open items
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 test: setup build pytest
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	PYTHONPATH=python $(PYTHON) -m wgain.runtimes build/signoff/wendel_gain || status=1; \
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	PYTHONPATH=python $(PYTHON) -m wgain.runtimes $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # One bench at one corner, in a folder of its own
