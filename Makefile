@@ -7,6 +7,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 include mk/logic.mk
+include mk/records.mk
 
 # Every bench of the configuration, listed or not in a row
 BENCHES := $(filter-out logic,$(shell awk '/^\[\[bench\]\]/ { bench = 1; next } bench && $$1 == "name" { gsub(/"/, "", $$3); print $$3; bench = 0 }' $(CONFIG)))

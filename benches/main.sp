@@ -47,7 +47,7 @@ rinn inns inn 200
 
 .control
 set num_threads=1
-save outp outn code4 code3 code2 code1 code0 done vdd vdd#branch inps inns
+save outp outn code4 code3 code2 code1 code0 done vdd vdd#branch inps inns xdut.pol xdut.dec
 run
 
 * Waveform for the measurements
@@ -105,6 +105,29 @@ let done_ns = done_at*1e9
 print done_ns
 let done_margin_ns = (tseq - done_at)*1e9
 print done_margin_ns
+
+* Result of each search, to show both stay inside codes 1 to 30
+* Search A's result is applied when pol rises. Search B's last trial sets bit 0,
+* which the decision taken with done keeps only if it is 1.
+meas tran pol_at when v(xdut.pol)=0.9 rise=1
+let ta = pol_at + 5n
+let tb = done_at - 15n
+let tdec = done_at - 1n
+meas tran a4 find v(code4) at=$&ta
+meas tran a3 find v(code3) at=$&ta
+meas tran a2 find v(code2) at=$&ta
+meas tran a1 find v(code1) at=$&ta
+meas tran a0 find v(code0) at=$&ta
+meas tran t4 find v(code4) at=$&tb
+meas tran t3 find v(code3) at=$&tb
+meas tran t2 find v(code2) at=$&tb
+meas tran t1 find v(code1) at=$&tb
+meas tran t0 find v(code0) at=$&tb
+meas tran last_dec find v(xdut.dec) at=$&tdec
+let code_a = 16*(a4 gt 0.9) + 8*(a3 gt 0.9) + 4*(a2 gt 0.9) + 2*(a1 gt 0.9) + (a0 gt 0.9)
+let code_b = 16*(t4 gt 0.9) + 8*(t3 gt 0.9) + 4*(t2 gt 0.9) + 2*(t1 gt 0.9) + (t0 gt 0.9) - (last_dec lt 0.9)
+print code_a
+print code_b
 
 * Run time of this run, for the CPU budget
 rusage totalcputime
