@@ -12,10 +12,11 @@ xcn3 top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcn4 top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * Bottom plates to the signal input
-xsigp inp bottom_p sig_on sig_off vdd vss wg_sampler_tgate units=40
-xsign inn bottom_n sig_on sig_off vdd vss wg_sampler_tgate units=40
-* 200 um NMOS and 400 um PMOS, sized at ss, -40 C and 1.62 V, where Ron moves
-* by about 32 ohm over 0.9 V +-0.125 V (160/400 um moved 36 ohm, too close to 37)
+xsigp inp bottom_p sig_on sig_b vdd vss wg_sampler_boot
+xsign inn bottom_n sig_on sig_b vdd vss wg_sampler_boot
+* Bootstrapped, so the channel charge and Ron do not follow the input. The
+* transmission gate it replaces (200 um NMOS, 400 um PMOS) put about 0.7 pF of
+* gate on each input and read -46 dB THD at ss, -40 C and 1.62 V.
 
 * Bottom plates to the calibration input, direct and crossed
 xcal0p cal_p bottom_p cal0_on cal0_off vdd vss wg_sampler_tgate units=10
@@ -30,21 +31,29 @@ xvcmn vcm bottom_n amp_on amp_off vdd vss wg_sampler_tgate units=8
 * 40/80 um
 
 * Top plates to vcmi while tracking
-* Transmission gate to vcmi, PMOS 20 um and NMOS 2 um. A PMOS-only switch
-* pumped its turn-off charge (about 50 fC a side each phase) into vcmi and
-* lifted it by 0.2 V, so the NMOS is kept to cancel part of that charge.
-xresetpp top_p reset_off vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xresetnp top_p reset_on vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xresetpn top_n reset_off vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xresetnn top_n reset_on vcmi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* These carry only common-mode charge, so they are small, which keeps the kick
+* into vcmi small.
+xresetpp top_p reset_off vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xresetnp top_p reset_on vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetpn top_n reset_off vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xresetnn top_n reset_on vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Short the top plates while tracking
+* The differential sampling current flows through this switch, not through
+* vcmi. About 300 ohm at ss, -40 C and 1.62 V, so 150 ohm a side in series with
+* the 200 ohm source. Its junctions sit on the top plates, which are reset
+* every track, so they lower the gain by about 0.5% but add no memory. Its
+* turn-off charge is common mode and lifts the amplifier inputs by 10 to 20 mV.
+xshort top_p reset_off top_n vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 
 * Top plates to the amplifier inputs
-* Kept small, because their junctions on topp and topn add to Cp and carry
-* the previous sample into the next one.
-xanp topp amp_on top_p vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xapp topp amp_off top_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xann topn amp_on top_n vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xapn topn amp_off top_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS only and small, because their junctions on topp and topn add to Cp and
+* carry the previous sample into the next one. An NMOS at vcmi (1.1 to 1.2 V)
+* barely conducts at ss, so it added only junction. Min's gate current while
+* the amplifier settles flows through this switch, and 1.5 um left ainp still
+* moving 0.3 mV at the end of the phase with a 12/1 Min.
+xapp topp amp_off top_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xapn topn amp_off top_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Decode the input select
 xselinv sel sel_b vdd vss wg_sampler_inv wn=1 wp=2
@@ -53,10 +62,8 @@ xsigdec trk sel_b sig_b vdd vss wg_sampler_nand2 wn=4 wp=4
 xcal0dec trk sel pol_b cal0_b vdd vss wg_sampler_nand3 wn=3 wp=2
 xcal1dec trk sel pol cal1_b vdd vss wg_sampler_nand3 wn=3 wp=2
 
-* Drive the signal switch, about 0.65 pF of NMOS and 2.7 pF of PMOS gate
-xsigon sig_b sig_on vdd vss wg_sampler_inv wn=8 wp=16
-xsigpre sig_b sig_pre vdd vss wg_sampler_inv wn=4 wp=8
-xsigoff sig_pre sig_off vdd vss wg_sampler_inv wn=20 wp=40
+* Drive the signal switch
+xsigon sig_b sig_on vdd vss wg_sampler_inv wn=2 wp=4
 
 * Drive the calibration switches
 xcal0on cal0_b cal0_on vdd vss wg_sampler_inv wn=3 wp=6
@@ -83,9 +90,33 @@ cw3 topp vss 1f
 cw4 topn vss 1f
 cw5 bottom_p vss 5f
 cw6 bottom_n vss 5f
-cw7 sig_off vss 10f
-cw8 sig_on vss 5f
+cw7 sig_on vss 3f
 .ends wg_sampler
+
+* Bootstrapped NMOS signal switch
+* The gate sits at in plus about 0.8 vdd while on. Every device sees at most vdd
+* between its terminals, except the gates of xmain and xbi to the substrate,
+* which see up to 2.64 V at ff across an inverted channel.
+.subckt wg_sampler_boot in out on hold vdd vss
+xmain in gate out vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* boot capacitor about 0.8 pF, four times the gate node
+
+* Recharge the boot capacitor while holding
+xhb bottom hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xht top gate vdd top sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* n-well on top, which rises above vdd while tracking
+
+* Pull the gate down while holding, through a cascode against the boosted level
+xg1 gate vdd gmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xg2 gmid hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Lift the gate onto the capacitor while tracking
+xtg gate pass top top sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxh pass on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xxb pass on bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbi bottom gate in vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends wg_sampler_boot
 
 * Transmission gate of units fingers: 5 um lvt NMOS and 2 x 5 um lvt PMOS a unit
 * One device with nf fingers each, so the netlist stays small for whole-circuit runs.

@@ -1,17 +1,11 @@
-* wg_sampler channels and wg_clkgen at tt
-* For ss_cold, change the next three lines to ss, -40 and 1.62.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsupply=1.8
-
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../spice/wg_bias.spice
-.include ../../spice/wg_clkgen.spice
-.include ../../spice/wg_sampler.spice
-.include ../../spice/wg_comparator.spice
+sampler_tb: both channels with wg_clkgen and wg_bias, ideal amplifier input
+* The amplifier input is an ideal 5 fF a side, so the capacitance and memory
+* figures here are the sampler's own. Channel 2 takes vcm on its calibration
+* pins, as in the top.
 
 * Supply and references
-vdd vdd 0 {vsupply}
+vdd vdd 0 {vdd}
+vss vss 0 0
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 100
 ibias 0 ibias 20u
@@ -19,46 +13,38 @@ vcalp cal_p_src 0 1.0
 rcalp cal_p_src cal_p 100
 vcaln cal_n_src 0 0.8
 rcaln cal_n_src cal_n 100
-vcmpp cmp_p 0 1.1
-vcmpn cmp_n 0 0.7
-vres res 0 0.9
-rresp res resp 200
-rresn res resn 200
 
 * Phases, 50 MHz, 0.5 ns non-overlap at mid-swing
-vph1 ph1_src 0 pulse(0 {vsupply} 0.5n 100p 100p 9.4n 20n)
+vph1 ph1_src 0 pulse(0 {vdd} 0.5n 100p 100p 9.4n 20n)
 rph1 ph1_src ph1 50
-vph2 ph2_src 0 pulse(0 {vsupply} 10.5n 100p 100p 9.4n 20n)
+vph2 ph2_src 0 pulse(0 {vdd} 10.5n 100p 100p 9.4n 20n)
 rph2 ph2_src ph2 50
 
-* Input: vid +200 mV, then -100 mV from 60 ns, then a 250 mV peak sine at
+* Input: vid +200 mV, then -100 mV from 60.7 ns (after channel 2 samples), then a 250 mV peak sine at
 * bin 29 of a 64-point interleaved record from 160 ns
-vinpdc inp_dc 0 pwl(0 1.0 60n 1.0 60.2n 0.85 160n 0.85 160.2n 0.9)
+vinpdc inp_dc 0 pwl(0 1.0 60.7n 1.0 60.9n 0.85 160n 0.85 160.2n 0.9)
 vinpac inp_src inp_dc sin(0 0.125 45.3125meg 160.2n 0 0)
 rinp inp_src inp 200
-vinndc inn_dc 0 pwl(0 0.8 60n 0.8 60.2n 0.95 160n 0.95 160.2n 0.9)
+vinndc inn_dc 0 pwl(0 0.8 60.7n 0.8 60.9n 0.95 160n 0.95 160.2n 0.9)
 vinnac inn_src inn_dc sin(0 -0.125 45.3125meg 160.2n 0 0)
 rinn inn_src inn 200
 
 * Controls through kit buffers, changing just after ph2 rises
 * sel is high from 70 ns to 150 ns, pol from 110 ns to 150 ns.
-vsel sel_src 0 pwl(0 0 70.7n 0 70.8n {vsupply} 150.7n {vsupply} 150.8n 0)
+vsel sel_src 0 pwl(0 0 70.7n 0 70.8n {vdd} 150.7n {vdd} 150.8n 0)
 xbufsel sel_src 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
-vpol pol_src 0 pwl(0 0 110.7n 0 110.8n {vsupply} 150.7n {vsupply} 150.8n 0)
+vpol pol_src 0 pwl(0 0 110.7n 0 110.8n {vdd} 150.7n {vdd} 150.8n 0)
 xbufpol pol_src 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
-ven en_src 0 0
-xbufen en_src 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 
 * Blocks, with vcmi from its own generator, so the top-plate charge that
 * each phase pushes into vcmi moves it as it will in the whole circuit
-xbias vdd 0 ibias vbp vbpc vbn iref vbcm vcmi wg_bias
-xclk vdd 0 ph1 ph2 cmp_en p1 p1e p2 p2e clkc wg_clkgen
-xch1 vdd 0 inp inn cal_p cal_n vcm vcmi topp topn p1 p1e p2 sel pol wg_sampler
-xch2 vdd 0 inp inn cal_p cal_n vcm vcmi topp topn p2 p2e p1 sel pol wg_sampler
-xcmp vdd 0 resp resn cmp_p cmp_n vcm p1 p2 clkc pol cmp_en dec wg_comparator
+xbias vdd vss ibias vbp vbpc vbn iref vbcm vcmi wg_bias
+xclk vdd vss ph1 ph2 vss p1 p1e p2 p2e clkc wg_clkgen
+xch1 vdd vss inp inn cal_p cal_n vcm vcmi topp topn p1 p1e p2 sel pol wg_sampler
+xch2 vdd vss inp inn vcm vcm vcm vcmi topp topn p2 p2e p1 sel pol wg_sampler
 
-* Loads: core switches on each phase, amplifier input as an ideal capacitor
-* with a 1 Gohm leak that only fixes the operating point
+* Loads: core and comparator switches on each phase, amplifier input as an
+* ideal capacitor with a 1 Gohm leak that only fixes the operating point
 cloadp1 p1 0 100f
 cloadp2 p2 0 100f
 campp topp 0 5f
@@ -67,10 +53,16 @@ rleakp topp vcmi 1g
 rleakn topn vcmi 1g
 iprobe 0 topp dc 0 ac 1
 
-* Signal switch alone for Ron
-xron ron_a ron_b vdd 0 vdd 0 wg_sampler_tgate units=40
-vron ron_a 0 0.9
-vronsense ron_a ron_b 1m
+* Signal switch alone for Ron, tracking in ph1 from a 0.775 to 1.025 V stair
+* (one 25 mV step a period, 0.775 V in the period from 200 ns) into its output
+* held 1 mV below
+vddron vddron 0 {vdd}
+xroninv p1 ron_hold vddron vss wg_sampler_inv wn=2 wp=4
+xron ron_in ron_out p1 ron_hold vddron vss wg_sampler_boot
+vron ron_in 0 pwl(0 0.775 220n 0.775 220.1n 0.8 240n 0.8 240.1n 0.825 260n 0.825 260.1n 0.85
++ 280n 0.85 280.1n 0.875 300n 0.875 300.1n 0.9 320n 0.9 320.1n 0.925 340n 0.925 340.1n 0.95
++ 360n 0.95 360.1n 0.975 380n 0.975 380.1n 1.0 400n 1.0 400.1n 1.025)
+eron ron_out 0 vol='v(ron_in) - 1m'
 
 .control
 set num_threads=1
@@ -85,22 +77,27 @@ print c_sampler_ff
 echo "capacitance the two channels put on topp, switches off (fF): $&c_sampler_ff"
 destroy all
 
-* Signal switch Ron over the input range
-echo "sampler_tb: signal switch Ron from 0.775 V to 1.025 V"
-dc vron 0.775 1.025 5m
-let ron = 1m/(-i(vronsense))
-meas dc ron_max max ron
-meas dc ron_min min ron
-meas dc ron_at_vcm find ron at=0.9
-let ron_swing = ron_max - ron_min
-echo "Ron max, min, at 0.9 V and swing (ohm): $&ron_max $&ron_min $&ron_at_vcm $&ron_swing"
-print ron[0] ron[5] ron[10] ron[15] ron[20] ron[25] ron[30] ron[35] ron[40] ron[45] ron[50]
-destroy all
-
 * Transient
 echo "sampler_tb: transient, 41 periods"
-save v(vdd) v(vcmi) v(topp) v(topn) v(ph1) v(ph2) v(p1) v(p1e) v(p2) v(p2e) v(xch1.reset_off) v(xch1.sig_on) v(xch1.sig_off) v(xch1.amp_on) i(vdd)
+save v(vdd) v(vcmi) v(topp) v(topn) v(ph1) v(ph2) v(p1) v(p1e) v(p2) v(p2e) v(xch1.reset_off) v(xch1.sig_on) v(xch1.amp_on) i(vdd) i(vron)
 tran 100p 821n
+
+* Signal switch Ron at the end of each track, periods 10 to 20
+let n = 0
+let ron = vector(11)
+while n < 11
+  let t_start = 207n + n*20n
+  let t_read = 209n + n*20n
+  meas tran ron_current avg i(vron) from=$&t_start to=$&t_read
+  let ron[n] = 1m/abs(ron_current)
+  let n = n + 1
+end
+let ron_max = vecmax(ron)
+let ron_min = vecmin(ron)
+let ron_at_vcm = ron[5]
+let ron_swing = ron_max - ron_min
+print ron_max ron_min ron_at_vcm ron_swing
+echo "Ron from 0.775 to 1.025 V in 25 mV steps (ohm): $&ron"
 
 * Phase timing, period 2
 meas tran vdd_level find v(vdd) at=1n
@@ -146,21 +143,24 @@ echo "channel 1 amplify switches close after the signal switch opens by (ps): $&
 * Sampled values at the end of each amplify phase
 let vout = v(topp) - v(topn)
 compose read_time values 39.9n 49.9n 79.9n 99.9n 109.9n 139.9n 149.9n
-compose read_vid values 0.2 0.2 (-0.1) 0.2 0.2 (-0.2) (-0.2)
+compose read_vid values 0.2 0.2 (-0.1) 0.2 0 (-0.2) 0
 compose read_case values 1 2 3 4 5 6 7
 echo "case  vid_mV  vout_mV  vout/(-vid)"
 let k = 0
 while k < 7
   let t_read = read_time[k]
   meas tran vout_read find vout at=$&t_read
-  let ratio = -vout_read/read_vid[k]
+  let ratio = 0
+  if abs(read_vid[k]) gt 0.01
+    let ratio = -vout_read/read_vid[k]
+  end
   let vid_mv = read_vid[k]/1m
   let vout_mv = vout_read/1m
   let case_now = read_case[k]
   echo "$&case_now  $&vid_mv  $&vout_mv  $&ratio"
   let k = k + 1
 end
-echo "cases: 1 and 3 channel 1 signal, 2 channel 2 signal, 4 and 5 calibration pol 0, 6 and 7 pol 1"
+echo "cases: 1 and 3 channel 1 signal, 2 channel 2 signal, 4 and 6 calibration pol 0 and 1, 5 and 7 channel 2's zero sample"
 
 * Memory of the previous sample, from case 3 after a +200 mV sample at 69.9 ns
 meas tran vout_steady find vout at=39.9n
@@ -172,6 +172,7 @@ let attenuation = ratio_steady*(1 - memory)
 let memory_pct = 100*memory
 echo "memory of the previous sample (%): $&memory_pct"
 echo "attenuation of a single sample, Cs/(Cs+Cp+Ctop): $&attenuation"
+print memory_pct attenuation
 
 * vcmi at the operating point and over the sine record
 meas tran vcmi_start find v(vcmi) at=0
@@ -181,7 +182,8 @@ echo "vcmi at the operating point and averaged over the sine record (V): $&vcmi_
 * Supply current over the sine record
 meas tran idd_avg avg i(vdd) from=180n to=820n
 let power_uw = -idd_avg*vdd_level/1u
-echo "supply power, wg_bias, wg_clkgen, two samplers and an idle comparator (uW): $&power_uw"
+echo "supply power, wg_bias, wg_clkgen and two samplers (uW): $&power_uw"
+print power_uw
 
 * Sampled-sine spectrum, harmonics 2 to 9 folded into 64 bins
 let record = vector(64)
@@ -217,5 +219,8 @@ let fundamental_mv = fundamental/1m
 echo "fundamental at topp-topn (mV peak): $&fundamental_mv"
 echo "THD, harmonics 2 to 9 (dB): $&thd_db"
 echo "interleaving image at bin 3 (dBc): $&image_db"
+print fundamental_mv thd_db image_db
+
+rusage totalcputime
 .endc
 .end

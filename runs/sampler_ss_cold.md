@@ -1,5 +1,7 @@
 # Sampler linearity at ss_cold
 
+The signal transmission gate described here has since been replaced by a bootstrapped NMOS switch. runs/sampler_tb.md and runs/sampler_channel.md give the figures of the current sampler.
+
 Each wg_sampler channel samples onto four 300 fF MIM units per side with bottom-plate sampling. The signal transmission gate is 200 um of nfet_01v8_lvt (L 0.15 um) and 400 um of pfet_01v8_lvt (L 0.35 um) per side, the only series switch in the signal path. This record gives the sampler's linearity alone at ss, -40 C and 1.62 V, with tt beside it for reference.
 
 ## Run
