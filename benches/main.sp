@@ -5,7 +5,7 @@ main: power-up, calibration, gain pairs, a staircase with sign changes, gain pai
 
 .param tp=20n tnov=0.5n th={tp/2}
 * Sequence start, a ph1 edge after calibration, and input change after each phase edge
-.param tseq=1.3u tchange=200p
+.param tseq=1.14u tchange=200p
 * Signal input held during calibration, up to two phases before the sequence
 * (design review R4: calibration must not depend on it)
 .param calin=0
@@ -60,7 +60,7 @@ wrdata wave.txt vod vocm
 
 * Sample instants 100 ps before each amplify phase ends, inputs at the end of the track phase
 * The input is read from the source, so the levels are written once, above.
-let tseq = 1.3u
+let tseq = 1.14u
 let th = 10n
 echo "" > schedule.txt
 let n = 0

@@ -5,7 +5,7 @@ settle: 1 V differential output steps on held amplify phases, and the one-sample
 
 .param fphase=50e6 tp={1/fphase} tnov=0.5n pw={tp/2-tnov-tedge}
 * First period of the sequence, after calibration
-.param talt=1.3u kalt={talt/tp}
+.param talt=1.14u kalt={floor(talt/tp+0.5)}
 * A held phase is longer by whole periods, at least nine normal phase widths
 .param thold={ceil(9*pw/tp)*tp}
 * Held amplify phases: ph2 of hone (channel 1 after an opposite sample), ph1 of
@@ -63,7 +63,7 @@ meas tran tp_meas trig v(ph1s) val=0.9 rise=1 targ v(ph1s) val=0.9 rise=2
 let tp = floor(tp_meas*1e12+0.5)*1e-12
 let pw = tp/2 - 0.6n
 let thold = ceil(9*pw/tp)*tp
-let kalt = floor(1.3u/tp+0.5)
+let kalt = floor(1.14u/tp+0.5)
 let hone = kalt + 5
 let htwo = kalt + 6
 let hthree = kalt + 7

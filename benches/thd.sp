@@ -5,7 +5,7 @@ thd: calibration, then 64 interleaved samples of a 250 mV peak sine at bin 29
 
 .param tp=20n tnov=0.5n th={tp/2}
 * Sequence start, a ph1 edge after calibration, and input change after each phase edge
-.param tseq=1.3u tchange=200p
+.param tseq=1.14u tchange=200p
 * Bin 29 of a 64-point record at 100 MS/s interleaved, 45.3125 MHz
 .param fin={29/64*2/tp} amp=0.25
 
@@ -46,7 +46,7 @@ set wr_vecnames
 wrdata wave.txt vod
 
 * Record: 64 samples 100 ps before each amplify phase ends, inputs at the end of the track phase
-let tseq = 1.3u
+let tseq = 1.14u
 let th = 10n
 echo "bin 29" > schedule.txt
 echo "points 64" >> schedule.txt

@@ -26,7 +26,7 @@ module wg_cal (
   // start may follow reset at once, while the output common mode and the
   // amplifier input bias are still settling from power-up, so the first
   // trial waits for this many periods.
-  localparam int SETTLE_PERIODS = 32;
+  localparam int SETTLE_PERIODS = 24;
   localparam int SETTLE_BITS = $clog2(SETTLE_PERIODS);
 
   logic [1:0] reset_sync;

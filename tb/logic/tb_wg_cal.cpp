@@ -22,7 +22,7 @@ constexpr double kTrimBase = 0.87;
 constexpr double kTrimStep = 0.00858;
 constexpr int kCodeMid = 16;
 constexpr int kCodeMax = 31;
-constexpr int kSettlePeriods = 32;
+constexpr int kSettlePeriods = 24;
 constexpr int kEdgeLimit = 60 + kSettlePeriods;
 
 struct Case {

@@ -28,3 +28,15 @@ The first whole CI run gave a gain of 1.40 and a residue error of 180 mV at ss_c
 
 ## Reduced untrim deck started far from its common mode
 The untrim deck starts with the supply up and the CM control node at an initial condition. With 0.745 V (the level of an earlier, narrower actuator) and a 130 ns record, the output common mode was still 0.2 V low at ss and the gain read 0.86 to 1.19. The initial condition is now 0.64 V and ten periods run before the record.
+
+## Sampling bandwidth set by the signal gate's own capacitance
+After the design review of the first whole circuit, the top-plate precharge switch was thought to set the sampling time constant. A small ac run of the sampler (schematic, tt) showed the input node itself at 0.973 of the source at 45 MHz: the 400 um PMOS of the signal transmission gate put about 0.7 pF of gate on each input behind the 200 ohm source. The gate is now a bootstrapped 100/0.15 um nfet_01v8_lvt, and the top plates are shorted to each other while tracking, so the differential sampling current no longer flows through vcmi. The gain at bin 29 at the amplifier input went from 0.947 to 0.979 of the calibration-level gain at tt (sampler_channel bench, schematic, recorded in runs/sampler_channel.md).
+
+## Amplify switch too small for the larger follower
+With the follower Min at 12/1 um, a 1.5 um amplify switch left the amplifier input still moving 0.32 mV at the end of the phase. The switch is now a single 2.5/0.35 um pfet_01v8_lvt (sampler_channel bench, tt).
+
+## Sampler bench read the wrong instants
+The first sampler bench changed its input at channel 2's sample instant, and its Ron staircase read one step late. Both were mended when the bench moved to the signoff form.
+
+## Main record sources
+ngspice cannot call a function inside a branch of a conditional in a B-source (`no such function` at the source line), so the main and thd decks select the parts of their input sequence with products of comparisons.
