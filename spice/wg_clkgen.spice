@@ -38,21 +38,39 @@ xnand2e fast2 late2 p2e_b vdd vss wg_clkgen_nand2 wn=2 wp=2
 xbuf2e p2e_b p2e vdd vss wg_clkgen_inv wn=3 wp=6
 
 * Comparator clock
-* The latch is set once ph2 has fallen while its delayed copy is still high,
-* so clkc rises with p2e, ahead of p2, while the residue is still connected.
-* It is cleared only by the next ph2, which leaves the StrongARM all of ph1
-* to regenerate and lets cmp_en change while clkc is low.
-xset fast2_b late2 set_b vdd vss wg_clkgen_nand2 wn=1 wp=1
+* The latch fires during ph1, once the far plates have settled on the compare
+* level, and is cleared by the next ph2, by which time the SR latch in the
+* comparator holds the decision. The ph1 copy is a NAND with one input tied
+* high, so fast1_b keeps the load of the NAND input it always carried.
+xcopy1 fast1_b vdd cph1 vdd vss wg_clkgen_nand2 wn=1 wp=1
+xcdel1 cph1 cdel1 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
+xcdel2 cdel1 cdel2 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
+xcdel3 cdel2 cdel3 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
+xcdel4 cdel3 cdel4 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
+xcdel5 cdel4 cdel5 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
+xcdel6 cdel5 cfire vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
+xset cph1 cfire set_b vdd vss wg_clkgen_nand2 wn=1 wp=1
 xhold set_b hold_b hold vdd vss wg_clkgen_nand2 wn=1 wp=1
 xclear fast2_b hold hold_b vdd vss wg_clkgen_nand2 wn=1 wp=1
 xgate hold cmp_en clkc_b vdd vss wg_clkgen_nand2 wn=2 wp=2
 xbufc clkc_b clkc vdd vss wg_clkgen_inv wn=3 wp=6
 
-* Load phase 1 like the clock latch loads phase 2
-* Without these the two early phases differ by about 20 ps at ss and -40 C,
-* a timing skew between the channels.
+* Match the loads of the two phase paths
+* The pair of NAND inputs on fast2_b and late2 is the load that the clock
+* latch once took from phase 2, and fast1_b and late1 carry the same, so the
+* phases keep their timing and stay matched between the channels.
+xdummyset2 fast2_b late2 dummy_set2 vdd vss wg_clkgen_nand2 wn=1 wp=1
 xdummyset fast1_b late1 dummy_set vdd vss wg_clkgen_nand2 wn=1 wp=1
-xdummyclear fast1_b vss dummy_clear vdd vss wg_clkgen_nand2 wn=1 wp=1
+
+* Load p1e and p2 as the comparator loads p2e and p1
+* The comparator takes p2e for its sampling switches and p1 for its level
+* switches, which would otherwise skew p2e against p1e by about 8 ps at tt.
+xdummyp1ea p1e dummy_p1ea vdd vss wg_clkgen_inv wn=1 wp=2
+xdummyp1eb p1e vdd dummy_p1eb vdd vss wg_clkgen_nand2 wn=2 wp=2
+xdummyp1ec p1e dummy_p1ec vdd vss wg_clkgen_inv wn=1 wp=4
+xdummyp2a p2 vdd dummy_p2a vdd vss wg_clkgen_nand2 wn=3 wp=2
+xdummyp2b p2 vdd dummy_p2b vdd vss wg_clkgen_nand2 wn=3 wp=2
+xdummyp2c p2 dummy_p2c vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
 
 * Estimated wire loads
 cw1 p1 vss 5f

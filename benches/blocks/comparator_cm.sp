@@ -1,67 +1,59 @@
-* wg_comparator threshold against residue common mode at tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../spice/wg_clkgen.spice
-.include ../../spice/wg_comparator.spice
-.temp 27
-.options noinit
+cmp_cm: wg_comparator threshold against residue common mode
+* Each run starts in ph2 with the residue on the far plates, samples it at the
+* fall of p2e, compares it with the compare level in ph1 and reads dec after
+* the next ph2 rise. The threshold is bisected over 10 runs from 4 mV either
+* side of the compare level, for each polarity and residue common mode.
 
 * Supply and references
-vdd vdd 0 1.8
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 100
+vdd vdd 0 {vdd}
+vss vss 0 0
 vcmpp cmp_p_src 0 1.1
-rcmpp cmp_p_src cmp_p 100
+rcmpp cmp_p_src cmp_p 200
 vcmpn cmp_n_src 0 0.7
-rcmpn cmp_n_src cmp_n 100
+rcmpn cmp_n_src cmp_n 200
 
-* Phases, 50 MHz, 0.5 ns non-overlap at mid-swing
-vph1 ph1_src 0 pulse(0 1.8 0.5n 100p 100p 9.4n 20n)
+* Phases, 50 MHz, 0.5 ns non-overlap at mid-swing, ph2 high at t = 0
+vph1 ph1_src 0 pulse(0 {vdd} 10n 100p 100p 9.4n 20n)
 rph1 ph1_src ph1 50
-vph2 ph2_src 0 pulse(0 1.8 10.5n 100p 100p 9.4n 20n)
+vph2 ph2_src 0 pulse({vdd} 0 9.5n 100p 100p 10.4n 20n)
 rph2 ph2_src ph2 50
 
 * Controls through kit buffers, held for each run
 vpol pol_src 0 dc 0
-xbufpol pol_src 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
-ven en_src 0 dc 1.8
-xbufen en_src 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
+xbufpol pol_src vss vss vdd vdd pol sky130_fd_sc_hd__buf_2
+ven en_src 0 dc {vdd}
+xbufen en_src vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 
-* Residue, set by the search before each run
+* Residue through the amplifier's output impedance, set before each run
 vresp resp_src 0 dc 0.7
 vresn resn_src 0 dc 1.1
-rresp resp_src resp 200
-rresn resn_src resn 200
-cresp resp 0 500f
-cresn resn 0 500f
+rresp resp_src resp 300
+rresn resn_src resn 300
+cresp resp vss 500f
+cresn resn vss 500f
 
 * Blocks
-xclk vdd 0 ph1 ph2 cmp_en p1 p1e p2 p2e clkc wg_clkgen
-xcmp vdd 0 resp resn cmp_p cmp_n vcm p1 p2 clkc pol cmp_en dec wg_comparator
+xclk vdd vss ph1 ph2 cmp_en p1 p1e p2 p2e clkc wg_clkgen
+xcmp vdd vss resp resn cmp_p cmp_n p1 p2e clkc pol cmp_en dec wg_comparator
 
-* Phase loads of the rest of the circuit
-cloadp1 p1 0 200f
-cloadp2 p2 0 200f
-cloadp1e p1e 0 30f
-cloadp2e p2e 0 30f
-xloaddec dec 0 0 vdd vdd dec_buf sky130_fd_sc_hd__buf_2
+* Phase loads of the samplers and the core
+cloadp1 p1 vss 200f
+cloadp2 p2 vss 200f
+cloadp1e p1e vss 30f
+cloadp2e p2e vss 30f
+cdec dec vss 2f
 
 .control
-set num_threads=1
-save v(dec)
-
-* Each run samples the compare level in ph1, the residue in ph2, and the
-* latch fires as ph2 falls at 20 ns. dec is read after the next ph2 rise.
-* The threshold is bisected over 12 runs from +-4 mV around the compare level.
+save v(dec) v(vdd)
 compose cm_list values 0.85 0.875 0.9 0.925 0.95
 compose pol_list values 0 1
 compose vref_list values (-0.4) 0.4
-let iterations = 12
+let iterations = 10
 let threshold = vector(10)
 let failures = 0
 let j = 0
 while j < 2
-  let pol_level = 1.8*pol_list[j]
+  let pol_level = 1.62*pol_list[j]
   alter vpol dc = $&pol_level
   let i = 0
   while i < 5
@@ -81,9 +73,10 @@ while j < 2
       let level_n = cm - vod/2
       alter vresp dc = $&level_p
       alter vresn dc = $&level_n
-      tran 20p 31n
-      meas tran dec_level find v(dec) at=30.9n
-      let bit = dec_level gt 0.9
+      tran 20p 20.7n
+      meas tran supply find v(vdd) at=1n
+      meas tran dec_level find v(dec) at=20.6n
+      let bit = dec_level gt supply/2
       if bit ne ends
         let bracket_ok = 0
       end
@@ -91,6 +84,7 @@ while j < 2
       let ends = ends + 1
     end
 
+    * Bisect
     let n = 0
     while n < iterations
       let vod = (low + high)/2
@@ -98,9 +92,10 @@ while j < 2
       let level_n = cm - vod/2
       alter vresp dc = $&level_p
       alter vresn dc = $&level_n
-      tran 20p 31n
-      meas tran dec_level find v(dec) at=30.9n
-      if dec_level gt 0.9
+      tran 20p 20.7n
+      meas tran supply find v(vdd) at=1n
+      meas tran dec_level find v(dec) at=20.6n
+      if dec_level gt supply/2
         let high = vod
       else
         let low = vod
@@ -113,9 +108,9 @@ while j < 2
     let offset_mv = (threshold[index] - vref_list[j])/1m
     let pol_now = pol_list[j]
     if bracket_ok eq 1
-      echo "pol $&pol_now  residue cm $&cm V  threshold offset from the compare level $&offset_mv mV"
+      echo "pol $&pol_now  residue cm $&cm V  threshold less the compare level $&offset_mv mV"
     else
-      echo "pol $&pol_now  residue cm $&cm V  bracket of +-4 mV does not hold a decision change: FAILED"
+      echo "pol $&pol_now  residue cm $&cm V  no decision change within 4 mV: FAILED"
       let failures = failures + 1
     end
     let i = i + 1
@@ -123,16 +118,12 @@ while j < 2
   let j = j + 1
 end
 
-* Threshold shift over the common-mode range, each polarity
-let shift0 = (vecmax(threshold[0,4]) - vecmin(threshold[0,4]))/1m
-let shift1 = (vecmax(threshold[5,9]) - vecmin(threshold[5,9]))/1m
-let average = (threshold[7] - threshold[2])/2
-let offset = (threshold[7] + threshold[2])/2
-let average_mv = average/1m
-let offset_mv = offset/1m
-echo "threshold shift over 0.85 to 0.95 V, pol 0 and pol 1 (mV): $&shift0 $&shift1"
-echo "mean of the two thresholds' magnitudes at 0.9 V (mV): $&average_mv"
-echo "offset common to both polarities at 0.9 V (mV): $&offset_mv"
-echo "runs with an invalid bracket: $&failures"
+* Report the shift over common mode and the offset common to both polarities
+let shift_pol0_mv = (vecmax(threshold[0,4]) - vecmin(threshold[0,4]))/1m
+let shift_pol1_mv = (vecmax(threshold[5,9]) - vecmin(threshold[5,9]))/1m
+let magnitude_mv = (threshold[7] - threshold[2])/2m
+let offset_mv = (threshold[7] + threshold[2])/2m
+let bracket_failures = failures
+print shift_pol0_mv shift_pol1_mv magnitude_mv offset_mv bracket_failures
 .endc
 .end

@@ -1,112 +1,119 @@
-* wg_comparator decisions and kickback at tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../spice/wg_clkgen.spice
-.include ../../spice/wg_comparator.spice
-.temp 27
-.options noinit
+cmp_tb: wg_comparator decisions, decision delay and kickback on the residue
+* Each period puts one residue on outp/outn during ph2 and the other channel's
+* residue (the opposite vod) from 0.5 ns after ph2 falls. dec is read just
+* before and after the next ph2 rise.
+*
+* period  pol  vod (mV)  expected dec
+*  0- 2    0   -395 -405 -395       1 0 1
+*  3- 6    1   +405 +395 +405 +395  1 0 1 0
+*  7- 8    1   +500 -500            1 0
+*     9    0      0                 1
+*    10    cmp_en low
 
 * Supply and references
-vdd vdd 0 1.8
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 100
+vdd vdd 0 {vdd}
+vss vss 0 0
 vcmpp cmp_p_src 0 1.1
-rcmpp cmp_p_src cmp_p 100
+rcmpp cmp_p_src cmp_p 200
 vcmpn cmp_n_src 0 0.7
-rcmpn cmp_n_src cmp_n 100
+rcmpn cmp_n_src cmp_n 200
 
-* Phases, 50 MHz, 0.5 ns non-overlap at mid-swing
-vph1 ph1_src 0 pulse(0 1.8 0.5n 100p 100p 9.4n 20n)
+* Phases, 50 MHz, 100 ps edges, 0.5 ns non-overlap at mid-swing
+vph1 ph1_src 0 pulse(0 {vdd} 0.5n 100p 100p 9.4n 20n)
 rph1 ph1_src ph1 50
-vph2 ph2_src 0 pulse(0 1.8 10.5n 100p 100p 9.4n 20n)
+vph2 ph2_src 0 pulse(0 {vdd} 10.5n 100p 100p 9.4n 20n)
 rph2 ph2_src ph2 50
 
-* Controls through kit buffers, changing just after ph2 rises
-vpol pol_src 0 pwl(0 0 70.7n 0 70.8n 1.8)
-xbufpol pol_src 0 0 vdd vdd pol sky130_fd_sc_hd__buf_2
-ven en_src 0 pwl(0 0 10.7n 0 10.8n 1.8 170.7n 1.8 170.8n 0)
-xbufen en_src 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_2
+* Polarity and enable through kit buffers, changing just after ph2 rises
+vpol pol_src 0 pwl(0 0 70.7n 0 70.8n {vdd} 190.7n {vdd} 190.8n 0)
+xbufpol pol_src vss vss vdd vdd pol sky130_fd_sc_hd__buf_2
+ven en_src 0 pwl(0 0 10.7n 0 10.8n {vdd} 210.7n {vdd} 210.8n 0)
+xbufen en_src vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 
-* Residue, one vod per period, changed early in ph1
-vresp resp_src 0 pwl(0 0.7 21n 0.7 21.2n 0.7025 41n 0.7025 41.2n 0.6975 61n 0.6975 61.2n 0.7025 81n 0.7025 81.2n 1.1025 101n 1.1025 101.2n 1.0975 121n 1.0975 121.2n 1.1025 141n 1.1025 141.2n 1.0975 161n 1.0975 161.2n 0.65 181n 0.65 181.2n 1.15 201n 1.15 201.2n 0.65)
-vresn resn_src 0 pwl(0 1.1 21n 1.1 21.2n 1.0975 41n 1.0975 41.2n 1.1025 61n 1.1025 61.2n 1.0975 81n 1.0975 81.2n 0.6975 101n 0.6975 101.2n 0.7025 121n 0.7025 121.2n 0.6975 141n 0.6975 141.2n 0.7025 161n 0.7025 161.2n 1.15 181n 1.15 181.2n 0.65 201n 0.65 201.2n 1.15)
-rresp resp_src resp 200
-rresn resn_src resn 200
-cresp resp 0 500f
-cresn resn 0 500f
+* Residue through the amplifier's output impedance, 300 ohm and 500 fF a side
+vresp resp_src 0 pwl(0n 0.9 10.6n 0.9 10.8n 0.7025 20.5n 0.7025 20.7n 1.0975 30.6n 1.0975 30.8n 0.6975 40.5n
++ 0.6975 40.7n 1.1025 50.6n 1.1025 50.8n 0.7025 60.5n 0.7025 60.7n 1.0975 70.6n 1.0975 70.8n
++ 1.1025 80.5n 1.1025 80.7n 0.6975 90.6n 0.6975 90.8n 1.0975 100.5n 1.0975 100.7n 0.7025 110.6n
++ 0.7025 110.8n 1.1025 120.5n 1.1025 120.7n 0.6975 130.6n 0.6975 130.8n 1.0975 140.5n 1.0975
++ 140.7n 0.7025 150.6n 0.7025 150.8n 1.15 160.5n 1.15 160.7n 0.65 170.6n 0.65 170.8n 0.65 180.5n
++ 0.65 180.7n 1.15 190.6n 1.15 190.8n 0.9 200.5n 0.9 200.7n 0.9 210.6n 0.9 210.8n 1.025 220.5n
++ 1.025 220.7n 0.775)
+vresn resn_src 0 pwl(0n 0.9 10.6n 0.9 10.8n 1.0975 20.5n 1.0975 20.7n 0.7025 30.6n 0.7025 30.8n 1.1025 40.5n
++ 1.1025 40.7n 0.6975 50.6n 0.6975 50.8n 1.0975 60.5n 1.0975 60.7n 0.7025 70.6n 0.7025 70.8n
++ 0.6975 80.5n 0.6975 80.7n 1.1025 90.6n 1.1025 90.8n 0.7025 100.5n 0.7025 100.7n 1.0975 110.6n
++ 1.0975 110.8n 0.6975 120.5n 0.6975 120.7n 1.1025 130.6n 1.1025 130.8n 0.7025 140.5n 0.7025
++ 140.7n 1.0975 150.6n 1.0975 150.8n 0.65 160.5n 0.65 160.7n 1.15 170.6n 1.15 170.8n 1.15 180.5n
++ 1.15 180.7n 0.65 190.6n 0.65 190.8n 0.9 200.5n 0.9 200.7n 0.9 210.6n 0.9 210.8n 0.775 220.5n
++ 0.775 220.7n 1.025)
+rresp resp_src resp 300
+rresn resn_src resn 300
+cresp resp vss 500f
+cresn resn vss 500f
+
+* Replica of the residue network without the comparator, for its kickback
+rrefp resp_src resp_ref 300
+rrefn resn_src resn_ref 300
+crefp resp_ref vss 500f
+crefn resn_ref vss 500f
 
 * Blocks
-xclk vdd 0 ph1 ph2 cmp_en p1 p1e p2 p2e clkc wg_clkgen
-xcmp vdd 0 resp resn cmp_p cmp_n vcm p1 p2 clkc pol cmp_en dec wg_comparator
+xclk vdd vss ph1 ph2 cmp_en p1 p1e p2 p2e clkc wg_clkgen
+xcmp vdd vss resp resn cmp_p cmp_n p1 p2e clkc pol cmp_en dec wg_comparator
 
-* Phase loads of the rest of the circuit
-cloadp1 p1 0 200f
-cloadp2 p2 0 200f
-cloadp1e p1e 0 30f
-cloadp2e p2e 0 30f
-xloaddec dec 0 0 vdd vdd dec_buf sky130_fd_sc_hd__buf_2
+* Phase loads of the samplers and the core
+cloadp1 p1 vss 200f
+cloadp2 p2 vss 200f
+cloadp1e p1e vss 30f
+cloadp2e p2e vss 30f
+cdec dec vss 2f
 
 .control
-set num_threads=1
-save v(dec) v(clkc) v(ph2) v(p2) v(resp) v(resn) v(resp_src) v(resn_src) v(pol) v(cmp_en)
-echo "comparator_tb: transient, 11 periods"
-tran 20p 220n
+save v(vdd) v(dec) v(clkc) v(ph2) v(p2e) v(resp) v(resn) v(resp_ref) v(resn_ref)
+echo "cmp_tb: transient, 11 periods"
+tran 10p 232n
+meas tran supply find v(vdd) at=1n
+let half = supply/2
 
-* Check every decision after ph2 falls and again after the next ph2 rise
-compose period values 1 2 3 4 5 6 7
-compose vod_mv values (-395) (-405) (-395) 405 395 405 395
-compose expected values 1 0 1 1 0 1 0
-compose polarity values 0 0 0 1 1 1 1
+* Check each decision just before and just after the next ph2 rise
+compose expected values 1 0 1 1 0 1 0 1 0 1
 let correct = 0
 let k = 0
-echo "period  pol  vod_mv  expected  dec_after_ph2_fall  dec_after_next_ph2_rise"
-while k < 7
-  let t_early = 20n*period[k] + 21.05n
-  let t_late = 20n*period[k] + 30.9n
-  meas tran dec_early find v(dec) at=$&t_early
-  meas tran dec_late find v(dec) at=$&t_late
-  let bit_early = dec_early gt 0.9
-  let bit_late = dec_late gt 0.9
+echo "period  expected  dec_before  dec_after"
+while k < 10
+  let t_rise = 10.55n + 20n*(k + 1)
+  let t_before = t_rise - 0.1n
+  let t_after = t_rise + 0.5n
+  meas tran dec_before find v(dec) at=$&t_before
+  meas tran dec_after find v(dec) at=$&t_after
+  let bit_before = dec_before gt half
+  let bit_after = dec_after gt half
   let want = expected[k]
-  if (bit_early eq want) & (bit_late eq want)
+  if (bit_before eq want) & (bit_after eq want)
     let correct = correct + 1
   end
-  let this_period = period[k]
-  let this_pol = polarity[k]
-  let this_vod = vod_mv[k]
-  echo "$&this_period  $&this_pol  $&this_vod  $&want  $&bit_early  $&bit_late"
+  echo "$&k  $&want  $&bit_before  $&bit_after"
   let k = k + 1
 end
-echo "decisions correct: $&correct of 7"
 
-* Decision delay, period 1
-meas tran t_ph2_fall when v(ph2)=0.9 fall=2
-meas tran t_dec when v(dec)=0.9 cross=1 from=40n
-let dec_delay_ps = (t_dec - t_ph2_fall)/1p
-echo "dec valid after ph2 falls (ps): $&dec_delay_ps"
+* Time dec after clkc in period 1, where it falls
+meas tran t_clkc when v(clkc)=$&half rise=1 from=40n to=50n
+meas tran t_dec when v(dec)=$&half fall=1 from=40n to=50n
+let dec_delay_ps = (t_dec - t_clkc)/1p
 
-* Kickback, residue node against its source, period 1
-let kick_diff = abs((v(resp) - v(resp_src)) - (v(resn) - v(resn_src)))/1m
-let kick_cm = abs((v(resp) - v(resp_src)) + (v(resn) - v(resn_src)))/2m
-meas tran t_p2_rise when v(p2)=0.9 rise=2
-meas tran t_clkc_rise when v(clkc)=0.9 rise=2
-meas tran t_p2_fall when v(p2)=0.9 fall=2
-let t_connect_end = t_p2_rise + 1n
-let t_release_end = t_p2_fall + 1n
-meas tran kick_diff_connect max kick_diff from=$&t_p2_rise to=$&t_connect_end
-meas tran kick_cm_connect max kick_cm from=$&t_p2_rise to=$&t_connect_end
-meas tran kick_diff_latch max kick_diff from=$&t_clkc_rise to=$&t_p2_fall
-meas tran kick_cm_latch max kick_cm from=$&t_clkc_rise to=$&t_p2_fall
-meas tran kick_diff_release max kick_diff from=$&t_p2_fall to=$&t_release_end
-meas tran kick_cm_release max kick_cm from=$&t_p2_fall to=$&t_release_end
-meas tran kick_diff_off max kick_diff from=185n to=200n
-meas tran kick_cm_off max kick_cm from=185n to=200n
-let lead_ps = (t_p2_fall - t_clkc_rise)/1p
-echo "clkc rises ahead of p2 falling by (ps): $&lead_ps"
-echo "residue disturbance in mV, differential and common mode"
-echo "  front end connects at p2 rise: $&kick_diff_connect $&kick_cm_connect"
-echo "  latch fires, clkc rise to p2 fall: $&kick_diff_latch $&kick_cm_latch"
-echo "  front end released at p2 fall: $&kick_diff_release $&kick_cm_release"
-echo "  cmp_en low, one period: $&kick_diff_off $&kick_cm_off"
+* Kickback on the residue against its replica, period 1
+let kick = abs((v(resp) - v(resp_ref)) - (v(resn) - v(resn_ref)))/1m
+let kick_cm = abs((v(resp) - v(resp_ref)) + (v(resn) - v(resn_ref)))/2m
+meas tran t_connect when v(p2e)=$&half rise=1 from=25n to=35n
+meas tran t_sample when v(p2e)=$&half fall=1 from=35n to=45n
+let t_connect_end = t_connect + 1n
+let t_sample_end = t_sample + 0.15n
+meas tran kick_connect_mv max kick from=$&t_connect to=$&t_connect_end
+meas tran kick_cm_connect_mv max kick_cm from=$&t_connect to=$&t_connect_end
+meas tran kick_sample_mv max kick from=$&t_sample to=$&t_sample_end
+meas tran kick_fire_mv max kick from=$&t_clkc to=50n
+meas tran kick_off_mv max kick from=222n to=232n
+
+let decisions_correct = correct
+print decisions_correct dec_delay_ps kick_connect_mv kick_cm_connect_mv kick_sample_mv kick_fire_mv kick_off_mv
 .endc
 .end
