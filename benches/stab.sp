@@ -55,7 +55,7 @@ rfp ainp vcmi 1g
 rfn ainn vcmi 1g
 ehold hold vss vol='v(vbcm) + (v(outp)+v(outn))/2 - v(vcm)'
 rhold hold vctl 1g
-.ic v(vctl)=0.64
+.ic v(vctl)=0.66
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 untrim: gain at the reset code 16, reduced deck without comparator and logic
 * Supply is up from the start and the CM control node starts near its settled
-* level (0.64 V), so ten periods settle the output common mode before the record.
+* level (0.66 V), so twenty periods settle the output common mode before the record.
 
-.param tp=20n tnov=0.5n tedge=100p tin=200n
+.param tp=20n th=10n tnov=0.5n tedge=100p tin=400n tch=200p
 
 * Supply and references
 vdd vdd 0 {vdd}
@@ -21,12 +21,20 @@ rph1 ph1s ph1 50
 vph2 ph2s 0 pulse(0 {vdd} {tp/2} {tedge} {tedge} {tp/2-tnov-tedge} {tp})
 rph2 ph2s ph2 50
 
-* Input: zero for ten periods while the CM loop settles, then +200, -200, +200, -200 mV a period each
-vinp inps 0 pwl(0 0.9 {tin} 0.9 {tin+tedge} 1.0 {tin+tp} 1.0 {tin+tp+tedge} 0.8
-+ {tin+2*tp} 0.8 {tin+2*tp+tedge} 1.0 {tin+3*tp} 1.0 {tin+3*tp+tedge} 0.8)
+* Input: zero for twenty periods while the CM loop settles, then one phase each of
+* 0, +200, 0, -200, 0, 0, +200, 0, -200 mV, so that channel 2 and then channel 1
+* take +-200 mV right after a zero sample on the shared amplifier input
+vinp inps 0 pwl(0 0.9 {tin+1*th+tch} 0.9 {tin+1*th+tch+2*tedge} 1.0
++ {tin+2*th+tch} 1.0 {tin+2*th+tch+2*tedge} 0.9 {tin+3*th+tch} 0.9 {tin+3*th+tch+2*tedge} 0.8
++ {tin+4*th+tch} 0.8 {tin+4*th+tch+2*tedge} 0.9 {tin+6*th+tch} 0.9 {tin+6*th+tch+2*tedge} 1.0
++ {tin+7*th+tch} 1.0 {tin+7*th+tch+2*tedge} 0.9 {tin+8*th+tch} 0.9 {tin+8*th+tch+2*tedge} 0.8
++ {tin+9*th+tch} 0.8 {tin+9*th+tch+2*tedge} 0.9)
 rinp inps inp 200
-vinn inns 0 pwl(0 0.9 {tin} 0.9 {tin+tedge} 0.8 {tin+tp} 0.8 {tin+tp+tedge} 1.0
-+ {tin+2*tp} 1.0 {tin+2*tp+tedge} 0.8 {tin+3*tp} 0.8 {tin+3*tp+tedge} 1.0)
+vinn inns 0 pwl(0 0.9 {tin+1*th+tch} 0.9 {tin+1*th+tch+2*tedge} 0.8
++ {tin+2*th+tch} 0.8 {tin+2*th+tch+2*tedge} 0.9 {tin+3*th+tch} 0.9 {tin+3*th+tch+2*tedge} 1.0
++ {tin+4*th+tch} 1.0 {tin+4*th+tch+2*tedge} 0.9 {tin+6*th+tch} 0.9 {tin+6*th+tch+2*tedge} 0.8
++ {tin+7*th+tch} 0.8 {tin+7*th+tch+2*tedge} 0.9 {tin+8*th+tch} 0.9 {tin+8*th+tch+2*tedge} 1.0
++ {tin+9*th+tch} 1.0 {tin+9*th+tch+2*tedge} 0.9)
 rinn inns inn 200
 
 * Code 16 and idle calibration controls from kit tie cells
@@ -41,12 +49,12 @@ xcore vdd vss ainp ainn outp outn vcm vbcm vbp vbpc vbn iref p1 p2 hi lo lo lo l
 + dp dp dn dn vctl vctl wg_core
 cl1 outp vss 500f
 cl2 outn vss 500f
-.ic v(vctl)=0.64
+.ic v(vctl)=0.66
 
 .control
 set num_threads=1
 save outp outn
-tran 0.1n 290n
+tran 0.1n 500n
 
 * Waveform for the measurement
 let vod = v(outp) - v(outn)
@@ -55,15 +63,21 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vod vocm
 
-* Channel 1 amplifies in ph2 of the period it sampled, channel 2 in the next ph1
-echo "sample 219.3e-9 1 0.2" > schedule.txt
-echo "sample 229.3e-9 2 0.2" >> schedule.txt
-echo "sample 239.3e-9 1 -0.2" >> schedule.txt
-echo "sample 249.3e-9 2 -0.2" >> schedule.txt
-echo "sample 259.3e-9 1 0.2" >> schedule.txt
-echo "sample 269.3e-9 2 0.2" >> schedule.txt
-echo "sample 279.3e-9 1 -0.2" >> schedule.txt
-echo "sample 289.3e-9 2 -0.2" >> schedule.txt
+* Channel 1 tracks in even phases and amplifies in the next one; sample 100 ps before it ends
+echo "" > schedule.txt
+compose levels values 0 0.2 0 (-0.2) 0 0 0.2 0 (-0.2)
+let n = 0
+while n < 9
+  let tout = 400e-9 + n*10e-9 + 19.3e-9
+  let channel = 1 + n - 2*floor(n/2)
+  let vin = levels[n]
+  echo "sample $&tout $&channel $&vin" >> schedule.txt
+  if abs(vin) > 0.1
+    let vprev = levels[n-1]
+    echo "pair $&tout $&channel $&vin $&vprev" >> schedule.txt
+  end
+  let n = n + 1
+end
 
 * Run time of this run, for the CPU budget
 rusage totalcputime

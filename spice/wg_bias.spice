@@ -35,15 +35,34 @@ xmcr vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.
 xcbcm vbcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
 * vbcm is sampled by CF2 each phase, so it is decoupled
 
-* Amplifier input common mode: 10 uA through a replica of Min onto R
-xmvr1 vr1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmvr1c vcmi vbpc vr1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmvr vcmi vcmi vsr vsr sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
-* Min's current density, bulk on source as in the core
-xrvs vsr vss vss sky130_fd_pr__res_high_po w=0.35 l=38
-* about 38 kOhm puts S near 0.48 V, between the Vds needs of Min and I2
+* Amplifier input common mode reference: 20 uA through a replica of Min onto R
+xmvr1 vr1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmvr1c vref vbpc vr1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmvr vref vref vsr vsr sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
+* Min's current density and length, bulk on source as in the core
+xrvs vsr vss vss sky130_fd_pr__res_high_po w=0.35 l=23
+* about 24 kOhm puts S at 0.45 to 0.54 V over the corners, high enough for the
+* tail cascode at ff and low enough to leave Min its Vds at ss_cold
+xcvr vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
+* small, so the reference settles within about 100 ns of power-up
+
+* vcmi buffer: symmetric OTA in unity gain, its output node carries the hold capacitor
+* Both sides are mirrored twice to the output, so the output current balances
+* exactly when vcmi equals vref, and the output sources and sinks alike.
+xmvt vt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail 40 uA, two vbn units
+xmva va vref vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmvb vb vcmi vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmvla va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmvlb vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* wide and short, so the loads leave the pair its Vds at ss_cold and their gate pole stays high
+xmvo vcmi va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmvm vm vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmvmd vm vm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmvs vcmi vm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* signs: vcmi up -> vb side up, va side down -> source down, sink up -> vcmi down
 xcvc vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
-* about 1.8 pF holds vcmi against the top-plate precharge kicks
+* about 1.8 pF takes the top-plate precharge kicks
 
 * Decoupling of the bias lines
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
