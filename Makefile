@@ -7,6 +7,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 include mk/logic.mk
+include mk/layout.mk
 include mk/records.mk
 
 # Every bench of the configuration, listed or not in a row
@@ -18,7 +19,7 @@ BENCHES := $(filter-out logic,$(shell awk '/^\[\[bench\]\]/ { bench = 1; next } 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: cosim
+build: cosim layout
 
 pytest:
 	$(PYTHON) -m pytest -q tests

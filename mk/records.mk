@@ -2,12 +2,12 @@
 
 RECORDS := build/records
 
-.PHONY: calibration-mismatch calibration-signal
+.PHONY: calibration-mismatch calibration-signal crossings
 
 # Whole circuit with calibration over 20 fixed-seed mismatch samples at ss
 calibration-mismatch: setup build
 	$(SIGNOFF) sim $(CONFIG) main --corner ss --samples 20 --out $(RECORDS)/mismatch_ss
-	PYTHONPATH=python $(PYTHON) -m wgain.records $(RECORDS)/mismatch_ss \
+	PYTHONPATH=python $(PYTHON) -m wgain.records calibration $(RECORDS)/mismatch_ss \
 		"Calibration over 20 mismatch samples at ss" runs/calibration_mismatch_ss.md
 
 # Calibration with -250 mV held on the signal input, at the corners
@@ -16,5 +16,18 @@ calibration-signal: setup build
 		$(SIGNOFF) sim $(CONFIG) main --corner $$corner --at calin=-0.25 \
 			--out $(RECORDS)/signal/$$corner || exit 1; \
 	done
-	PYTHONPATH=python $(PYTHON) -m wgain.records $(RECORDS)/signal \
+	PYTHONPATH=python $(PYTHON) -m wgain.records calibration $(RECORDS)/signal \
 		"Calibration with -250 mV on the signal input" runs/calibration_signal_input.md
+
+# Each block's shortest bench at the crossings of supply, temperature and passives
+CROSSING_BENCHES := cmp core_dc sampler_tb core_startup
+CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+crossings: setup build
+	rm -rf $(RECORDS)/crossings
+	mkdir -p $(RECORDS)/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		$(SIGNOFF) sim benches/crossings/crossings.toml $$bench --corner $$corner \
+			--out $(RECORDS)/crossings/$$bench@$$corner > $(RECORDS)/crossings/$$bench@$$corner.log 2>&1; \
+	done; done
+	PYTHONPATH=python $(PYTHON) -m wgain.records logs $(RECORDS)/crossings \
+		"Block benches at the crossings" runs/crossings.md

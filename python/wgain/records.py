@@ -86,11 +86,39 @@ def write_calibration(root, title, output):
     return 0
 
 
+def write_logs(root, title, output):
+    """Every signoff sim log under root, figures and rows as printed."""
+    logs = sorted(Path(root).glob("*.log"))
+    if not logs:
+        print(f"records: no logs under {root}", file=sys.stderr)
+        return 1
+    lines = [f"# {title}", "",
+             f"Schematic, ngspice, `signoff sim` runs under {root} made by `make crossings`. "
+             "Each section is one block bench at one corner, as signoff printed it.", ""]
+    failed = 0
+    for log in logs:
+        text = log.read_text(errors="replace").strip()
+        printed = [line for line in text.splitlines()
+                   if line.startswith(("row ", log.stem.split("@")[0] + " "))]
+        if not printed or "SIGNOFF ERROR" in text:
+            failed += 1
+            printed = ["failed: " + (text.splitlines()[-1] if text else "empty log")]
+        bench, corner = log.stem.split("@")
+        lines += [f"## {bench} at {corner}", "", "```", *printed, "```", ""]
+        print(f"records: {bench} at {corner}: {len(printed)} lines", flush=True)
+    lines.append(f"{len(logs) - failed} of {len(logs)} runs printed their figures.")
+    Path(output).write_text("\n".join(lines) + "\n")
+    print(f"records: wrote {output}", flush=True)
+    return 0
+
+
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: python3 -m wgain.records RUN_DIR TITLE OUTPUT.md", file=sys.stderr)
+    if len(arguments) != 4 or arguments[0] not in ("calibration", "logs"):
+        print("usage: python3 -m wgain.records calibration|logs RUN_DIR TITLE OUTPUT.md",
+              file=sys.stderr)
         return 2
-    return write_calibration(*arguments)
+    writer = write_calibration if arguments[0] == "calibration" else write_logs
+    return writer(*arguments[1:])
 
 
 if __name__ == "__main__":

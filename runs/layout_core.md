@@ -1,0 +1,75 @@
+# Drawn core
+
+wg_core is drawn by layout/wg_core.tcl, a Magic script that generates every device with the kit's generators, places the devices in rows and wires them with straight metal. Each row has its stubs (met3) going up or down to a channel of met2 tracks that it shares with the next row. The p half of each row is placed left of the centre and the n half, mirrored, right of it, so the two halves are wired alike. A p-side net and its n-side twin share one track where each stays in its own half. Nets with tracks in more than one channel join on met4 columns near the centre, a twin pair on columns mirrored about it. vdd and vss tracks and columns are 1.2 um wide.
+
+| Rows from the bottom | Devices |
+|---|---|
+| Trim segments | Ten snakes of res_high_po_0p35, 2 to 32 legs of about 25 um, bit 4 nearest the centre |
+| Trim gates | The transmission gates (the bit-4 NMOS as two 4 um halves) and the five code inverters |
+| RD and RF | Two rows of 16 res_high_po_2p85 units, 2.85 x 6.48 um, and a dummy at both ends of each row with both ends on vss. The upper row is the lower row turned through 180 degrees with p and n exchanged. The centroids of RD and RF of one side lie within 0.02 unit pitch of each other and 0.07 of the array's centre |
+| Tails | I2 (four 40/2 halves) and its cascode (four 50/2 halves), both ABBA about the centre, with the second-stage sinks, the I2 reference diode, Mcm and its 5 x 5 um capacitor |
+| Followers | Min in its own p-well over deep n-well (n-well ring to vdd, p-well tap to S), the Miller capacitors beside them |
+| I1 | I1 (four 20/2 halves, ABBA), the cascodes and the second stages |
+| CMFB | The sense and refresh gates and the phase inverters |
+| CMFB capacitors | The CF2 capacitors with their control-side switches, CF1, Ch and Chd |
+
+The schematic has its RD and RF units at w = 2.85, l = 6.48, a width the kit draws (868 ohm at tt in the res_high_po_2p85 model, against 866 ohm for the former 2 x 4.2 um unit in the generic model). It has no estimated wire loads, which the extracted netlist replaces. The dummy resistors are shorted, so LVS drops them.
+
+## Run
+
+```
+make layout
+signoff run signoff/wg_core.toml
+```
+
+| Item | Value |
+|---|---|
+| Layout script | layout/wg_core.tcl (sha256 f146a81ad66d...), Magic 8.3.629, build/layout/wg_core.gds |
+| Schematic | spice/wg_core.spice (b489d5ea99a6...) |
+| Bench | benches/core_stab.sp (e5df25fb1c79...), with spice/wg_bias.spice (f0823bc73232...) |
+| Tools | Netgen 1.5.321, KLayout 0.30.8, ngspice-45 on one thread, kit models through signoff |
+| Run time | about 1 s for the script, 8 s for the whole sign-off |
+
+## Results
+
+The sign-off of signoff/wg_core.toml passes: zero errors in the kit's KLayout deck and in Magic's full rules, and the circuits match uniquely (123 devices after merging).
+
+| Figure | Value |
+|---|---|
+| wg_core.area_um2 | 48965 (218 x 234 um drawn) |
+| wg_core.wiring_fF | 1760 |
+| Wiring capacitance on ainp / ainn (fF) | 3.7 / 3.7 |
+| on dp / dn, gp / gn (fF) | 19.3 / 19.4, 8.1 / 8.2 |
+| on sp / sn (fF) | 145 / 139 |
+| on outp / outn (fF) | 109 / 116 |
+| on vctl, iref (fF) | 87, 87 |
+
+The stability bench at code 16, on the extracted core and on the schematic alone (the same schematic, run with an empty layout key in a copy of the configuration under build/):
+
+| Figure | Netlist | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| pm_local (deg), limit at least 45 | extracted | 68.5 | 75.3 | 82.7 | 63.2 |
+| | schematic | 71.9 | 77.5 | 82.2 | 67.3 |
+| Local loop crossover (MHz) | extracted | 155 | 137 | 196 | 190 |
+| | schematic | 200 | 177 | 259 | 247 |
+| Local loop gain at 1 kHz (dB) | extracted | 47.9 | 45.5 | 45.9 | 49.2 |
+| | schematic | 48.7 | 46.2 | 46.5 | 50.0 |
+| pm_cm (deg) | extracted | 104.0 | 93.0 | 90.0 | 123.7 |
+| | schematic | 102.7 | 92.2 | 85.6 | 120.7 |
+
+The wiring on dp, sp and the outputs lowers the local crossover by about a quarter and the phase margin by up to 4 degrees.
+
+## Extracted device models
+
+Magic extracts the resistors as the kit's width-specific models, sky130_fd_pr__res_high_po_2p85 and sky130_fd_pr__res_high_po_0p35, with l only, and netgen matches them with the schematic's generic sky130_fd_pr__res_high_po of the same width. The two models do not give the same resistance. An operating point at tt, 27 C, gave:
+
+| Resistor | Generic model (ohm) | Width-specific model (ohm) |
+|---|---|---|
+| 2 x 4.2 um (the former unit) | 865.7 | |
+| 2.85 x 6.48 um | 863.5 | 868.0 |
+| 0.35 x 48.8 um (bit 4) | 48.37 k | 54.53 k |
+| 0.35 x 795 um (bit 0) | 773.4 k | 879.2 k |
+
+The trim segments are therefore about 13% higher in the extracted core than in the schematic, which, from the resistances above, moves the gain at code 16 up by about 0.9% and shrinks the trim range by about 12%. A schematic that names sky130_fd_pr__res_high_po_0p35, with each length cut to about 0.88 of its present value and the snakes redrawn to match, would simulate alike drawn and undrawn. Netgen matches that name too.
+
+The p-well of Min over its deep n-well is extracted as a capacitance from S to vdd (Magic's overlap rule of 0.12 fF/um2 of p-well), not as a diode. With the wiring near vdd, sp and sn see 14.2 and 16.3 fF to vdd.
