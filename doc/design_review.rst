@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, which worked concrete cases through it and kept only faults shown with a failing case. The last row comes from a second reading of the plan. The table keeps each finding, its severity, the fix that the design now carries, and the test or run that covers it. Rows marked *planned* have no test yet and stand in ``signoff/pending``.
+The findings R1 to R10 come from the design review of the plan, which worked concrete cases through it and kept only faults shown with a failing case. S1 comes from a second reading of the plan. L1 to L7 come from the review of the first whole circuit, whose waveforms and netlists were read at every corner after a CI run. The table keeps each finding, its severity, the fix that the design now carries, and the test or run that covers it. Rows marked *planned* have no test yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +62,41 @@ The findings below come from the design review of the plan, which worked concret
      - Moderate
      - Allocations summed linearly; the signal transmission gate sized at ss_cold.
      - thd at every corner; the sampler alone at ss_cold, recorded in ``runs/sampler_ss_cold.md``. That run shows the rule is not enough: the gate meets 37 ohm (31.6 ohm of swing) but the sampler alone reads about -47 dB at ss_cold (schematic, recorded run) against its -52 dB allocation, because the gate's signal-dependent channel and junction charge flows through its Ron. A bootstrapped gate is the usual fix; it stands in ``signoff/pending``.
+   * - L1
+     - At ss_cold the StrongARM took 1.2 to 3.1 ns to resolve, but the residue switches opened and the latch inputs were reset about 0.35 ns after clkc, and a kick whose sign follows the compare level reached the latch first. Three of ten decisions in main at ss_cold were wrong, all towards "gain high".
+     - Serious
+     - The front end now samples the residue at the end of ph2 (latch-side plates held during ph2 and released on p2e's fall, residue switches opened two gate stages later), takes the DC compare level during ph1, and fires the latch about 3 ns into ph1, so most of ph1 is left to resolve. The preamplifier has an lvt pair and resistor loads, so its output sits at 1.28 to 1.54 V and gives the latch overdrive at 1.62 V and -40 C.
+     - The ``cmp`` bench in CI at every corner (rows ``comparator_decisions``, 12 decisions 1 mV either side of both compare levels, and ``comparator_resolve``, a third of the window less the worst resolve time). The crossings are recorded in ``runs/crossings.md``; the block records in ``runs/comparator_cmp.md``.
+   * - L2
+     - At ss_cold the output common mode overshot to 1.23 V after power-up and was still 1.03 V at the first trial; vcmi was still rising at 1.3 us, and the first search locked high.
+     - Serious
+     - The logic waits 24 clock periods after start before its first trial (start may come right after reset); vcmi comes from a unity-gain OTA in ``wg_bias``; the CMFB refresh switches are lvt and part of the hold capacitor returns to vdd, so the control node rises with the supply. Main, thd and settle raise start 20 ns after reset falls.
+     - ``runs/core_startup.md`` (vocm within 5 mV 420 ns after the ramp at ss_cold, vcmi within 110 ns); the logic bench checks the wait (cal_sel on the 29th edge after reset, a reset inside the wait restarts it); the gain-drift rows below.
+   * - L3
+     - The gain moved with the operating point: 1.1% for 56 mV of vcmi at ss_cold, and 0.6% in 1 us of a constant input, because the tail's output conductance and the input common mode set part of it.
+     - Serious
+     - The tail I2 is cascoded (lvt cascode on vbn), the follower is longer (12/1), and vcmi is held by the OTA.
+     - Project rows ``gain_drift_main``, ``gain_drift_thd`` and ``gain_drift_settle``: each channel's +-200 mV pair after a zero sample, taken soon after done and again at the end of each whole-circuit record, must agree within 0.2% at every corner. The gain against +-25 mV of input common mode is recorded in ``runs/core_dc.md``.
+   * - L4
+     - Both channels sampled the calibration level, so the charge-sharing loss Cp/(Cs+Cp) never showed in calibration, and the gain for unrelated samples was 1 to 1.6% lower than calibrated; the gain at bin 29 read 1.85 at tt against 1.98 at the calibration level.
+     - Serious
+     - Channel 2 takes vcm on its calibration pins, so it samples zero during calibration and each calibration sample follows a zero sample. The gain rows take +-200 mV samples that follow a 0 V sample, and the main staircase visits each level after the opposite full-scale level. The signal switch is a bootstrapped nfet, the top plates are shorted while tracking, and the amplify switches are a single small PMOS.
+     - ``main.gain`` (pairs after a zero sample), ``thd.gain_bin29`` beside ``thd.gain_level`` at every corner, the project row ``memory`` (``settle.memory_mv`` at most 10 mV for a 1 V step) at every corner; ``runs/sampler_channel.md``.
+   * - L5
+     - settle.memory_mv took its reference 200 ns before the held sample, while the output still drifted, and read 30 to 46 mV.
+     - Moderate
+     - The memory is now the same channel and input held after an opposite-sign and after a same-sign predecessor, two periods apart, after calibration.
+     - ``settle.memory_mv`` and the row ``memory``; the measurement's tests in ``tests/test_settle.py``.
+   * - L6
+     - At code 16 the untrimmed gain read a mean of 1.936 at ss and 2.025 at ss_cold, 2 of 40 samples below 1.91.
+     - Moderate
+     - The weak vcmi source (about 40 kOhm, kicked to 1.30 V at ss and 1.07 V at ss_cold) and the tail's conductance set the temperature coefficient; both are fixed as under L3. I1 (40/2) and the resistor units (wider) are sized for matching.
+     - ``gain_untrimmed`` (untrim, 20 samples at ss and ss_cold); ``runs/core_untrim.md``.
+   * - L7
+     - A waveform file whose last row is cut inside a number, and a THD schedule whose second half is one period late, both gave confident figures.
+     - Moderate
+     - The wave reader refuses a file that does not end with a newline and a last row whose numbers have fewer digits than the first row's; the THD measurement refuses a record whose samples are not evenly spaced.
+     - ``tests/test_gain.py`` (cut_last_row, cut_last_number), ``tests/test_settle.py`` and ``tests/test_thd.py`` (cut_last_row, second_half_late).
    * - S1
      - Comparator offset had no place in the trim-range budget. A part with an untrimmed gain of 2.09, 6 mV of output offset and 15 mV of comparator offset needs about code 27, but one search clips at 31 and the other ends at 14, and the average misses 2 +-1.5%.
      - Serious
