@@ -70,40 +70,61 @@ xpbiasswitch bias_r en bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 xpbiasdiode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Preamplifier
-* The input pair sets the offset. It is lvt, whose models carry no voff
-* mismatch, because the regular-Vt pair in moderate inversion gave 4.7 mV
-* sigma at the residue against 3.6 mV (10 samples each at tt). It has 16 um^2
-* a side, about as much gate capacitance as the 100 fF front end can drive.
-* The loads are wide res_high_po for matching. The outputs sit near vdd, where
-* the latch pair has overdrive at every corner.
-xpin1a pre_n in_p pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpin1b pre_n in_p pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpin2a pre_p in_n pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpin2b pre_p in_n pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpload1 vdd pre_n vss sky130_fd_pr__res_high_po w=1 l=140
-xpload2 vdd pre_p vss sky130_fd_pr__res_high_po w=1 l=140
+* Its offset is stored on the coupling capacitors below, so the pair is sized
+* for gain and a light load on the front end rather than for matching. The
+* far plates' switching at the start of ph1 drives the pair to its limit
+* (over 100 mV between in_p and in_n at ff), and the short loads (about
+* 25 kohm at 20 uA a side) bring the outputs back before clkc.
+xpin1a pre_n in_p pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpin1b pre_n in_p pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpin2a pre_p in_n pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpin2b pre_p in_n pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpload1 vdd pre_n vss sky130_fd_pr__res_high_po w=1 l=87
+xpload2 vdd pre_p vss sky130_fd_pr__res_high_po w=1 l=87
 xptail1 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptail2 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail3 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail4 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Output offset storage
+* While the front end is held in ph2 the preamplifier's inputs are equal, and
+* the latch side of these capacitors is held at vdd, so they store the
+* preamplifier's amplified offset. The latch then sees only the change of the
+* preamplifier's outputs since the end of ph2. The hold opens one stage after
+* the front end's hold and one stage before the residue switches. Held at
+* cmp_p instead, the latch made wrong decisions at ss, -40 C and 1.62 V.
+xccp lat_p pre_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xccn lat_n pre_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xlatinv reset_on lat_hold_b vdd vss wg_comparator_inv wn=1 wp=2
+xlathp lat_p lat_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xlathn lat_n lat_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Short the preamplifier outputs while the far plates settle in ph1
-* The latch side steps when the level switches close, by hundreds of
-* millivolts away from null. The short keeps that step out of the
-* preamplifier's outputs, so they start from balance once the input has
-* settled.
-xeqdel1 p1 eq_del vdd vss wg_comparator_inv wn=0.5 wp=1 l=1
-xeqdel2 eq_del eq_b vdd vss wg_comparator_inv wn=0.5 wp=1 l=1
-xeq pre_p eq_b pre_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The short starts only once the offset is stored, and ends well before clkc,
+* so the outputs have several time constants to return to the stored offset.
+xeqdel1 p1 eq_del1 vdd vss wg_comparator_inv wn=0.5 wp=1 l=1
+xeqdel2 eq_del1 eq_del2 vdd vss wg_comparator_inv wn=0.5 wp=1 l=1
+xeqdel3 eq_del2 eq_wait vdd vss wg_comparator_inv wn=1 wp=2
+xeqdec lat_hold_b eq_wait eq_b vdd vss wg_comparator_nand2
+xeq pre_p eq_b pre_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * StrongARM latch
-* Cross-coupled pair on lvt devices, which regenerate fast enough at ss,
-* -40 C and 1.62 V.
+* The cross-coupled NMOS pair is lvt for regeneration at ss, -40 C and 1.62 V.
+* Its mismatch is the largest part of the offset left after the storage,
+* because the input pair works at a large overdrive. 10 mV on one device
+* moved the threshold at the residue by 1.4 mV at 2/0.15 um and by 1.85 mV at
+* 6/0.3 um, which still halves its part through the area. A longer pair
+* (3/0.6 um) did worse over mismatch. The third input finger a side raises
+* the input pair's gm against it.
 xtail tail clkc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin1a drain_p pre_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin1b drain_p pre_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin2a drain_n pre_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin2b drain_n pre_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrossnp out_p out_n drain_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrossnn out_n out_p drain_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1a drain_p lat_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1b drain_p lat_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1c drain_p lat_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2a drain_n lat_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2b drain_n lat_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2c drain_n lat_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrossnp out_p out_n drain_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcrossnn out_n out_p drain_n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcrosspp out_p out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcrosspn out_n out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -129,6 +150,8 @@ cw3 far_p vss 2f
 cw4 far_n vss 2f
 cw5 pre_p vss 1f
 cw6 pre_n vss 1f
+cw7 lat_p vss 1f
+cw8 lat_n vss 1f
 .ends wg_comparator
 
 * Front-end switch, equal Ron at 0.7 V and 1.1 V at tt

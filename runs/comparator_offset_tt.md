@@ -34,3 +34,5 @@ With the lvt pair the offset sigma is about 3.6 mV at the residue, so 3 sigma is
 ## Not run
 
 Ten samples give sigma to about 25%. The offset was not run at the other corners, and the contributions of the preamplifier pair, its loads and the latch were not separated.
+
+The comparator has since gained an output offset storage, and its offset over mismatch is in the record of the comparator offset with output offset storage.
