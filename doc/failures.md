@@ -40,3 +40,15 @@ The first sampler bench changed its input at channel 2's sample instant, and its
 
 ## Main record sources
 ngspice cannot call a function inside a branch of a conditional in a B-source (`no such function` at the source line), so the main and thd decks select the parts of their input sequence with products of comparisons.
+
+## Comparator decisions disturbed at ss_cold
+In the first whole circuit the StrongARM needed 1.2 to 3.1 ns to resolve at ss_cold while its inputs were disturbed 0.35 ns after clkc, and 3 of 10 decisions in main were wrong. The front end now samples the residue at the end of ph2 and the latch fires in ph1 (design review L1). Three slips on the way: the preamplifier overloaded on the latch-side step and recovered too slowly, so its outputs are now shorted until the far plates settle; the residue switches first opened on p2 and the far plates followed the other channel, so they now open on p2e two stages after the hold release; and the hold and residue switches were one gate stage apart (52 ps at ff), so the hold is now driven straight from p2e (cmp bench, schematic, runs/comparator_cmp.md).
+
+## Comparator offset too large for the trim range
+With the new front end the offset at the residue read 3.6 mV sigma over 10 fixed-seed samples at tt, because the front end's division halves the signal at the latch side. The preamplifier's offset is now stored on coupling capacitors during ph2, and the latch's cross-coupled pair is wider, which gives 1.88 mV sigma at tt and 2.55 mV at ss_cold (runs/comparator_offset.md). A first try of the storage without the preamplifier short gave 6 of 12 wrong decisions at tt, because the far-plate transient drove the preamplifier to its limit.
+
+## Output common mode pumped by the CMFB at ss_cold
+In main at ss_cold the output common mode climbed from 0.90 V before calibration to 1.01 V over the full-scale staircase. The CMFB's NMOS switches at the control node were regular devices, which at ss_cold and 1.62 V barely conducted against their body-raised threshold, so the CF2 bottom plates floated and each full-scale residue pumped charge off the control node. They are now nfet_01v8_lvt.
+
+## Slow tail on every step from the tail cascode
+In main at ss the output overshot to 436 mV and was still falling by 3 to 8 mV/ns at the end of the amplify phase (390 mV), so calibration (which samples at p2e's fall) and the gain row disagreed by 2.3%. The cascode of the tail (100/2 um) put its Cgs on the node between the tail devices, and that node's slow time constant carried current out of S after every step. The cascode is now 50/1 um and the Miller capacitor about 130 fF.
