@@ -7,7 +7,7 @@ set sizes {
     m1c   {pfet_01v8      20    0.5   2  1}
     min   {nfet_01v8_lvt  12    1     2  1}
     m2    {nfet_01v8      80    2     8  2}
-    m2c   {nfet_01v8_lvt  100   2     10 2}
+    m2c   {nfet_01v8_lvt  50    1     10 2}
     mp2   {pfet_01v8_lvt  72    0.35  8  1}
     mn3   {nfet_01v8      30    0.5   3  1}
     m2r   {nfet_01v8      16    2     2  1}
@@ -16,7 +16,7 @@ set sizes {
     invp  {pfet_01v8      1.68  0.15  1  1}
     swn   {nfet_01v8_lvt  0.84  0.15  1  1}
     swp   {pfet_01v8_lvt  1.68  0.35  1  1}
-    nsw   {nfet_01v8      0.42  0.15  1  1}
+    nsw   {nfet_01v8_lvt  0.84  0.15  1  1}
     tgn8  {nfet_01v8_lvt  8     0.15  2  2}
     tgp8  {pfet_01v8_lvt  8     0.35  2  1}
     tgn4  {nfet_01v8_lvt  4     0.15  1  1}
@@ -42,7 +42,7 @@ set trims {
 
 # MIM capacitors: w l
 set caps {
-    cc   {7 7}
+    cc   {8 8}
     cn2g {5 5}
     cf1  {4.9 4.9}
     ch   {16.5 16.5}

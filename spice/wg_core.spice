@@ -24,17 +24,21 @@ xminp dp ainp sp sp sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.5
 
 * half p: tail I2 from the shared reference, cascoded
 xm2p tp iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm2cp sp vbn tp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
+xm2cp sp vbn tp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * Any conductance at S adds to 1/RD and sets gain, so the tail is cascoded. The
 * cascode gate shares vbn, which leaves the tail device about 0.2 V of Vds.
+* Keep the cascode short. From S it looks like its ro in series with tp's
+* capacitance, which draws current from RF until tp settles. At 100/2 that
+* tail lasted about 1.4 ns at ss and left 3 to 5 mV at the end of ph2.
 
 * half p: class-A second stage
 xmp2p outp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 * lvt and wide for a low Vsg, so D leaves Min its Vds at ss_cold and 1.62 V
 xmn3p outp vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 15 bias units, about 380 uA, sinks the 0.5 pF load and the RF current
-xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
-* Cc about 100 fF, sets the loop crossover with RF
+xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
+* Cc about 130 fF. At 100 fF the closed-loop step overshot by about 5% at ss,
+* although the loop gain shows over 75 deg of margin.
 
 * half n: follower and fixed current I1
 xm1n dcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -43,12 +47,12 @@ xminn dn ainn sn sn sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.5
 
 * half n: tail I2, cascoded
 xm2n tn iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm2cn sn vbn tn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
+xm2cn sn vbn tn vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * half n: class-A second stage
 xmp2n outn gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmn3n outn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
+xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
 
 * RD, seven units each side to the common node
 * RF carries about 0.4 V of DC drop, so its mismatch is an output offset, and the
@@ -182,7 +186,11 @@ xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends wg_core_sw
 
-* CMFB NMOS switch at the control level, about 0.55 V
+* CMFB NMOS switch at the control level, 0.6 to 0.7 V
+* lvt, because a regular device there sees about 0.9 V of gate drive against a
+* body-raised threshold at ss_cold and 1.62 V. It left the CF2 bottom plates
+* floating, and each full-scale residue pumped charge off vctl, so the output
+* common mode climbed by about 15 mV per large step.
 .subckt wg_core_nsw a en b vss
-xn a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends wg_core_nsw
