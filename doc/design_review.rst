@@ -31,22 +31,22 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - The first decision of each search judged a stale sample.
      - Serious
      - The select and the polarity change one period ahead of each search, and one decision is discarded after start and after the swap.
-     - The logic bench (cycle-accurate sample-then-amplify, a -250 mV or +250 mV signal input unlike the calibration input, ideal codes 4, 16 and 28). The whole-circuit run started with -250 mV on the signal input is *planned*.
+     - The logic bench (cycle-accurate sample-then-amplify, a -250 mV or +250 mV signal input unlike the calibration input, ideal codes 4, 16 and 28), and the whole circuit calibrated with -250 mV held on the signal input (``make calibration-signal``, recorded in ``runs/calibration_signal_input.md`` where it has been run).
    * - R5
      - A four-input StrongARM turned output common mode into gain error and kept its offset.
      - Serious
      - A two-input StrongARM behind a switched-capacitor front end on matched MIM units.
-     - The comparator common-mode sweep from 0.85 to 0.95 V at tt, recorded in ``runs/comparator_cm_tt.md``. The other corners and the model's calibration yield are *planned*.
+     - The comparator common-mode sweep from 0.85 to 0.95 V at tt and ss_cold (``cmp_cm`` bench, ``runs/comparator_cm_tt.md`` and ``runs/comparator_cm_ss_cold.md``), and the comparator's offset over 10 fixed-seed samples at tt and ss_cold (``runs/comparator_offset.md``). The model's calibration yield is *planned*.
    * - R6
      - Settling measured against a held level counted the no-reset memory Cp/(Cs+Cp).
      - Serious
      - The settle bench takes the error against the same sample held ten times longer and reports the memory term apart.
-     - settle.err_mv and settle.memory_mv at ss and ss_cold. In the CI run (schematic) the error reads 1.2 mV (ss) and 0.14 mV (ss_cold), but the memory term reads 30 to 32 mV against its 10 mV budget, which stands in ``signoff/pending``.
+     - settle.err_mv at ss and ss_cold (the locked row settling), and settle.memory_mv at every corner (the project row memory, see L5).
    * - R7
      - Amplifier output offset could push one polarity's search off the end of the trim.
      - Serious
      - I1 and I2 sized for matching; offset budget 6 mV at 3 sigma.
-     - *Planned*: calibration over 20 mismatch samples at ss and the model's calibration yield. The first-cut tail devices (40/2) are not yet sized to that budget.
+     - Calibration over 20 mismatch samples at ss (``make calibration-mismatch``, recorded in ``runs/calibration_mismatch_ss.md`` where it has been run); the model's calibration yield is *planned*. The output offset is larger than its budget (see S1).
    * - R8
      - Uneven conductance-trim steps and a quantization budget of +-0.2%.
      - Moderate
@@ -61,7 +61,7 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - The THD budget closed only in quadrature, and the signal switch was undersized.
      - Moderate
      - Allocations summed linearly; the signal transmission gate sized at ss_cold.
-     - thd at every corner; the sampler alone at ss_cold, recorded in ``runs/sampler_ss_cold.md``. That run shows the rule is not enough: the gate meets 37 ohm (31.6 ohm of swing) but the sampler alone reads about -47 dB at ss_cold (schematic, recorded run) against its -52 dB allocation, because the gate's signal-dependent channel and junction charge flows through its Ron. A bootstrapped gate is the usual fix; it stands in ``signoff/pending``.
+     - thd at every corner; the sampler alone (``sampler_tb`` bench, ``runs/sampler_tb.md``). The transmission gate met 37 ohm but left the sampler alone at about -47 dB at ss_cold, so the signal switch is now a bootstrapped nfet_01v8_lvt, whose Ron moves by at most 0.6 ohm over the input range; the sampler alone reads -72.4 dB at ss_cold and -69.4 dB at tt (schematic, recorded run).
    * - L1
      - At ss_cold the StrongARM took 1.2 to 3.1 ns to resolve, but the residue switches opened and the latch inputs were reset about 0.35 ns after clkc, and a kick whose sign follows the compare level reached the latch first. Three of ten decisions in main at ss_cold were wrong, all towards "gain high".
      - Serious
@@ -100,5 +100,5 @@ The findings R1 to R10 come from the design review of the plan, which worked con
    * - S1
      - Comparator offset had no place in the trim-range budget. A part with an untrimmed gain of 2.09, 6 mV of output offset and 15 mV of comparator offset needs about code 27, but one search clips at 31 and the other ends at 14, and the average misses 2 +-1.5%.
      - Serious
-     - No fix yet. The case is kept in the logic bench as a listed miss (it ends at code 23 against 27 in the logic bench of the CI run, an RTL simulation).
-     - The logic bench, as a listed miss; the limit on combined comparator and output offset is *planned* and stands in ``signoff/pending``.
+     - The design is held to a combined offset, output plus comparator referred to the residue, of at most 6 mV at 3 sigma (4 codes of 1.56 mV at 400 mV), with the untrimmed gain within 2 +-3% (8 codes) of code 16, so that each search stays inside codes 1 to 30. The comparator now stores its preamplifier's offset and reads 1.88 mV sigma at tt and 2.55 mV at ss_cold (``runs/comparator_offset.md``), but the core's output offset reads 4.7 to 4.9 mV sigma (``runs/core_dc.md``), so the bound is not met and stands in ``signoff/pending``.
+     - The logic bench keeps the case as a listed miss; calibration over mismatch at ss shows how often a search reaches code 0 or 31.

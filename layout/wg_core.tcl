@@ -42,7 +42,7 @@ set trims {
 
 # MIM capacitors: w l
 set caps {
-    cc   {8 8}
+    cc   {9 9}
     cn2g {5 5}
     cf1  {4.9 4.9}
     ch   {16.5 16.5}

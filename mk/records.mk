@@ -1,12 +1,13 @@
 # Records made outside CI, each written to runs/
 
 RECORDS := build/records
+JOBS ?= 4
 
 .PHONY: calibration-mismatch calibration-signal crossings
 
 # Whole circuit with calibration over 20 fixed-seed mismatch samples at ss
 calibration-mismatch: setup build
-	$(SIGNOFF) sim $(CONFIG) main --corner ss --samples 20 --out $(RECORDS)/mismatch_ss
+	$(SIGNOFF) sim $(CONFIG) main --corner ss --samples 20 -j $(JOBS) --out $(RECORDS)/mismatch_ss
 	PYTHONPATH=python $(PYTHON) -m wgain.records calibration $(RECORDS)/mismatch_ss \
 		"Calibration over 20 mismatch samples at ss" runs/calibration_mismatch_ss.md
 
@@ -23,9 +24,9 @@ calibration-signal: setup build
 CROSSING_BENCHES := cmp core_dc sampler_tb core_startup
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 crossings: setup build
-	rm -rf $(RECORDS)/crossings
 	mkdir -p $(RECORDS)/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		rm -rf $(RECORDS)/crossings/$$bench@$$corner; \
 		$(SIGNOFF) sim benches/crossings/crossings.toml $$bench --corner $$corner \
 			--out $(RECORDS)/crossings/$$bench@$$corner > $(RECORDS)/crossings/$$bench@$$corner.log 2>&1; \
 	done; done

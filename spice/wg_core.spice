@@ -36,9 +36,12 @@ xmp2p outp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 ad=20.88 as=20.88 
 * lvt and wide for a low Vsg, so D leaves Min its Vds at ss_cold and 1.62 V
 xmn3p outp vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 15 bias units, about 380 uA, sinks the 0.5 pF load and the RF current
-xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
-* Cc about 130 fF. At 100 fF the closed-loop step overshot by about 5% at ss,
-* although the loop gain shows over 75 deg of margin.
+xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=9 l=9 mult=1
+* Cc about 165 fF. At 100 fF the closed-loop step overshot by about 5% at ss,
+* although the loop gain shows over 75 deg of margin. The drawn core adds
+* about 300 fF on the internal nodes of the RF and RD array, much of it
+* coupling between p and n and between RF and RD units, and at 130 fF it
+* overshot by 8% at ss with a tail of several ns.
 
 * half n: follower and fixed current I1
 xm1n dcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -52,7 +55,7 @@ xm2cn sn vbn tn vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.
 * half n: class-A second stage
 xmp2n outn gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmn3n outn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
+xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 mult=1
 
 * RD, seven units each side to the common node
 * RF carries about 0.4 V of DC drop, so its mismatch is an output offset, and the

@@ -62,7 +62,8 @@ def write_calibration(root, title, output):
         print(f"records: no main runs under {root}/spec", file=sys.stderr)
         return 1
     lines = [f"# {title}", "",
-             f"Schematic, ngspice, runs under {root} made by `make` (see the Makefile's records targets). "
+             f"ngspice through `signoff sim`, runs under {root} made by `make` (see mk/records.mk). "
+             "Every block is simulated as its schematic except wg_core, which is extracted from its layout. "
              "Every run is listed, failures too. Gains are each channel's +-200 mV pairs after a zero "
              "sample, at the start and the end of the record.", "",
              "| Run | Code A | Code B | Final code | Done, ns | Gains | Drift, % | Verdict |",
@@ -93,8 +94,10 @@ def write_logs(root, title, output):
         print(f"records: no logs under {root}", file=sys.stderr)
         return 1
     lines = [f"# {title}", "",
-             f"Schematic, ngspice, `signoff sim` runs under {root} made by `make crossings`. "
-             "Each section is one block bench at one corner, as signoff printed it.", ""]
+             f"ngspice through `signoff sim`, runs under {root} made by `make crossings`. "
+             "Each section is one block bench at one corner, as signoff printed it. Every "
+             "block is simulated as its schematic except wg_core, which is extracted from "
+             "its layout wherever a bench holds it.", ""]
     failed = 0
     for log in logs:
         text = log.read_text(errors="replace").strip()

@@ -14,6 +14,10 @@ wendel-gain is a self-calibrating multiply-by-two residue amplifier in SKY130, f
 
 The amplifier is open loop towards the sampling capacitors and closes only a local loop: an nfet_01v8_lvt follower at fixed current copies each input onto RD, and RF returns the same current from the output, so the differential gain is 1 + RF/RD. RF is a fixed res_high_po section in parallel with five binary-weighted segments, each behind a transmission gate, and a higher code lowers the gain. After reset and a rising start, the search runs once with each polarity of the 200 mV calibration input and the 400 mV compare level, and the final code (code_a + code_b + 1) >> 1 is held with done until reset.
 
+![Layout of wg_core, drawn by layout/wg_core.tcl](doc/layout.png)
+
+The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is 218 by 234 um. RD and RF units sit in one common-centroid array with a dummy at each end of both rows, the halves of the amplifier are mirrored about the centre with the tail and I1 devices in ABBA order, and every whole-circuit bench simulates the core as extracted from this layout (capacitance only).
+
 ## Results
 
 All figures below are from the schematic (no block is drawn yet), simulated in ngspice with the kit's models at the corner named, by `signoff run signoff/wendel_gain.toml` in CI unless another run is named. Rows not yet met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
@@ -39,21 +43,25 @@ Other figures of the same run that are not rows: calibrated code 19 (tt, ff), 21
 
 ## Use
 
-You need the sign-off command `signoff` on the PATH: the project runs its benches and judges every limit through it, and only its last line SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE and d_cosim, Verilator, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and make.
+You need the sign-off command `signoff` on the PATH: the project runs its benches and judges every limit through it, and only its last line SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE and d_cosim, Verilator, Magic and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and make.
 
-Run the main bench at typical, with a short summary of its figures:
-
-```
-make main
-```
-
-Pass the tests (build the cosim library, run pytest, run `signoff run signoff/wendel_gain.toml` on every bench at every corner, and print the pending list):
+Pass the tests (build the cosim library and the core's GDS, run pytest, run `signoff run` on `signoff/wendel_gain.toml` and `signoff/wg_core.toml`, print the ngspice run time of every bench and the pending list):
 
 ```
 make test
 ```
 
-Each bench also runs alone at one corner: `make stab`, `make thd`, `make settle`, `make untrim` (set `CORNER=ss` and so on), and `make logic` runs the calibration-logic testbench.
+Any bench of the models configuration runs alone at one corner, block benches included, with its figures and rows printed:
+
+```
+make main CORNER=ss_cold
+make cmp CORNER=ff
+make core_step CORNER=ss
+```
+
+`make layout` rebuilds `build/layout/wg_core.gds` from `layout/wg_core.tcl`, and `make layout-picture` redraws `doc/layout.png`. `make logic` runs the calibration-logic testbench.
+
+Three records are made outside CI and written to `runs/`, failures too: `make calibration-mismatch` (main with calibration over 20 fixed-seed mismatch samples at ss), `make calibration-signal` (calibration with -250 mV held on the signal input, at every corner) and `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml`).
 
 ## Ports
 
@@ -77,10 +85,12 @@ Each bench also runs alone at one corner: `make stab`, `make thd`, `make settle`
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file: wg_core, wg_sampler, wg_comparator, wg_clkgen, wg_bias, the logic wrapper wg_logic and the top wendel_gain |
+| layout/ | The Magic Tcl script that draws wg_core from the kit's generators, and the script that draws its picture |
 | rtl/ | wg_cal.sv and its d_cosim wrapper |
-| benches/ | ngspice decks main, thd, settle, untrim and stab; block benches under benches/blocks |
-| python/wgain/ | Gain, THD, settling and start-up measurements that the benches' post scripts call |
+| benches/ | ngspice decks main, thd, settle, untrim, stab, cmp and the core-alone core_stab, with the include that the three whole-circuit decks share; block benches under benches/blocks; the crossings configuration |
+| python/wgain/ | Gain, THD, settling and start-up measurements that the benches' post scripts call, run times, and the record writer |
 | tb/logic/ | Self-checking Verilator testbench of the calibration logic |
-| signoff/ | The configuration, the locked limits and the pending list |
-| doc/ | Design review, design failures |
+| signoff/ | The models configuration, the core's analog configuration, the locked limits and the pending list |
+| doc/ | Design review, design failures, the layout picture |
+| tests/ | Tests of the measurements, and the planted faults under tests/faults |
 | runs/ | Records of runs that are not rows |

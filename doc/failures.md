@@ -52,3 +52,6 @@ In main at ss_cold the output common mode climbed from 0.90 V before calibration
 
 ## Slow tail on every step from the tail cascode
 In main at ss the output overshot to 436 mV and was still falling by 3 to 8 mV/ns at the end of the amplify phase (390 mV), so calibration (which samples at p2e's fall) and the gain row disagreed by 2.3%. The cascode of the tail (100/2 um) put its Cgs on the node between the tail devices, and that node's slow time constant carried current out of S after every step. The cascode is now 50/1 um and the Miller capacitor about 130 fF.
+
+## Drawn core slower than its schematic
+The first extraction of the drawn core read 20.9 mV of drift in the last ns before p2e's fall at ss (core_step bench), against 0.29 mV for the schematic, with 8% of overshoot, and in the whole circuit the settling error read 23 mV at ss and calibration ended at code 31. Parasitic capacitors were removed from a copy of the extracted netlist group by group: the 28 internal nodes of the RF and RD array (about 300 fF, two thirds of it coupling between neighbouring units of different chains) account for most of it, and the S-node wiring for the rest; the tail nodes, iref, the bias lines and the CMFB barely matter. The Miller capacitors are now 9 x 9 um (about 165 fF), which brings the drift to 2.35 mV at ss, 1.16 mV at ss_cold, 1.02 mV at ff and 8.69 mV at tt (core_step, extracted, runs/layout_core.md). The real fix is an array with fewer couplings between chains, which is not drawn yet. A wider track pitch in the array's channel made the coupling worse (210 to 246 fF) and was dropped.

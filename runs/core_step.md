@@ -78,3 +78,7 @@ The first-pass core read means of 1.9988 (ss) and 1.9822 (ss_cold). Both means m
 ## Not run or open
 
 The tt and ff step responses are not yet clean enough (2.4 and 1.0 mV of movement in the last nanosecond after a full-scale sample of the other sign). The reduced deck at tt shows the same 1 ns tail, about half of which goes with an ideal tail current, so the tail cascode still adds to it and something else gives the rest. The stab, core_dc and core_startup figures above are single runs without mismatch. The one-sample memory (Cp on the amplifier inputs, dominated by Min's gate) and the output offset were not worked on. The gain's common-mode term is still above 0.2% at ss and ss_cold.
+
+## Drawn core
+
+On the extracted core the same bench read step_drift_mv 20.9 at ss with Cc 8 x 8, because of the capacitance on the internal nodes of the RF and RD array. Cc is now 9 x 9 um. The extracted figures at every corner, and how the cause was found, are in the record of the drawn core (section "Settling of the drawn core"): step_drift_mv 8.69 at tt, 2.35 at ss, 1.16 at ss_cold and 1.02 at ff, with pm_local from 85 to 96 deg. The figures above are for Cc 8 x 8. The schematic alone at Cc 9 x 9 reads 16.1 at ss and 1.82 at tt.

@@ -73,3 +73,52 @@ Magic extracts the resistors as the kit's width-specific models, sky130_fd_pr__r
 The trim segments are therefore about 13% higher in the extracted core than in the schematic, which, from the resistances above, moves the gain at code 16 up by about 0.9% and shrinks the trim range by about 12%. A schematic that names sky130_fd_pr__res_high_po_0p35, with each length cut to about 0.88 of its present value and the snakes redrawn to match, would simulate alike drawn and undrawn. Netgen matches that name too.
 
 The p-well of Min over its deep n-well is extracted as a capacitance from S to vdd (Magic's overlap rule of 0.12 fF/um2 of p-well), not as a diode. With the wiring near vdd, sp and sn see 14.2 and 16.3 fF to vdd.
+
+## Settling of the drawn core
+
+With Cc at 8 x 8 um the drawn core overshot in core_step at ss (peak 544.7 mV for about 504.5 mV settled, step_drift_mv 20.9) where the schematic read 0.29. The cause was found by taking capacitors out of the extracted netlist by net. Each variant is a copy of build/extracted/wg_core.spice under build/layout2/, simulated through a copy of signoff/wendel_gain.toml whose wg_core cell names it with `extracted`, so that the match with the schematic is still checked (`signoff sim build/layout2/wg_VARIANT.toml core_step --corner ss --out build/layout2_VARIANT`).
+
+| Capacitors removed (ss, Cc 8 x 8) | step_drift_mv | Peak, mV |
+|---|---|---|
+| All but vdd to vss (raised to 1 pF to keep half of Magic's total) | 0.64 | 502.4 |
+| tp, tn and iref | 19.9 | 540.9 |
+| sp and sn | 10.1 | 520.1 |
+| outp, outn, dp, dn, gp and gn | 25.1 | 567.8 |
+| CMFB nets (vctl, vcm, vbcm, phases, CF2 plates) | 20.3 | 544.0 |
+| Bias nets (vbn, vbp, vbpc, dcp, dcn, tp, tn, iref, cmg) | 18.3 | 537.0 |
+| Trim segment nodes and code lines | 16.9 | 537.9 |
+| The 28 internal nodes of the RF and RD array | 3.41 | 500.2 |
+| The array's internal nodes, couplings to signal nets only | 7.25 | 506.9 |
+| The array's internal nodes, capacitance to vdd and vss only | 15.7 | 530.0 |
+
+The internal nodes of RF and RD carry about 300 fF, about 10 fF a node, of which about two thirds couples one node to its neighbours in the array (units of RF and RD and of p and n sit side by side). The largest single couplings, 3.7 to 3.9 fF, are between the contact heads of adjacent units in the upper row. The S nodes come next. The tail nodes, the bias lines and the CMFB have little effect.
+
+Two routing changes were drawn in a copy of the script and extracted, but not simulated to the end. A 1.6 um track pitch in the array's channel raised the coupling on the internal nodes from 210 to 246 fF, because the met3 stubs, which run side by side at 0.8 um across the channel, got longer. Ordering that channel's tracks by row (nets of the lower row at the bottom) cut it only to 199 fF, and sp from 136 to 128 fF. Neither was kept.
+
+Cc was then varied in the same extracted netlist (with a schematic copy of the same Cc):
+
+| Cc (um) | step_drift_mv at ss | Peak, mV |
+|---|---|---|
+| 8 x 8 | 20.9 | 544.7 |
+| 8.5 x 8.5 | 9.71 | 516.1 |
+| 9 x 9 | 1.52 | 500.1 |
+| 9.5 x 9.5 | 12.1 | 496.3, still rising at the end |
+
+Cc is now 9 x 9 um (about 165 fF) in both the schematic and the layout table. `make layout` and `signoff run signoff/wg_core.toml --only drc,lvs` pass (zero DRC errors, LVS match, 48965 um2).
+
+| Figure, extracted core | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| step_drift_mv (core_step), Cc 8 x 8 as drawn before | 12.4 | 20.9 | 7.59 | 10.6 |
+| Peak vod, mV (core_step), Cc 8 x 8 | 581.6 | 544.7 | 525.9 | 618.3 |
+| step_drift_mv (core_step), Cc 9 x 9 | 8.69 | 2.35 | 1.16 | 1.02 |
+| Peak vod, mV (core_step), Cc 9 x 9 | 519.7 | 499.7 | 492.5 | 546.2 |
+| Worst level at Cc 9 x 9, vod 1 ns before the end and at the early fall, mV | -507.9, -499.2 (+250 after -250) | -494.0, -496.4 (+250 after -250) | 485.1, 486.2 (-250 after +250) | -500.6, -501.6 (+250 after zero) |
+| pm_local at Cc 9 x 9, deg (stab, at least 45) | 88.2 | 92.2 | 95.9 | 85.0 |
+| Local loop crossover at Cc 9 x 9, MHz (stab) | 198 | 179 | 273 | 240 |
+| pm_cm at Cc 9 x 9, deg (stab) | 104.3 | 93.1 | 77.7 | 126.7 |
+
+Commands for Cc 9 x 9: `signoff sim signoff/wendel_gain.toml core_step --corner CORNER --out build/layout2_ext_CORNER` and `signoff sim signoff/wg_core.toml stab --corner CORNER --out build/layout2_stab_CORNER`, ngspice-45 on one thread, layout/wg_core.tcl 90498f0e3c43..., spice/wg_core.spice b07414aab6a3..., benches/blocks/core_step.sp 452867e54ace.... The other blocks are schematic, as they stood at 05:20 UTC. The Cc 8 x 8 figures at tt, ss_cold and ff come from the extracted netlist of the former drawing (build/extracted/wg_core.spice, written at 04:42 UTC) with a schematic copy at Cc 8 x 8, through build/layout2/wg_cc8.toml. The one at ss is from the earlier run of the same drawing and was not repeated.
+
+At ss the larger Cc removes the overshoot, but the 1 V output step after a sample of the other sign is still rising by 2.3 mV in the last nanosecond (slewing through the larger Cc). At tt the output still overshoots by 4% and falls by about 8 mV/ns at the end, which stab does not show (88 deg). The schematic alone, at Cc 9 x 9, now settles more slowly than the drawn core: step_drift_mv 16.1 at ss (peak 497.9 mV, still rising at the end) and 1.82 at tt (`signoff sim signoff/wendel_gain.toml core_step --schematic --corner CORNER --out build/layout2_sch_CORNER`). The array's coupling speeds the drawn core's step, so Cc 9 x 9 is sized for the drawn core, and a schematic-only run no longer stands for it.
+
+The step_drift_mv of well under 1 mV is not met at any corner, and the fix that remains is in the array itself: fewer and shorter couplings between the internal nodes of RF and RD.

@@ -1,0 +1,61 @@
+# Block benches at the crossings
+
+ngspice through `signoff sim`, runs under build/records/crossings made by `make crossings`. Each section is one block bench at one corner, as signoff printed it. Every block is simulated as its schematic except wg_core, which is extracted from its layout wherever a bench holds it.
+
+## cmp at ff_hot_low
+
+```
+cmp ff_hot_low: supply=1.62, dec_before=4.306e-05..1.62, dec_after=0.00023923..1.6203, t_clkc=2.4344e-08..2.4434e-07, t_split=2.4857e-08..2.4485e-07, kick_release_mv=0.52249, kick_off_mv=0.010903, t_release=4.0348e-08, t_disconnect=4.043e-08, preamp_out_v=1.1999, decisions=12, wrong_decisions=0, resolve_ns=0.51276, resolve_window_ns=6.2058, resolve_margin_ns=1.5558, release_lead_ps=81.55
+row comparator_decisions, met on the schematic: 0 (at most 0) at ff_hot_low
+row comparator_resolve, met on the schematic: 1.555827 ns (at least 0) at ff_hot_low
+```
+
+## cmp at ff_rc_high
+
+```
+cmp ff_rc_high: supply=1.98, dec_before=5.965e-08..1.98, dec_after=-8.6604e-07..1.98, t_clkc=2.2698e-08..2.427e-07, t_split=2.2985e-08..2.43e-07, kick_release_mv=26.795, kick_off_mv=0.0096659, t_release=4.0271e-08, t_disconnect=4.033e-08, preamp_out_v=1.4255, decisions=12, wrong_decisions=0, resolve_ns=0.2976, resolve_window_ns=7.8517, resolve_margin_ns=2.3196, release_lead_ps=59.32
+row comparator_decisions, met on the schematic: 0 (at most 0) at ff_rc_high
+row comparator_resolve, met on the schematic: 2.319647 ns (at least 0) at ff_rc_high
+```
+
+## cmp at ss_cold
+
+```
+cmp ss_cold: supply=1.62, dec_before=1.5347e-09..1.62, dec_after=1.8451e-07..1.62, t_clkc=2.4876e-08..2.4488e-07, t_split=2.539e-08..2.4541e-07, kick_release_mv=0.18702, kick_off_mv=0.012063, t_release=4.0452e-08, t_disconnect=4.0557e-08, preamp_out_v=1.441, decisions=12, wrong_decisions=0, resolve_ns=0.556, resolve_window_ns=5.6744, resolve_margin_ns=1.3355, release_lead_ps=104.66
+row comparator_decisions, met on the schematic: 0 (at most 0) at ss_cold
+row comparator_resolve, met on the schematic: 1.335463 ns (at least 0) at ss_cold
+```
+
+## cmp at ss_rc_low
+
+```
+cmp ss_rc_low: supply=1.62, dec_before=1.1347e-06..1.62, dec_after=1.1953e-06..1.62, t_clkc=2.5201e-08..2.452e-07, t_split=2.5832e-08..2.4582e-07, kick_release_mv=0.10764, kick_off_mv=0.012595, t_release=4.0441e-08, t_disconnect=4.055e-08, preamp_out_v=1.2581, decisions=12, wrong_decisions=0, resolve_ns=0.63123, resolve_window_ns=5.3492, resolve_margin_ns=1.1518, release_lead_ps=109.5
+row comparator_decisions, met on the schematic: 0 (at most 0) at ss_rc_low
+row comparator_resolve, met on the schematic: 1.151837 ns (at least 0) at ss_rc_low
+```
+
+## sampler_tb at ff_hot_low
+
+```
+sampler_tb ff_hot_low: c_sampler_ff=4.2578, ron_current=-8.0446e-05..-7.6779e-05, ron_max=13.024, ron_min=12.431, ron_at_vcm=12.728, ron_swing=0.59375, vdd_level=1.62, ph1_rise=4.055e-08, ph1_fall=5.005e-08, ph2_rise=5.055e-08, ph2_fall=6.005e-08, p1_rise=4.1111e-08, p1_fall=5.0619e-08, p1e_rise=4.1074e-08, p1e_fall=5.0269e-08, p2_rise=5.1112e-08, p2_fall=6.062e-08, p2e_fall=6.0252e-08, p2_fall_before=4.0619e-08, p1_edge=1.3901e-10, reset_open=5.0346e-08, signal_open=5.0724e-08, amp_close=5.1249e-08, vout_read=-0.23675..0.23681, vout_steady=-0.19514, vout_before=-0.19518, vout_after=0.094247, memory_pct=1.1351, attenuation=0.96462, vcmi_start=1.0455 and 6 more
+```
+
+## sampler_tb at ff_rc_high
+
+```
+sampler_tb ff_rc_high: c_sampler_ff=4.0531, ron_current=-0.00017106..-0.00016759, ron_max=5.9668, ron_min=5.8461, ron_at_vcm=5.9076, ron_swing=0.1207, vdd_level=1.98, ph1_rise=4.055e-08, ph1_fall=5.005e-08, ph2_rise=5.055e-08, ph2_fall=6.005e-08, p1_rise=4.0932e-08, p1_fall=5.0434e-08, p1e_rise=4.0907e-08, p1e_fall=5.0211e-08, p2_rise=5.0937e-08, p2_fall=6.0435e-08, p2e_fall=6.0202e-08, p2_fall_before=4.0435e-08, p1_edge=1.0497e-10, reset_open=5.0262e-08, signal_open=5.0505e-08, amp_close=5.1031e-08, vout_read=-0.23997..0.23931, vout_steady=-0.19647, vout_before=-0.19655, vout_after=0.095718, memory_pct=0.85447, attenuation=0.97397, vcmi_start=1.2379 and 6 more
+```
+
+## sampler_tb at ss_cold
+
+```
+sampler_tb ss_cold: c_sampler_ff=4.5664, ron_current=-0.0001115..-0.00010678, ron_max=9.3654, ron_min=8.9688, ron_at_vcm=9.1608, ron_swing=0.39652, vdd_level=1.62, ph1_rise=4.055e-08, ph1_fall=5.005e-08, ph2_rise=5.055e-08, ph2_fall=6.005e-08, p1_rise=4.128e-08, p1_fall=5.0781e-08, p1e_rise=4.1238e-08, p1e_fall=5.0332e-08, p2_rise=5.1286e-08, p2_fall=6.0781e-08, p2e_fall=6.0319e-08, p2_fall_before=4.0782e-08, p1_edge=1.775e-10, reset_open=5.0429e-08, signal_open=5.0928e-08, amp_close=5.1473e-08, vout_read=-0.23846..0.2385, vout_steady=-0.19571, vout_before=-0.19579, vout_after=0.095458, memory_pct=0.81587, attenuation=0.97055, vcmi_start=1.2009 and 6 more
+```
+
+## sampler_tb at ss_rc_low
+
+```
+sampler_tb ss_rc_low: c_sampler_ff=4.5786, ron_current=-6.498e-05..-6.1543e-05, ron_max=16.249, ron_min=15.389, ron_at_vcm=15.81, ron_swing=0.85964, vdd_level=1.62, ph1_rise=4.055e-08, ph1_fall=5.005e-08, ph2_rise=5.055e-08, ph2_fall=6.005e-08, p1_rise=4.1277e-08, p1_fall=5.0788e-08, p1e_rise=4.1238e-08, p1e_fall=5.0329e-08, p2_rise=5.1281e-08, p2_fall=6.0788e-08, p2e_fall=6.0314e-08, p2_fall_before=4.079e-08, p1_edge=1.6597e-10, reset_open=5.0418e-08, signal_open=5.0931e-08, amp_close=5.1456e-08, vout_read=-0.236..0.23611, vout_steady=-0.19452, vout_before=-0.19468, vout_after=0.09409, memory_pct=1.0856, attenuation=0.96203, vcmi_start=1.0719 and 6 more
+```
+
+8 of 8 runs printed their figures.
