@@ -34,6 +34,54 @@ row comparator_decisions, met on the schematic: 0 (at most 0) at ss_rc_low
 row comparator_resolve, met on the schematic: 1.151837 ns (at least 0) at ss_rc_low
 ```
 
+## core_dc at ff_hot_low
+
+```
+core_dc ff_hot_low: gain=2.0803, offset_mv=4.9105e-10, gain_cm_pct=-0.9856, gain_code0=2.2416, gain_code31=1.964, step_below_pct=0.41673, step_above_pct=0.41776, cin_ff=7.2661, vocm=0.89048, vcmi_v=1.0455, vs_v=0.45239, vd_v=1.2193, vctl_v=0.57003, iref_v=0.66577
+```
+
+## core_dc at ff_rc_high
+
+```
+core_dc ff_rc_high: gain=2.0878, offset_mv=2.4833e-09, gain_cm_pct=-0.036614, gain_code0=2.2582, gain_code31=1.965, step_below_pct=0.44008, step_above_pct=0.43848, cin_ff=6.5712, vocm=0.90935, vcmi_v=1.2379, vs_v=0.59999, vd_v=1.4306, vctl_v=0.67126, iref_v=0.70007
+```
+
+## core_dc at ss_cold
+
+```
+core_dc ss_cold: gain=2.0599, offset_mv=3.298e-09, gain_cm_pct=-0.60815, gain_code0=2.2362, gain_code31=1.9344, step_below_pct=0.45448, step_above_pct=0.45811, cin_ff=7.8693, vocm=0.90416, vcmi_v=1.2009, vs_v=0.51165, vd_v=0.84206, vctl_v=0.69572, iref_v=0.73988
+```
+
+## core_dc at ss_rc_low
+
+```
+core_dc ss_rc_low: gain=2.1121, offset_mv=7.0344e-10, gain_cm_pct=-2.3659, gain_code0=2.284, gain_code31=1.9907, step_below_pct=0.42924, step_above_pct=0.43426, cin_ff=6.8863, vocm=0.88748, vcmi_v=1.0719, vs_v=0.42345, vd_v=1.0119, vctl_v=0.60052, iref_v=0.70521
+```
+
+## core_startup at ff_hot_low
+
+```
+core_startup ff_hot_low: level_cm=0.78982..0.89503, level_cmi=1.0542..1.0576, vocm_final=0.89499, vcmi_final=1.0542, vocm_ready_ns=139.9, vcmi_ready_ns=19.9, vocm_peak=0.89503
+```
+
+## core_startup at ff_rc_high
+
+```
+core_startup ff_rc_high: level_cm=0.526..0.95598, level_cmi=1.2432..1.2469, vocm_final=0.9214, vcmi_final=1.2449, vocm_ready_ns=49.9, vcmi_ready_ns=19.9, vocm_peak=0.95598
+```
+
+## core_startup at ss_cold
+
+```
+core_startup ss_cold: level_cm=-0.00058286..1.5488, level_cmi=0.73914..1.2053, vocm_final=0.91132, vcmi_final=1.2045, vocm_ready_ns=239.9, vcmi_ready_ns=69.9, vocm_peak=1.5488
+```
+
+## core_startup at ss_rc_low
+
+```
+core_startup ss_rc_low: level_cm=0.88906..1.1795, level_cmi=1.0752..1.0778, vocm_final=0.88907, vcmi_final=1.077, vocm_ready_ns=199.9, vcmi_ready_ns=19.9, vocm_peak=1.1795
+```
+
 ## sampler_tb at ff_hot_low
 
 ```
@@ -58,4 +106,4 @@ sampler_tb ss_cold: c_sampler_ff=4.5664, ron_current=-0.0001115..-0.00010678, ro
 sampler_tb ss_rc_low: c_sampler_ff=4.5786, ron_current=-6.498e-05..-6.1543e-05, ron_max=16.249, ron_min=15.389, ron_at_vcm=15.81, ron_swing=0.85964, vdd_level=1.62, ph1_rise=4.055e-08, ph1_fall=5.005e-08, ph2_rise=5.055e-08, ph2_fall=6.005e-08, p1_rise=4.1277e-08, p1_fall=5.0788e-08, p1e_rise=4.1238e-08, p1e_fall=5.0329e-08, p2_rise=5.1281e-08, p2_fall=6.0788e-08, p2e_fall=6.0314e-08, p2_fall_before=4.079e-08, p1_edge=1.6597e-10, reset_open=5.0418e-08, signal_open=5.0931e-08, amp_close=5.1456e-08, vout_read=-0.236..0.23611, vout_steady=-0.19452, vout_before=-0.19468, vout_after=0.09409, memory_pct=1.0856, attenuation=0.96203, vcmi_start=1.0719 and 6 more
 ```
 
-8 of 8 runs printed their figures.
+16 of 16 runs printed their figures.
