@@ -146,5 +146,8 @@ let resolve_window_ns = window_worst/1n
 let resolve_margin_ns = resolve_window_ns/3 - resolve_ns
 print decisions wrong_decisions resolve_ns resolve_window_ns resolve_margin_ns
 print release_lead_ps kick_release_mv kick_off_mv preamp_out_v
+
+* Run time of this run, for the CPU budget
+rusage totalcputime
 .endc
 .end
