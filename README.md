@@ -20,26 +20,36 @@ The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), simulated in ngspice with the kit's models at the corner named, by `signoff run signoff/wendel_gain.toml` in CI unless another run is named. Rows not yet met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
-
-Figures from `make test` (the CI command, which runs `signoff run signoff/wendel_gain.toml`) on a clean clone of this revision, all on the schematic (ngspice 45, fixed seeds).
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 4f20f1b beside the shared lock folder, with an empty HOME. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. The rows missed there were then added to `signoff/pending`, which CI prints with every part not yet built, and the comparator bench was given its run-time line; no circuit or bench figure changed after that run.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| Gain after trim, each channel (main) | 1.97 to 2.03 | 1.982 | 1.956 | 1.931 | 1.992 | missed at ss, ss_cold |
-| Residue error over the staircase, mV (main) | at most 20 | 9.53 | 13.8 | 20.26 | 7.69 | function_tt met; function missed at ss_cold |
-| Output common mode, V (main) | 0.85 to 0.95 | 0.889 to 0.891 | 0.892 to 0.897 | 0.859 to 0.897 | 0.879 to 0.880 | met |
-| Power, mW (main) | at most 8 | 2.75 | | | | met |
-| Start-up, ns (main) | at most 1000 | 319 | 339 | 519 | 339 | met |
-| THD, dB (thd) | at most -40 | -65.9 | -57.6 | -46.7 | -58.4 | met |
-| Settling error, mV (settle, 50 MHz) | at most 8 | | 1.22 | 0.14 | | met |
-| Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 49.8 | | | | missed, gates nothing |
-| Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.907 to 2.058 over ss and ss_cold | | | 2 of 40 ss values missed |
-| Local loop phase margin, deg (stab) | at least 45 | 74.2 | 78.6 | 81.9 | 69.9 | met |
-| CM loop phase margin, deg (stab) | at least 45 | 111 | 97.3 | 116 | 143 | met |
-| Logic bench failures / checks (logic) | 0 / at least 200 | 0 / 947 | | | | met |
+| Gain after trim, each channel (main) | 1.97 to 2.03 | 1.971 | 1.929 | 1.946 | 2.013 | missed at ss, ss_cold |
+| Residue error over the staircase, mV (main) | at most 20 | 8.51 | 25.7 | 21.0 | 13.6 | function_tt met; function missed at ss, ss_cold |
+| Output common mode, V (main) | 0.85 to 0.95 | 0.897 to 0.918 | 0.893 to 0.926 | 0.897 to 0.919 | 0.901 to 0.908 | met |
+| Power, mW (main) | at most 8 | 2.79 | | | | met |
+| Start-up, ns (main) | at most 1000 | 59 | 109 | 169 | 19 | met |
+| THD, dB (thd) | at most -40 | -51.9 | -50.5 | -58.0 | -60.2 | met |
+| Settling error, mV (settle, 50 MHz) | at most 8 | | 30.6 | 0.71 | | missed at ss |
+| Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 99.2 | | | | missed, gates nothing |
+| Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.987 to 2.009 | 1.940 to 1.988 | | met |
+| Local loop phase margin, deg (stab, whole circuit) | at least 45 | 90.6 | 95.4 | 99.7 | 86.6 | met |
+| Local loop phase margin, deg (core alone, extracted) | at least 45 | 88.2 | 92.2 | 95.9 | 85.0 | met |
+| CM loop phase margin, deg (stab) | at least 45 | 104 | 92.7 | 77.4 | 126 | met |
+| Logic bench failures / checks (logic) | 0 / at least 200 | 0 / 949 | | | | met |
 
-Other figures of the same run that are not rows: calibrated code 19 (tt, ff), 21 (ss), 24 (ss_cold); CM loop DC gain -10.8 at tt (negative is negative feedback), -12.0 (ss), -13.7 (ss_cold), -8.6 (ff); a +20 mV step on vcm moves vocm by +20.07 mV at tt; settle.memory_mv 30 to 46 mV. The model, the reset test, the OpenROAD flow and the drawn core are not built yet, so model_agreement, logic_reset and the flow rows are not measured.
+Rows of the project's own in the same run:
+
+| Row | Limit | tt | ss | ss_cold | ff | Status |
+|---|---|---|---|---|---|---|
+| Comparator, wrong decisions of 12 (cmp) | 0 | 0 | 0 | 0 | 0 | met |
+| Comparator resolve margin, ns (cmp) | at least 0 | 1.85 | 1.11 | 1.34 | 2.33 | met |
+| Gain drift over the main record, % | at most 0.2 | 0.034 | 0.007 | 0.049 | 0.016 | met |
+| Gain drift over the thd record, % | at most 0.2 | 0.001 | 0.001 | 0.003 | 0.001 | met |
+| Gain drift over the settle record, % | at most 0.2 | 0.013 | 0.002 | 0.033 | 0.001 | met |
+| One-sample memory, mV for a 1 V step (settle) | at most 10 | 14.3 | 13.3 | 14.0 | 15.7 | missed |
+
+Other figures of the same run that are not rows: calibrated code 21 (tt), 31 (ss, both searches at 31), 20 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.946 (tt), 1.945 (ss), 1.904 (ss_cold), 1.962 (ff) against 1.971, 1.929, 1.946 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; a +20 mV step on vcm moves vocm by +19.9 mV at tt; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. The model, the reset test and the OpenROAD flow are not built yet, so model_agreement, logic_reset and the flow rows are not measured. The whole sign-off took 21 min 48 s of wall time on 8 cores and 132.7 minutes of ngspice run time, one thread a run.
 
 ## Use
 
