@@ -56,7 +56,7 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - The CPU budget did not add up.
      - Moderate
      - untrim is a reduced deck; faults aim at short checks; each bench's CPU time is recorded.
-     - After ``signoff run``, ``make test`` prints the ngspice run time of every run and the sum for each bench (one thread each), from each run's own ``rusage`` line. In the CI run of commit 4f20f1b (extracted core) a whole-circuit run took 5.1 to 9.2 minutes of one thread, over the 6-minute budget (listed in ``signoff/pending``); the whole sign-off took 132.7 thread-minutes, within 180, and 21 min 48 s of wall time on 8 cores.
+     - After ``signoff run``, ``make test`` prints the ngspice run time of every run and the sum for each bench (one thread each), from each run's own ``rusage`` line. In the CI run of commit 4f20f1b (extracted core) a whole-circuit run took 5.1 to 9.2 minutes of one thread, over the 6-minute budget (listed in ``signoff/pending``); in the CI run of commit 6b1c695 the whole sign-off took 130.2 thread-minutes, within 180, and 21 min 23 s of wall time on 8 cores.
    * - R10
      - The THD budget closed only in quadrature, and the signal switch was undersized.
      - Moderate

@@ -20,7 +20,7 @@ The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 4f20f1b beside the shared lock folder, with an empty HOME. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. The rows missed there were then added to `signoff/pending`, which CI prints with every part not yet built, and the comparator bench was given its run-time line; no circuit or bench figure changed after that run.
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 6b1c695 beside the shared lock folder, with an empty HOME; its verdicts were SIGNOFF OPEN for wendel_gain (every miss is in `signoff/pending`, which CI prints with every part not yet built) and SIGNOFF PASS for the drawn core, wg_core. An earlier run on commit 4f20f1b, whose circuits and benches are the same, gave the same figures. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Rows of the project's own in the same run:
 | Gain drift over the settle record, % | at most 0.2 | 0.013 | 0.002 | 0.033 | 0.001 | met |
 | One-sample memory, mV for a 1 V step (settle) | at most 10 | 14.3 | 13.3 | 14.0 | 15.7 | missed |
 
-Other figures of the same run that are not rows: calibrated code 21 (tt), 31 (ss, both searches at 31), 20 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.946 (tt), 1.945 (ss), 1.904 (ss_cold), 1.962 (ff) against 1.971, 1.929, 1.946 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; a +20 mV step on vcm moves vocm by +19.9 mV at tt; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. The model, the reset test and the OpenROAD flow are not built yet, so model_agreement, logic_reset and the flow rows are not measured. The whole sign-off took 21 min 48 s of wall time on 8 cores and 132.7 minutes of ngspice run time, one thread a run.
+Other figures of the same run that are not rows: calibrated code 21 (tt), 31 (ss, both searches at 31), 20 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.946 (tt), 1.945 (ss), 1.904 (ss_cold), 1.962 (ff) against 1.971, 1.929, 1.946 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; a +20 mV step on vcm moves vocm by +19.9 mV at tt; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. The model, the reset test and the OpenROAD flow are not built yet, so model_agreement, logic_reset and the flow rows are not measured. The whole sign-off took 21 min 23 s of wall time on 8 cores and 130.2 minutes of ngspice run time, one thread a run (main 26.7, thd 32.7, settle 30.9, untrim 26.1, stab 9.6, cmp 4.0, the core alone 0.1).
 
 ## Use
 
