@@ -25,12 +25,12 @@ def measure(directory):
                         wave.at("vocm", instant, entry.origin)))
     if not samples:
         raise MeasurementError(f"{schedule_path}: no sample lines")
-    pairs = [entry for entry in entries if entry.key == "pair"]
-    progress("gain", f"read {wave.describe()}, {len(samples)} samples and {len(pairs)} pair "
+    pairs = sum(entry.key == "pair" for entry in entries)
+    progress("gain", f"read {wave.describe()}, {len(samples)} samples and {pairs} pair "
                      f"samples from {schedule_path}")
 
     # Gain of every pair, each channel
-    gains = pair_gains(pairs, wave, schedule_path)
+    gains = pair_gains(entries, wave, schedule_path)
     for channel in CHANNELS:
         if channel not in gains:
             raise MeasurementError(f"{schedule_path}: channel {channel} has no pair lines")

@@ -7,14 +7,14 @@ LEVEL_TOLERANCE = 1e-3
 
 
 def pair_gains(entries, wave, origin):
-    """Gain of each pair, per channel in time order, from 'pair' schedule lines.
+    """Gain of each pair, per channel in time order, from the schedule's 'pair' lines.
 
     A pair line gives the instant, the channel, the input and the input of the
     sample before it on the shared amplifier input, which must be zero: the
     calibration takes its gain after a zero sample, so the gain rows do too.
     """
     by_channel = {channel: {GAIN_LEVEL: [], -GAIN_LEVEL: []} for channel in CHANNELS}
-    for entry in entries:
+    for entry in (entry for entry in entries if entry.key == "pair"):
         instant, channel, value, previous = entry.values
         if abs(previous) > LEVEL_TOLERANCE:
             raise MeasurementError(

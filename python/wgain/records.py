@@ -53,6 +53,12 @@ def verdict(row):
     return "missed: " + ", ".join(faults) if faults else "met"
 
 
+def write_record(output, lines):
+    Path(output).write_text("\n".join(lines) + "\n")
+    print(f"records: wrote {output}", flush=True)
+    return 0
+
+
 def write_calibration(root, title, output):
     root = Path(root)
     folders = sorted({log.parent for log in root.glob("**/spec/main/*/run.log")},
@@ -82,9 +88,7 @@ def write_calibration(root, title, output):
                      f"{gains} | {drift} | {result} |")
         print(f"records: {name}: {result}", flush=True)
     lines += ["", f"{met} of {len(folders)} runs met every bound."]
-    Path(output).write_text("\n".join(lines) + "\n")
-    print(f"records: wrote {output}", flush=True)
-    return 0
+    return write_record(output, lines)
 
 
 def write_logs(root, title, output):
@@ -110,9 +114,7 @@ def write_logs(root, title, output):
         lines += [f"## {bench} at {corner}", "", "```", *printed, "```", ""]
         print(f"records: {bench} at {corner}: {len(printed)} lines", flush=True)
     lines.append(f"{len(logs) - failed} of {len(logs)} runs printed their figures.")
-    Path(output).write_text("\n".join(lines) + "\n")
-    print(f"records: wrote {output}", flush=True)
-    return 0
+    return write_record(output, lines)
 
 
 def main(arguments):

@@ -51,7 +51,7 @@ def measure(directory):
     if not memories:
         raise MeasurementError(f"{schedule_path}: no memory line")
 
-    gains = pair_gains([entry for entry in entries if entry.key == "pair"], wave, schedule_path)
+    gains = pair_gains(entries, wave, schedule_path)
     progress("settle", f"read {wave.describe()} and {len(entries)} lines from {schedule_path}")
 
     figures = [("err_mv", max(errors.values())), ("memory_mv", max(memories.values()))]

@@ -122,7 +122,7 @@ def measure(directory):
     gain_signal = np.abs(np.fft.rfft(record)[signal_bin]) / input_fundamental
 
     # Gain at the calibration level and its drift over the record
-    gains = pair_gains([entry for entry in entries if entry.key == "pair"], wave, schedule_path)
+    gains = pair_gains(entries, wave, schedule_path)
 
     figures = [("thd_db", thd_db)]
     figures += [(f"hd{harmonic}_dbc", level) for harmonic, level in harmonics.items()]

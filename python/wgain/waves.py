@@ -130,7 +130,7 @@ def read_wave(path, required):
     for column, (whole, tail) in enumerate(zip(first, last)):
         if mantissa_digits(tail) != mantissa_digits(whole):
             raise MeasurementError(
-                f"{path}:{len(lines)}: '{tail}' in column {names[column]} has fewer digits "
+                f"{path}:{len(lines)}: '{tail}' in column {names[column]} has other digits "
                 f"than '{whole}' on line 2, so the last row is cut")
 
     # Check that time never runs back
