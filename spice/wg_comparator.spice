@@ -15,6 +15,12 @@ xrnp in_p reset_on cmp_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0
 xrpp in_p reset_off cmp_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrnn in_n reset_on cmp_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrpn in_n reset_off cmp_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The residue still slews during most of ph2, and through the hold switches
+* alone its motion reached in_p - in_n as several mV, which the preamplifier
+* carried into its stored offset. The short holds the difference near zero.
+* It is one device between two nodes at the same voltage, so its release
+* charge splits evenly; at 24 um it shifted both thresholds at ss.
+xrsh in_p reset_off in_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Far plates to the residue during p2e
 * Two switches a side, because the hold switches' release charge reaches the
@@ -73,18 +79,29 @@ xpbiasdiode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 * Its offset is stored on the coupling capacitors below, so the pair is sized
 * for gain and a light load on the front end rather than for matching. The
 * far plates' switching at the start of ph1 drives the pair to its limit
-* (over 100 mV between in_p and in_n at ff), and the short loads (about
-* 25 kohm at 20 uA a side) bring the outputs back before clkc.
+* (over 100 mV between in_p and in_n at ff), and the short loads bring the
+* outputs back before clkc. The loads (about 9 kohm at 60 uA a side) also set
+* how far the stored offset lags a residue that slews until about 2 ns before
+* p2e falls. At 25 kohm that lag alone made the decisions of calibration at ss
+* wrong by up to 8 mV at the residue.
 xpin1a pre_n in_p pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpin1b pre_n in_p pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpin2a pre_p in_n pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpin2b pre_p in_n pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpload1 vdd pre_n vss sky130_fd_pr__res_high_po w=1 l=87
-xpload2 vdd pre_p vss sky130_fd_pr__res_high_po w=1 l=87
+xpload1 vdd pre_n vss sky130_fd_pr__res_high_po w=1 l=29
+xpload2 vdd pre_p vss sky130_fd_pr__res_high_po w=1 l=29
 xptail1 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptail2 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptail3 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptail4 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail5 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail6 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail7 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail8 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail9 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail10 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail11 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail12 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output offset storage
 * While the front end is held in ph2 the preamplifier's inputs are equal, and
@@ -93,8 +110,9 @@ xptail4 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 * preamplifier's outputs since the end of ph2. The hold opens one stage after
 * the front end's hold and one stage before the residue switches. Held at
 * cmp_p instead, the latch made wrong decisions at ss, -40 C and 1.62 V.
-xccp lat_p pre_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xccn lat_n pre_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* 3.5 um (about 25 fF) keeps the preamplifier outputs fast at ss, -40 C
+xccp lat_p pre_p sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xccn lat_n pre_n sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xlatinv reset_on lat_hold_b vdd vss wg_comparator_inv wn=1 wp=2
 xlathp lat_p lat_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xlathn lat_n lat_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
