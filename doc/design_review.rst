@@ -65,8 +65,8 @@ The findings R1 to R10 come from the design review of the plan, which worked con
    * - L1
      - At ss_cold the StrongARM took 1.2 to 3.1 ns to resolve, but the residue switches opened and the latch inputs were reset about 0.35 ns after clkc, and a kick whose sign follows the compare level reached the latch first. Three of ten decisions in main at ss_cold were wrong, all towards "gain high".
      - Serious
-     - The front end now samples the residue at the end of ph2 (latch-side plates held during ph2 and released on p2e's fall, residue switches opened two gate stages later), takes the DC compare level during ph1, and fires the latch about 3 ns into ph1, so most of ph1 is left to resolve. The preamplifier has an lvt pair and resistor loads, so its output sits at 1.28 to 1.54 V and gives the latch overdrive at 1.62 V and -40 C.
-     - The ``cmp`` bench in CI at every corner (rows ``comparator_decisions``, 12 decisions 1 mV either side of both compare levels, and ``comparator_resolve``, a third of the window less the worst resolve time). The crossings are recorded in ``runs/crossings.md``; the block records in ``runs/comparator_cmp.md``.
+     - The front end now samples the residue at the end of ph2 (latch-side plates held during ph2 and released on p2e's fall, residue switches opened two gate stages later), takes the DC compare level during ph1, and fires the latch about 3 ns into ph1, so most of ph1 is left to resolve. The preamplifier has an lvt pair and resistor loads, so its output sits at 1.28 to 1.54 V and gives the latch overdrive at 1.62 V and -40 C. On the extracted core at ss the residue still slews for most of ph2 and the preamplifier's stored offset lagged it, so every trial read gain high and both searches ended at code 31. in_p and in_n are now shorted together during the hold, and the preamplifier's loads are a third as large, so its stored offset has settled when p2e falls.
+     - The ``cmp`` bench in CI at every corner (rows ``comparator_decisions``, 20 decisions 1 mV either side of both compare levels, eight of them on a residue that slews from the other channel's zero as the core drives it at ss, and ``comparator_resolve``, a third of the window less the worst resolve time), and ``main.gain`` at every corner. The crossings are recorded in ``runs/crossings.md``; the block records in ``runs/comparator_cmp.md``.
    * - L2
      - At ss_cold the output common mode overshot to 1.23 V after power-up and was still 1.03 V at the first trial; vcmi was still rising at 1.3 us, and the first search locked high.
      - Serious
@@ -100,5 +100,5 @@ The findings R1 to R10 come from the design review of the plan, which worked con
    * - S1
      - Comparator offset had no place in the trim-range budget. A part with an untrimmed gain of 2.09, 6 mV of output offset and 15 mV of comparator offset needs about code 27, but one search clips at 31 and the other ends at 14, and the average misses 2 +-1.5%.
      - Serious
-     - The design is held to a combined offset, output plus comparator referred to the residue, of at most 6 mV at 3 sigma (4 codes of 1.56 mV at 400 mV), with the untrimmed gain within 2 +-3% (8 codes) of code 16, so that each search stays inside codes 1 to 30. The comparator now stores its preamplifier's offset and reads 1.88 mV sigma at tt and 2.55 mV at ss_cold (``runs/comparator_offset.md``), but the core's output offset reads 4.7 to 4.9 mV sigma (``runs/core_dc.md``), so the bound is not met and stands in ``signoff/pending``.
+     - The design is held to a combined offset, output plus comparator referred to the residue, of at most 6 mV at 3 sigma (4 codes of 1.56 mV at 400 mV), with the untrimmed gain within 2 +-3% (8 codes) of code 16, so that each search stays inside codes 1 to 30. The comparator stores its preamplifier's offset and reads 2.85 mV sigma at tt and 3.39 mV at ss_cold (``runs/comparator_offset.md``, on the faster preamplifier that calibration at ss needs), and the core's output offset reads 4.7 to 4.9 mV sigma (``runs/core_dc.md``), so the bound is not met and stands in ``signoff/pending``. Over 20 mismatch samples at ss (``make calibration-mismatch``, ``runs/calibration_mismatch_ss.md``) every calibrated gain lands within 1.976 to 2.015, but in 3 samples one search ends at code 31.
      - The logic bench keeps the case as a listed miss; calibration over mismatch at ss shows how often a search reaches code 0 or 31.

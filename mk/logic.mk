@@ -5,7 +5,7 @@ LOGIC_RTL := $(LOGIC_ROOT)/rtl/wg_cal.sv $(LOGIC_ROOT)/rtl/wg_cal_cosim.sv
 COSIM_DIR := $(LOGIC_ROOT)/build/cosim
 COSIM_LIB := $(COSIM_DIR)/wg_cal_cosim.so
 
-.PHONY: cosim logic
+.PHONY: cosim logic reset flow
 
 cosim: $(COSIM_LIB)
 
@@ -25,3 +25,11 @@ $(COSIM_LIB): $(LOGIC_RTL) $(LOGIC_ROOT)/mk/logic.mk
 # Run the Verilator testbench
 logic:
 	python3 $(LOGIC_ROOT)/tb/logic/run_logic.py
+
+# Run the Icarus reset test
+reset:
+	python3 $(LOGIC_ROOT)/tb/reset/run_reset.py
+
+# Place and route in build/flow with the stock OpenROAD flow
+flow:
+	python3 $(LOGIC_ROOT)/flow/run_flow.py

@@ -2,6 +2,7 @@
 # Calibration logic testbench runner
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -53,11 +54,19 @@ def build():
 def main():
     build()
 
-    # Run the bench and pass on its verdict
-    result = subprocess.run([str(BINARY)], cwd=BUILD)
+    # Run the bench and check that it ran to its end
+    # Failed checks are the figure that the row judges, so a bench that counted
+    # them exits with 0 here; one that stopped early or printed no count fails.
+    result = subprocess.run([str(BINARY)], cwd=BUILD, stdout=subprocess.PIPE, text=True)
+    sys.stdout.write(result.stdout)
     if result.returncode < 0:
         fail(f"testbench stopped by signal {-result.returncode}")
-    sys.exit(result.returncode)
+    if result.returncode not in (0, 1):
+        fail(f"testbench exited with {result.returncode}")
+    for name in ("failures", "checks"):
+        if not re.search(rf"^{name} = \d+$", result.stdout, re.MULTILINE):
+            fail(f"testbench printed no '{name} = N' line")
+    sys.exit(0)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,125 @@
+# Datasheet curves
+# Draws the datasheet's PNG plots from the run folders of a sign-off run
+# (build/signoff/wendel_gain/spec/BENCH/CORNER) and of the model records.
+# Run: make plots RUN=build/signoff/wendel_gain/spec
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from wgain.thd import bin_powers  # noqa: E402
+from wgain.waves import MeasurementError, read_schedule, read_wave  # noqa: E402
+
+SIZE = (5.0, 3.2)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    print(f"plots: wrote {path}")
+
+
+def samples(directory):
+    wave = read_wave(directory / "wave.txt", ("vod",))
+    entries = read_schedule(directory / "schedule.txt", {"sample", "pair", "settle", "memory",
+                                                         "bin", "points"})
+    return wave, entries
+
+
+# Residue against input after calibration, from the main staircase
+def residue(directory, path):
+    wave, entries = samples(directory)
+    points = [(entry.values[2], wave.at("vod", entry.values[0], entry.origin), entry.values[1])
+              for entry in entries if entry.key == "sample"]
+    if not points:
+        raise MeasurementError(f"{directory}: no sample lines")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for channel, marker in ((1, "o"), (2, "s")):
+        inputs = np.array([p[0] for p in points if p[2] == channel])
+        outputs = np.array([p[1] for p in points if p[2] == channel])
+        axis.plot(inputs * 1e3, (outputs + 2 * inputs) * 1e3, marker, markersize=4,
+                  fillstyle="none", label=f"channel {channel}")
+    axis.axhline(0, color="0.6", linewidth=0.8)
+    axis.set_xlabel("vid (mV)")
+    axis.set_ylabel("vod + 2 vid (mV)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, path)
+
+
+# The 1 V step and the same phase held, from the settle record
+def settling(directory, path):
+    wave, entries = samples(directory)
+    settles = [entry for entry in entries if entry.key == "settle"]
+    if not settles:
+        raise MeasurementError(f"{directory}: no settle lines")
+    entry = settles[0]
+    normal_end, held_end = entry.values[1], entry.values[2]
+    time = wave.columns["time"]
+    figure, axis = plt.subplots(figsize=SIZE)
+    window = (time > normal_end - 10e-9) & (time <= normal_end)
+    axis.plot((time[window] - normal_end + 10e-9) * 1e9, wave.columns["vod"][window] * 1e3,
+              label="amplify phase")
+    held = wave.at("vod", held_end, entry.origin)
+    axis.axhline(held * 1e3, color="0.5", linestyle="--", linewidth=0.8,
+                 label="same phase held")
+    axis.set_xlabel("time in the phase (ns)")
+    axis.set_ylabel("vod (mV)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, path)
+
+
+# Output spectrum of the 64-point transistor record, beside a model record
+def spectrum(directory, model_record, path):
+    wave, entries = samples(directory)
+    record = sorted((entry for entry in entries if entry.key == "sample"),
+                    key=lambda entry: entry.values[0])
+    values = [wave.at("vod", entry.values[0], entry.origin) for entry in record]
+    figure, axis = plt.subplots(figsize=SIZE)
+    for data, label, style in ((values, f"transistors, {len(values)} points", "o-"),):
+        power = bin_powers(data)
+        relative = 10 * np.log10(np.maximum(power / power.max(), 1e-16))
+        bins = np.arange(len(relative)) / len(data)
+        axis.plot(bins, relative, style, markersize=3, linewidth=0.8, label=label)
+    if model_record:
+        model = np.loadtxt(model_record)
+        power = bin_powers(model)
+        relative = 10 * np.log10(np.maximum(power / power.max(), 1e-16))
+        axis.plot(np.arange(len(relative)) / len(model), relative, linewidth=0.6,
+                  label=f"model, {len(model)} points")
+    axis.set_xlabel("frequency / sample rate")
+    axis.set_ylabel("power (dBc)")
+    axis.set_ylim(-140, 5)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the datasheet's curves")
+    parser.add_argument("run", type=Path, help="spec folder of a sign-off run")
+    parser.add_argument("--model-record", type=Path, help="model output record, one sample a line")
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    arguments = parser.parse_args()
+    try:
+        residue(arguments.run / "main" / "tt", arguments.out / "residue_tt.png")
+        settling(arguments.run / "settle" / "ss", arguments.out / "settling_ss.png")
+        spectrum(arguments.run / "thd" / "tt", arguments.model_record,
+                 arguments.out / "spectrum_tt.png")
+    except MeasurementError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -55,3 +55,6 @@ In main at ss the output overshot to 436 mV and was still falling by 3 to 8 mV/n
 
 ## Drawn core slower than its schematic
 The first extraction of the drawn core read 20.9 mV of drift in the last ns before p2e's fall at ss (core_step bench), against 0.29 mV for the schematic, with 8% of overshoot, and in the whole circuit the settling error read 23 mV at ss and calibration ended at code 31. Parasitic capacitors were removed from a copy of the extracted netlist group by group: the 28 internal nodes of the RF and RD array (about 300 fF, two thirds of it coupling between neighbouring units of different chains) account for most of it, and the S-node wiring for the rest; the tail nodes, iref, the bias lines and the CMFB barely matter. The Miller capacitors are now 9 x 9 um (about 165 fF), which brings the drift to 2.35 mV at ss, 1.16 mV at ss_cold, 1.02 mV at ff and 8.69 mV at tt (core_step, extracted, runs/layout_core.md). The real fix is an array with fewer couplings between chains, which is not drawn yet. A wider track pitch in the array's channel made the coupling worse (210 to 246 fF) and was dropped.
+
+## Comparator decisions biased while the residue slews
+On the extracted core at ss (85 C, 1.62 V) both searches ended at code 31 and the calibrated gain read 1.929. The comparator's nodes, written out during calibration in a copy of the main deck, showed that every trial was decided as gain high, at residues of 387 to 404 mV against the 400 mV level. In calibration the residue starts from the other channel's zero every period and at ss slews for about 6 of the 9.4 ns of ph2. Its motion reached in_p - in_n through the hold switches as several mV, and the preamplifier (25 kohm loads, about 3 ns) had not followed it back when its offset was stored at p2e's fall, so the latch saw 20 to 100 mV of stored error. The comparator bench, whose residue stepped within 0.2 ns, did not show it. The bench now has eight periods whose residue slews from zero as in calibration, which the former comparator decided wrong four times at ss. The comparator now shorts in_p to in_n during the hold, has preamplifier loads of a third (three times the current) and 3.5 um storage capacitors, and decides all 20 periods right at every corner. Wider hold switches alone changed nothing, and a 24 um short shifted both thresholds by its release charge (cmp bench, schematic, runs/comparator_cmp.md).

@@ -4,6 +4,31 @@ wg_comparator stores the preamplifier's offset on a coupling capacitor pair betw
 
 The offset left is that of the StrongARM divided by the gain ahead of it, and the charge that the front end's hold switches release. This record gives it over 10 fixed-seed mismatch samples at tt and ss_cold.
 
+## Present preamplifier
+
+The preamplifier now has loads of a third (res_high_po w=1, l=29), three times the tail current, 3.5 um storage capacitors and a short across in_p and in_n during the hold (spice/wg_comparator.spice, sha256 1f6cf3ad7f48...), so that its stored offset has settled while the residue slews (runs/comparator_cmp.md). Its gain is lower, so more of the StrongARM's offset reaches the residue. The same deck and seeds were run on this netlist, with the cells and corner files as signoff writes them for the cmp bench (build/cmp3), one ngspice thread a sample, two at a time, under build/cmp_off3.
+
+| Seed | tt (mV) | ss_cold (mV) |
+|---|---|---|
+| 1 | -0.12 | -0.53 |
+| 2 | +4.07 | +4.22 |
+| 3 | +3.06 | +3.57 |
+| 4 | -5.95 | -7.01 |
+| 5 | -1.59 | -2.49 |
+| 6 | +2.44 | +2.87 |
+| 7 | -0.85 | -2.16 |
+| 8 | +1.03 | +1.76 |
+| 9 | -0.37 | -0.40 |
+| 10 | -1.12 | -1.01 |
+| Mean | +0.06 | -0.12 |
+| Sigma | 2.85 | 3.39 |
+
+With mismatch off the offset is 0.00 mV at both corners. Every bracket held a decision change, and the magnitude stayed within 0.07 mV of 400 mV in every sample. 3 sigma is 8.6 mV (5.5 codes of 1.56 mV) at tt and 10.2 mV (6.5 codes) at ss_cold, against 5.6 and 7.7 mV on the former preamplifier below.
+
+## Former preamplifier
+
+The rest of this record describes the former preamplifier (loads l=87, a quarter of the present tail current, 4.85 um storage capacitors, no short).
+
 ## Run
 
 The deck is the one of the comparator offset record at tt: a scratch copy of benches/blocks/comparator_cm.sp, cut to a residue common mode of 0.9 V, with a bracket of 20 mV either side of each compare level and 11 bisection steps (20 uV). Each sample's deck carries the kit's corner files as signoff writes them, `MC_MM_SWITCH=1` and `.option seed=N` for N = 1 to 10, and was run alone with ngspice-45 on one thread, at most two at a time. The decks and scripts stayed under build/ and are not kept in the project.

@@ -122,3 +122,18 @@ Commands for Cc 9 x 9: `signoff sim signoff/wendel_gain.toml core_step --corner 
 At ss the larger Cc removes the overshoot, but the 1 V output step after a sample of the other sign is still rising by 2.3 mV in the last nanosecond (slewing through the larger Cc). At tt the output still overshoots by 4% and falls by about 8 mV/ns at the end, which stab does not show (88 deg). The schematic alone, at Cc 9 x 9, now settles more slowly than the drawn core: step_drift_mv 16.1 at ss (peak 497.9 mV, still rising at the end) and 1.82 at tt (`signoff sim signoff/wendel_gain.toml core_step --schematic --corner CORNER --out build/layout2_sch_CORNER`). The array's coupling speeds the drawn core's step, so Cc 9 x 9 is sized for the drawn core, and a schematic-only run no longer stands for it.
 
 The step_drift_mv of well under 1 mV is not met at any corner, and the fix that remains is in the array itself: fewer and shorter couplings between the internal nodes of RF and RD.
+
+## Settling against code
+
+In the whole circuit the calibrated code at ss moved from 31 to 19 once the comparator decided right (runs/comparator_cmp.md), and the settling error at ss fell from 30.6 to 16.9 mV, but the step still ends about 4% high and relaxes over several ns (settle bench at ss, extracted core, commit 57ecfb9: the 1 V step ends at -502.3 mV, falling by about 4 mV/ns, against -485.3 mV at the end of the same phase held). core_step was run on the extracted core at ss with the code tied to other values in copies of the deck under build/ (`signoff sim CONFIG core_step --corner ss`, the configuration a copy of signoff/wendel_gain.toml that names the copy of the deck):
+
+| Code | Netlist | ae (+250 mV, 1 V step), V | step_drift_mv | Peak, mV |
+|---|---|---|---|---|
+| 16 | extracted | 0.4995 | 2.35 | 499.7 |
+| 15 | extracted | 0.5101 | 4.08 | 513.7 |
+| 31 | extracted | 0.4877 | 19.2 | 517.2 |
+| 31 | extracted, each trim segment drawn as 2 to 8 separate devices in the netlist | 0.4951 | 18.4 | 520.8 |
+| 16 | schematic | 0.4945 | 16.1 | 497.9 |
+| 31 | schematic | 0.4707 | 3.56 | 472.0 |
+
+At code 31 the extracted core rises faster than at code 16 (489 mV 6 ns into the phase against 424 mV) and overshoots, while the schematic at code 31 does not. The kit's res_high_po_0p35 model puts half of a segment's capacitance at each end, so a 795 um segment loads S with about 46 fF when its gate is closed. Splitting each long segment into shorter devices in copies of both netlists spreads that capacitance along the segment and barely changed the step, so the segments' own capacitance is not the cause. The local loop at code 31 keeps 92.1 deg at ss and 87.5 deg at tt on the extracted core (stab of signoff/wg_core.toml with all code inputs high, in a copy of the deck), against 88.8 and 85.1 deg on the schematic, so the overshoot is not a small-signal margin either. The remaining suspect is the array's coupling (array_coupling in signoff/pending): at a high code about a fifth of the feedback current bypasses the RF chain, whose internal nodes carry the coupled capacitance, so the chain's delay no longer balances the Miller capacitors that were sized at code 16. An array with fewer couplings between chains is not drawn yet.
