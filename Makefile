@@ -9,7 +9,6 @@ SIGNOFF ?= signoff
 include mk/logic.mk
 include mk/layout.mk
 include mk/records.mk
-include mk/model.mk
 
 # Every bench of the configuration, listed or not in a row
 BENCHES := $(filter-out logic reset flow,$(shell awk '/^\[\[bench\]\]/ { bench = 1; next } bench && $$1 == "name" { gsub(/"/, "", $$3); print $$3; bench = 0 }' $(CONFIG)))
