@@ -20,40 +20,44 @@ The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 6b1c695 beside the shared lock folder, with an empty HOME; its verdicts were SIGNOFF OPEN for wendel_gain (every miss is in `signoff/pending`, which CI prints with every part not yet built) and SIGNOFF PASS for the drawn core, wg_core. An earlier run on commit 4f20f1b, whose circuits and benches are the same, gave the same figures. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds.
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 8542829 beside the shared lock folder, with an empty HOME; its verdicts were SIGNOFF OPEN for wendel_gain (every miss is in `signoff/pending`, which CI prints with every part not yet built) and SIGNOFF PASS for the drawn core, wg_core. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. The logic rows come from the RTL (Verilator, Icarus) and from the stock OpenROAD flow's own reports.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| Gain after trim, each channel (main) | 1.97 to 2.03 | 1.971 | 1.929 | 1.946 | 2.013 | missed at ss, ss_cold |
-| Residue error over the staircase, mV (main) | at most 20 | 8.51 | 25.7 | 21.0 | 13.6 | function_tt met; function missed at ss, ss_cold |
-| Output common mode, V (main) | 0.85 to 0.95 | 0.897 to 0.918 | 0.893 to 0.926 | 0.897 to 0.919 | 0.901 to 0.908 | met |
+| Gain after trim, each channel (main) | 1.97 to 2.03 | 1.995 | 1.999 | 1.999 | 2.013 | met |
+| Residue error over the staircase, mV (main) | at most 20 | 6.11 | 2.98 | 8.58 | 13.6 | met |
+| Output common mode, V (main) | 0.85 to 0.95 | 0.900 to 0.919 | 0.897 to 0.930 | 0.898 to 0.922 | 0.901 to 0.908 | met |
 | Power, mW (main) | at most 8 | 2.79 | | | | met |
 | Start-up, ns (main) | at most 1000 | 59 | 109 | 169 | 19 | met |
-| THD, dB (thd) | at most -40 | -51.9 | -50.5 | -58.0 | -60.2 | met |
-| Settling error, mV (settle, 50 MHz) | at most 8 | | 30.6 | 0.71 | | missed at ss |
-| Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 99.2 | | | | missed, gates nothing |
+| THD, dB (thd) | at most -40 | -53.4 | -57.1 | -57.6 | -60.2 | met |
+| Settling error, mV (settle, 50 MHz) | at most 8 | | 16.9 | 1.13 | | missed at ss |
+| Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 140.5 | | | | missed, gates nothing |
 | Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.987 to 2.009 | 1.940 to 1.988 | | met |
 | Local loop phase margin, deg (stab, whole circuit) | at least 45 | 90.6 | 95.4 | 99.7 | 86.6 | met |
 | Local loop phase margin, deg (core alone, extracted) | at least 45 | 88.2 | 92.2 | 95.9 | 85.0 | met |
 | CM loop phase margin, deg (stab) | at least 45 | 104 | 92.7 | 77.4 | 126 | met |
+| Model against transistors, calibrated gain, pp (model) | at most 0.6 | | | | | not built |
 | Logic bench failures / checks (logic) | 0 / at least 200 | 0 / 949 | | | | met |
+| Unknown output bits after reset (reset, Icarus) | 0 | 0 | | | | met |
+| Setup / hold slack, ns (flow, slow and fast libraries, 5% derate) | at least 0 | 0.450 / 0.155 | | | | met |
+| Detailed-route violations (flow) | 0 | 0 | | | | met |
 
 Rows of the project's own in the same run:
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| Comparator, wrong decisions of 12 (cmp) | 0 | 0 | 0 | 0 | 0 | met |
-| Comparator resolve margin, ns (cmp) | at least 0 | 1.85 | 1.11 | 1.34 | 2.33 | met |
-| Gain drift over the main record, % | at most 0.2 | 0.034 | 0.007 | 0.049 | 0.016 | met |
-| Gain drift over the thd record, % | at most 0.2 | 0.001 | 0.001 | 0.003 | 0.001 | met |
-| Gain drift over the settle record, % | at most 0.2 | 0.013 | 0.002 | 0.033 | 0.001 | met |
-| One-sample memory, mV for a 1 V step (settle) | at most 10 | 14.3 | 13.3 | 14.0 | 15.7 | missed |
+| Comparator, wrong decisions of 20 (cmp) | 0 | 0 | 0 | 0 | 0 | met |
+| Comparator resolve margin, ns (cmp) | at least 0 | 1.80 | 1.12 | 1.33 | 2.31 | met |
+| Gain drift over the main record, % | at most 0.2 | 0.035 | 0.031 | 0.018 | 0.016 | met |
+| Gain drift over the thd record, % | at most 0.2 | 0.000 | 0.005 | 0.000 | 0.000 | met |
+| Gain drift over the settle record, % | at most 0.2 | 0.017 | 0.007 | 0.017 | 0.001 | met |
+| One-sample memory, mV for a 1 V step (settle) | at most 10 | 14.5 | 14.0 | 14.4 | 15.7 | missed |
 
-Other figures of the same run that are not rows: calibrated code 21 (tt), 31 (ss, both searches at 31), 20 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.946 (tt), 1.945 (ss), 1.904 (ss_cold), 1.962 (ff) against 1.971, 1.929, 1.946 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; a +20 mV step on vcm moves vocm by +19.9 mV at tt; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. The model, the reset test and the OpenROAD flow are not built yet, so model_agreement, logic_reset and the flow rows are not measured. The whole sign-off took 21 min 23 s of wall time on 8 cores and 130.2 minutes of ngspice run time, one thread a run (main 26.7, thd 32.7, settle 30.9, untrim 26.1, stab 9.6, cmp 4.0, the core alone 0.1).
+Other figures of the same run that are not rows: calibrated code 18 (tt), 19 (ss), 14 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.967 (tt), 1.986 (ss), 1.952 (ss_cold), 1.962 (ff) against 1.995, 1.999, 1.999 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. Both planted faults of the models configuration (a compare level wired uncrossed, the rounding of the average dropped) and the layout fault of wg_core were caught. The model is not built yet, so model_agreement is not measured. The whole sign-off took 20 min 15 s of wall time on 8 cores, while another job used two of them, and 127.3 minutes of ngspice run time, one thread a run (main 23.5, thd 30.5, settle 27.9, untrim 28.7, stab 10.9, cmp 5.8, the core alone 0.1), plus about 2 minutes for the flow.
 
 ## Use
 
-You need the sign-off command `signoff` on the PATH: the project runs its benches and judges every limit through it, and only its last line SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE and d_cosim, Verilator, Magic and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and make.
+You need the sign-off command `signoff` on the PATH: the project runs its benches and judges every limit through it, and only its last line SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and make.
 
 Pass the tests (build the cosim library and the core's GDS, run pytest, run `signoff run` on `signoff/wendel_gain.toml` and `signoff/wg_core.toml`, print the ngspice run time of every bench and the pending list):
 
@@ -69,7 +73,7 @@ make cmp CORNER=ff
 make core_step CORNER=ss
 ```
 
-`make layout` rebuilds `build/layout/wg_core.gds` from `layout/wg_core.tcl`, and `make layout-picture` redraws `doc/layout.png`. `make logic` runs the calibration-logic testbench.
+`make layout` rebuilds `build/layout/wg_core.gds` from `layout/wg_core.tcl`, and `make layout-picture` redraws `doc/layout.png`. `make logic` runs the calibration-logic testbench, `make reset` the Icarus reset test, and `make flow` the stock OpenROAD flow of the calibration logic in build/flow (OpenROAD-flow-scripts from `$FLOW_HOME`, platform sky130hd).
 
 Three records are made outside CI and written to `runs/`, failures too: `make calibration-mismatch` (main with calibration over 20 fixed-seed mismatch samples at ss), `make calibration-signal` (calibration with -250 mV held on the signal input, at every corner) and `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml`).
 
@@ -100,6 +104,8 @@ Three records are made outside CI and written to `runs/`, failures too: `make ca
 | benches/ | ngspice decks main, thd, settle, untrim, stab, cmp and the core-alone core_stab, with the include that the three whole-circuit decks share; block benches under benches/blocks; the crossings configuration |
 | python/wgain/ | Gain, THD, settling and start-up measurements that the benches' post scripts call, run times, and the record writer |
 | tb/logic/ | Self-checking Verilator testbench of the calibration logic |
+| tb/reset/ | Icarus reset test of the calibration logic |
+| flow/ | The stock OpenROAD flow's configuration, constraints and runner for the calibration logic |
 | signoff/ | The models configuration, the core's analog configuration, the locked limits and the pending list |
 | doc/ | Design review, design failures, the layout picture |
 | tests/ | Tests of the measurements, and the planted faults under tests/faults |

@@ -37,4 +37,4 @@ The router needed three iterations (22, 18, then 0 violations). Two runs on the 
 
 tests/faults/logic_average_rounding_dropped.patch truncates the average of the two searches. It applies with `patch -p1` to a scratch copy (build/logic2/fault_project), where `python3 tb/logic/run_logic.py` counts 148 failed checks of 949 (for example "all decisions 0: final code 15, expected 16") and exits with 1.
 
-With fails = "spec:logic_bench" (build/logic2/wg_fault.toml, `signoff run --only faults`), the patched copy gave an error for the row rather than a miss, because run_logic.py exits with 1 when checks fail and signoff then keeps no figure, while signoff counts only a miss as a catch. That run was stopped before its verdict, since its clean reference run takes every row of the configuration, whole-circuit benches included. The same patch as a fault with a command (build/logic2/wg_cmd.toml, `python3 tb/logic/run_logic.py`, which must print "FAIL: average applied at E12") passed the faults check: "the command exited with 1 and printed 'FAIL: average applied at E12'".
+tb/logic/run_logic.py now exits with 0 once the testbench has run to its end and printed its counts, and with 2 when it stops early or prints no count, so the row logic_bench judges the count. With the entry fails = "spec:logic_bench" in signoff/wendel_gain.toml, the faults check of the CI run on commit 8542829 caught the patch (2 of 2 faults of the models configuration caught).
