@@ -13,7 +13,7 @@ include mk/records.mk
 # Every bench of the configuration, listed or not in a row
 BENCHES := $(filter-out logic reset flow,$(shell awk '/^\[\[bench\]\]/ { bench = 1; next } bench && $$1 == "name" { gsub(/"/, "", $$3); print $$3; bench = 0 }' $(CONFIG)))
 
-.PHONY: setup build test pytest signoff pending clean $(BENCHES)
+.PHONY: setup build test pytest signoff pending plots clean $(BENCHES)
 
 # Install the Python packages the measurements and tests import
 setup:
@@ -40,6 +40,12 @@ test: setup build pytest
 # One bench at one corner, in a folder of its own
 $(BENCHES): setup build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@_$(CORNER)
+
+# Datasheet curves from the run folders of a sign-off run
+RUN ?= build/signoff/wendel_gain/spec
+plots:
+	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
+	$(PYTHON) doc/plots.py $(RUN) $(if $(MODEL_RECORD),--model-record $(MODEL_RECORD))
 
 clean:
 	rm -rf build

@@ -71,7 +71,7 @@ def settling(directory, path):
     held = wave.at("vod", held_end, entry.origin)
     axis.axhline(held * 1e3, color="0.5", linestyle="--", linewidth=0.8,
                  label="same phase held")
-    axis.set_xlabel("time in the phase (ns)")
+    axis.set_xlabel("time from 10 ns before the end of the amplify phase (ns)")
     axis.set_ylabel("vod (mV)")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)

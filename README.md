@@ -16,6 +16,8 @@ The amplifier is open loop towards the sampling capacitors and closes only a loc
 
 ![Layout of wg_core, drawn by layout/wg_core.tcl](doc/layout.png)
 
+The datasheet, doc/datasheet.md, gives the ports, the operating conditions, the calibration sequence and every row at every corner with the run that made it.
+
 The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is 218 by 234 um. RD and RF units sit in one common-centroid array with a dummy at each end of both rows, the halves of the amplifier are mirrored about the centre with the tail and I1 devices in ABBA order, and every whole-circuit bench simulates the core as extracted from this layout (capacitance only).
 
 ## Results
