@@ -31,7 +31,7 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - The first decision of each search judged a stale sample.
      - Serious
      - The select and the polarity change one period ahead of each search, and one decision is discarded after start and after the swap.
-     - The logic bench (cycle-accurate sample-then-amplify, a -250 mV or +250 mV signal input unlike the calibration input, ideal codes 4, 16 and 28), and the whole circuit calibrated with -250 mV held on the signal input (``make calibration-signal``, recorded in ``runs/calibration_signal_input.md`` where it has been run).
+     - The logic bench (cycle-accurate sample-then-amplify, a -250 mV or +250 mV signal input unlike the calibration input, ideal codes 4, 16 and 28), and the whole circuit calibrated with -250 mV held on the signal input at every corner (``make -j4 calibration-signal``, ``runs/calibration_signal_input.md``), which ends on the same final codes as main in the CI run at every corner (18, 19, 14 and 15).
    * - R5
      - A four-input StrongARM turned output common mode into gain error and kept its offset.
      - Serious

@@ -12,11 +12,15 @@ calibration-mismatch: setup build
 		"Calibration over 20 mismatch samples at ss" runs/calibration_mismatch_ss.md
 
 # Calibration with -250 mV held on the signal input, at the corners
-calibration-signal: setup build
-	for corner in tt ss ss_cold ff; do \
-		$(SIGNOFF) sim $(CONFIG) main --corner $$corner --at calin=-0.25 \
-			--out $(RECORDS)/signal/$$corner || exit 1; \
-	done
+# Each corner is a target of its own, so make -j4 runs them side by side.
+SIGNAL_CORNERS := tt ss ss_cold ff
+SIGNAL_RUNS := $(SIGNAL_CORNERS:%=signal-%)
+.PHONY: $(SIGNAL_RUNS)
+$(SIGNAL_RUNS): signal-%: setup build
+	rm -rf $(RECORDS)/signal/$*
+	$(SIGNOFF) sim $(CONFIG) main --corner $* --at calin=-0.25 --out $(RECORDS)/signal/$*
+
+calibration-signal: $(SIGNAL_RUNS)
 	PYTHONPATH=python $(PYTHON) -m wgain.records calibration $(RECORDS)/signal \
 		"Calibration with -250 mV on the signal input" runs/calibration_signal_input.md
 

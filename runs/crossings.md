@@ -5,33 +5,33 @@ ngspice through `signoff sim`, runs under build/records/crossings made by `make 
 ## cmp at ff_hot_low
 
 ```
-cmp ff_hot_low: supply=1.62, dec_before=4.306e-05..1.62, dec_after=0.00023923..1.6203, t_clkc=2.4344e-08..2.4434e-07, t_split=2.4857e-08..2.4485e-07, kick_release_mv=0.52249, kick_off_mv=0.010903, t_release=4.0348e-08, t_disconnect=4.043e-08, preamp_out_v=1.1999, decisions=12, wrong_decisions=0, resolve_ns=0.51276, resolve_window_ns=6.2058, resolve_margin_ns=1.5558, release_lead_ps=81.55
+cmp ff_hot_low: supply=1.62, dec_before=4.306e-05..1.62, dec_after=0.00016817..1.6203, t_clkc=2.4344e-08..4.0434e-07, t_split=2.4913e-08..4.0486e-07, kick_release_mv=0.78847, kick_off_mv=0.010899, t_release=4.0348e-08, t_disconnect=4.043e-08, preamp_out_v=1.1921, decisions=20, wrong_decisions=0, resolve_ns=0.56926, resolve_window_ns=6.2058, resolve_margin_ns=1.4993, release_lead_ps=81.48
 row comparator_decisions, met on the schematic: 0 (at most 0) at ff_hot_low
-row comparator_resolve, met on the schematic: 1.555827 ns (at least 0) at ff_hot_low
+row comparator_resolve, met on the schematic: 1.49933 ns (at least 0) at ff_hot_low
 ```
 
 ## cmp at ff_rc_high
 
 ```
-cmp ff_rc_high: supply=1.98, dec_before=5.965e-08..1.98, dec_after=-8.6604e-07..1.98, t_clkc=2.2698e-08..2.427e-07, t_split=2.2985e-08..2.43e-07, kick_release_mv=26.795, kick_off_mv=0.0096659, t_release=4.0271e-08, t_disconnect=4.033e-08, preamp_out_v=1.4255, decisions=12, wrong_decisions=0, resolve_ns=0.2976, resolve_window_ns=7.8517, resolve_margin_ns=2.3196, release_lead_ps=59.32
+cmp ff_rc_high: supply=1.98, dec_before=5.9633e-08..1.98, dec_after=-8.3809e-07..1.98, t_clkc=2.2698e-08..4.027e-07, t_split=2.3011e-08..4.0298e-07, kick_release_mv=26.647, kick_off_mv=0.0096659, t_release=4.0271e-08, t_disconnect=4.033e-08, preamp_out_v=1.4076, decisions=20, wrong_decisions=0, resolve_ns=0.31247, resolve_window_ns=7.8517, resolve_margin_ns=2.3048, release_lead_ps=59.29
 row comparator_decisions, met on the schematic: 0 (at most 0) at ff_rc_high
-row comparator_resolve, met on the schematic: 2.319647 ns (at least 0) at ff_rc_high
+row comparator_resolve, met on the schematic: 2.30477 ns (at least 0) at ff_rc_high
 ```
 
 ## cmp at ss_cold
 
 ```
-cmp ss_cold: supply=1.62, dec_before=1.5347e-09..1.62, dec_after=1.8451e-07..1.62, t_clkc=2.4876e-08..2.4488e-07, t_split=2.539e-08..2.4541e-07, kick_release_mv=0.18702, kick_off_mv=0.012063, t_release=4.0452e-08, t_disconnect=4.0557e-08, preamp_out_v=1.441, decisions=12, wrong_decisions=0, resolve_ns=0.556, resolve_window_ns=5.6744, resolve_margin_ns=1.3355, release_lead_ps=104.66
+cmp ss_cold: supply=1.62, dec_before=1.5336e-09..1.62, dec_after=1.6154e-07..1.62, t_clkc=2.4876e-08..4.0488e-07, t_split=2.5413e-08..4.0538e-07, kick_release_mv=0.33229, kick_off_mv=0.012063, t_release=4.0452e-08, t_disconnect=4.0557e-08, preamp_out_v=1.4309, decisions=20, wrong_decisions=0, resolve_ns=0.5581, resolve_window_ns=5.6744, resolve_margin_ns=1.3334, release_lead_ps=104.6
 row comparator_decisions, met on the schematic: 0 (at most 0) at ss_cold
-row comparator_resolve, met on the schematic: 1.335463 ns (at least 0) at ss_cold
+row comparator_resolve, met on the schematic: 1.333363 ns (at least 0) at ss_cold
 ```
 
 ## cmp at ss_rc_low
 
 ```
-cmp ss_rc_low: supply=1.62, dec_before=1.1347e-06..1.62, dec_after=1.1953e-06..1.62, t_clkc=2.5201e-08..2.452e-07, t_split=2.5832e-08..2.4582e-07, kick_release_mv=0.10764, kick_off_mv=0.012595, t_release=4.0441e-08, t_disconnect=4.055e-08, preamp_out_v=1.2581, decisions=12, wrong_decisions=0, resolve_ns=0.63123, resolve_window_ns=5.3492, resolve_margin_ns=1.1518, release_lead_ps=109.5
+cmp ss_rc_low: supply=1.62, dec_before=1.1347e-06..1.62, dec_after=1.2193e-06..1.62, t_clkc=2.5201e-08..4.052e-07, t_split=2.589e-08..4.0582e-07, kick_release_mv=0.24338, kick_off_mv=0.012595, t_release=4.0441e-08, t_disconnect=4.055e-08, preamp_out_v=1.2504, decisions=20, wrong_decisions=0, resolve_ns=0.6889, resolve_window_ns=5.3492, resolve_margin_ns=1.0942, release_lead_ps=109.37
 row comparator_decisions, met on the schematic: 0 (at most 0) at ss_rc_low
-row comparator_resolve, met on the schematic: 1.151837 ns (at least 0) at ss_rc_low
+row comparator_resolve, met on the schematic: 1.094167 ns (at least 0) at ss_rc_low
 ```
 
 ## core_dc at ff_hot_low
