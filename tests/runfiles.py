@@ -68,6 +68,17 @@ def schedule_append(text):
     return lambda directory: append_line(directory / "schedule.txt", text)
 
 
+# Failure cases that every reader of a run folder shares
+def missing_files():
+    return {
+        "missing_wave": (remove("wave.txt"), "wave.txt: missing"),
+        "missing_schedule": (remove("schedule.txt"), "schedule.txt: missing"),
+        "empty_wave": (blank("wave.txt"), "wave.txt: empty"),
+        "empty_schedule": (blank("schedule.txt"), "schedule.txt: empty"),
+        "no_header": (wave_line(1), "wave.txt:1: no header"),
+    }
+
+
 # Check that a measurement refused its input and printed no figure
 def assert_refused(code, captured, message):
     assert code != 0

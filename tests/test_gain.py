@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 from wgain.gain import measure  # noqa: E402
 import runfiles  # noqa: E402
-from runfiles import (assert_module_refused, assert_refused, blank, parse_figures, remove,  # noqa: E402
+from runfiles import (assert_module_refused, assert_refused, missing_files, parse_figures,  # noqa: E402
                       schedule_append, schedule_line, wave_line, write_schedule, write_wave)
 from wgain.waves import run  # noqa: E402
 
@@ -179,11 +179,7 @@ def drop_line(text):
 
 # Schedule line 2 is channel 2's first +200 mV sample, and line 3 its pair line
 FAILURES = {
-    "missing_wave": (remove("wave.txt"), "wave.txt: missing"),
-    "missing_schedule": (remove("schedule.txt"), "schedule.txt: missing"),
-    "empty_wave": (blank("wave.txt"), "wave.txt: empty"),
-    "empty_schedule": (blank("schedule.txt"), "schedule.txt: empty"),
-    "no_header": (wave_line(1), "wave.txt:1: no header"),
+    **missing_files(),
     "garbled_wave_value": (wave_line(5, " 1.95000000e-08  5.0000000e-O1  9.00000000e-01 "),
                            "wave.txt:5: '5.0000000e-O1' is not a number"),
     "long_wave_row": (wave_line(5, " 1.95000000e-08  5.00000000e-01  9.00000000e-01  1.0 "),

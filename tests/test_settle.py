@@ -1,7 +1,5 @@
 # Settling measurement tests
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 from wgain.settle import measure  # noqa: E402
 import runfiles  # noqa: E402
-from runfiles import (append_line, assert_module_refused, assert_refused, blank, edit_line, parse_figures, remove,  # noqa: E402,F401
+from runfiles import (assert_module_refused, assert_refused, edit_line, missing_files, parse_figures,  # noqa: E402
                       schedule_append, schedule_line, wave_line, write_schedule, write_wave)
 from wgain.waves import run  # noqa: E402
 
@@ -116,11 +114,7 @@ def cut_last_row(directory):
 
 # Schedule lines: 1 and 2 settle, 3 memory, 4 to 7 pairs
 FAILURES = {
-    "missing_wave": (remove("wave.txt"), "wave.txt: missing"),
-    "missing_schedule": (remove("schedule.txt"), "schedule.txt: missing"),
-    "empty_wave": (blank("wave.txt"), "wave.txt: empty"),
-    "empty_schedule": (blank("schedule.txt"), "schedule.txt: empty"),
-    "no_header": (wave_line(1), "wave.txt:1: no header"),
+    **missing_files(),
     "garbled_wave_value": (wave_line(5, " 3.00000000e-08  0.0O0e+00  9.00000000e-01 "),
                            "wave.txt:5: '0.0O0e+00' is not a number"),
     "short_wave_row": (wave_line(5, " 3.00000000e-08  0.00000000e+00"), "wave.txt:5: 2 fields"),

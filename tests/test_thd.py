@@ -1,9 +1,7 @@
 # THD measurement tests
 
 import math
-import os
 import random
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +14,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 from wgain.thd import bin_powers, harmonic_bins, measure  # noqa: E402
 import runfiles  # noqa: E402
-from runfiles import (append_line, assert_module_refused, assert_refused, blank, edit_line, parse_figures, remove,  # noqa: E402,F401
+from runfiles import (assert_module_refused, assert_refused, edit_line, missing_files, parse_figures,  # noqa: E402
                       schedule_append, schedule_line, wave_line, write_schedule, write_wave)
 from wgain.waves import MeasurementError, run  # noqa: E402
 
@@ -181,11 +179,7 @@ def cut_last_row(directory):
 
 # Schedule lines 1 and 2 hold the bin and the length, lines 3 to 66 the samples, 67 to 70 the pairs
 FAILURES = {
-    "missing_wave": (remove("wave.txt"), "wave.txt: missing"),
-    "missing_schedule": (remove("schedule.txt"), "schedule.txt: missing"),
-    "empty_wave": (blank("wave.txt"), "wave.txt: empty"),
-    "empty_schedule": (blank("schedule.txt"), "schedule.txt: empty"),
-    "no_header": (wave_line(1), "wave.txt:1: no header"),
+    **missing_files(),
     "garbled_wave_value": (wave_line(7, " 2.05000000e-08  1,5e-01 "),
                            "wave.txt:7: '1,5e-01' is not a number"),
     "short_wave_row": (wave_line(7, " 2.05000000e-08 "), "wave.txt:7: 1 fields"),
