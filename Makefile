@@ -9,6 +9,7 @@ SIGNOFF ?= signoff
 include mk/logic.mk
 include mk/layout.mk
 include mk/records.mk
+include mk/model.mk
 
 # Every bench of the configuration, listed or not in a row
 BENCHES := $(filter-out logic reset flow,$(shell awk '/^\[\[bench\]\]/ { bench = 1; next } bench && $$1 == "name" { gsub(/"/, "", $$3); print $$3; bench = 0 }' $(CONFIG)))
@@ -45,7 +46,7 @@ $(BENCHES): setup build
 RUN ?= build/signoff/wendel_gain/spec
 plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
-	$(PYTHON) doc/plots.py $(RUN) $(if $(MODEL_RECORD),--model-record $(MODEL_RECORD))
+	$(PYTHON) doc/plots.py $(RUN)
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 # Datasheet curves
 # Draws the datasheet's PNG plots from the run folders of a sign-off run
-# (build/signoff/wendel_gain/spec/BENCH/CORNER) and of the model records.
+# (build/signoff/wendel_gain/spec/BENCH/CORNER), whose model bench folders
+# hold the model's fitted parameters and its DC gain at every code.
 # Run: make plots RUN=build/signoff/wendel_gain/spec
 
 import argparse
@@ -14,8 +15,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from wgain.model_bench import load_model, read_table, spectrum_record  # noqa: E402
 from wgain.thd import bin_powers  # noqa: E402
 from wgain.waves import MeasurementError, read_schedule, read_wave  # noqa: E402
+
+CORNERS = ("tt", "ss", "ss_cold", "ff")
 
 SIZE = (5.0, 3.2)
 
@@ -78,8 +82,35 @@ def settling(directory, path):
     save(figure, path)
 
 
+# Gain against code, transistor DC runs against the model, at every corner
+def gain_code(run, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = run / "model" / corner
+        codes = read_table(folder / "core_dc" / "codes.txt", ("v(code)", "v(dif)", "vod"))
+        code = np.rint(codes["v(code)"]).astype(int)
+        measured = []
+        for value in range(32):
+            rows = np.flatnonzero(code == value)
+            if len(rows) != 2:
+                raise MeasurementError(f"{folder}/core_dc/codes.txt: code {value} has no pair")
+            measured.append((codes["vod"][rows[1]] - codes["vod"][rows[0]])
+                            / (codes["v(dif)"][rows[1]] - codes["v(dif)"][rows[0]]))
+        core = load_model(folder).core
+        line, = axis.plot(range(32), [core.gain(value) for value in range(32)], linewidth=0.9,
+                          label=f"{corner}, model")
+        axis.plot(range(32), measured, "o", markersize=3, fillstyle="none", color=line.get_color(),
+                  label=f"{corner}, transistors")
+    axis.axhspan(1.97, 2.03, color="0.9")
+    axis.set_xlabel("code")
+    axis.set_ylabel("DC gain at +-200 mV")
+    axis.legend(fontsize=6, ncol=2)
+    axis.grid(alpha=0.3)
+    save(figure, path)
+
+
 # Output spectrum of the 64-point transistor record, beside a model record
-def spectrum(directory, model_record, path):
+def spectrum(directory, model_folder, path):
     wave, entries = samples(directory)
     record = sorted((entry for entry in entries if entry.key == "sample"),
                     key=lambda entry: entry.values[0])
@@ -90,8 +121,8 @@ def spectrum(directory, model_record, path):
         relative = 10 * np.log10(np.maximum(power / power.max(), 1e-16))
         bins = np.arange(len(relative)) / len(data)
         axis.plot(bins, relative, style, markersize=3, linewidth=0.8, label=label)
-    if model_record:
-        model = np.loadtxt(model_record)
+    if model_folder:
+        _, model = spectrum_record(load_model(model_folder))
         power = bin_powers(model)
         relative = 10 * np.log10(np.maximum(power / power.max(), 1e-16))
         axis.plot(np.arange(len(relative)) / len(model), relative, linewidth=0.6,
@@ -107,14 +138,14 @@ def spectrum(directory, model_record, path):
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves")
     parser.add_argument("run", type=Path, help="spec folder of a sign-off run")
-    parser.add_argument("--model-record", type=Path, help="model output record, one sample a line")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     arguments = parser.parse_args()
     try:
         residue(arguments.run / "main" / "tt", arguments.out / "residue_tt.png")
         settling(arguments.run / "settle" / "ss", arguments.out / "settling_ss.png")
-        spectrum(arguments.run / "thd" / "tt", arguments.model_record,
+        spectrum(arguments.run / "thd" / "tt", arguments.run / "model" / "tt",
                  arguments.out / "spectrum_tt.png")
+        gain_code(arguments.run, arguments.out / "gain_code.png")
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,300 @@
+# Model tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+from runfiles import edit_line, write_wave  # noqa: E402
+from wgain import model, model_bench  # noqa: E402
+from wgain.waves import MeasurementError  # noqa: E402
+
+UNIT = 1000.0
+SEGMENTS = np.array([1.25e-6, 2.5e-6, 5e-6, 10e-6, 20e-6])
+
+
+def known_core(follower=0.99, s_conductance=2e-6):
+    return model.Core(model.RD_UNITS * UNIT, model.RF_UNITS * UNIT, s_conductance, SEGMENTS,
+                      follower)
+
+
+def ideal_model(gain_of_code, thresholds=(-0.4, 0.4)):
+    """A model whose core gain at each code is given, with an ideal sampler and settling."""
+    class Table(model.Core):
+        def gain(self, code, common_mode=0.0, phase=False):
+            return np.asarray(gain_of_code)[code]
+
+    core = Table(1.0, 1.0, 0.0, np.zeros(5), 1.0)
+    channel = model.Channel(1.0, 0.0)
+    sampling = model.Sampling((channel, channel), channel, 0.0)
+    settling = model.Settling(slew=1e15, tau=1e-15, delay=0.0)
+    return model.Model(core, sampling, settling, model.Timing(9e-9),
+                       model.Comparator(thresholds))
+
+
+# Gain against code
+
+def test_gain_at_codes_is_the_resistor_ratio():
+    core = known_core(follower=1.0, s_conductance=0.0)
+    assert core.gain(0) == pytest.approx(1 + 9 / 7, rel=1e-12)
+    conductance = 1 / (9 * UNIT) + SEGMENTS[4] + SEGMENTS[0]
+    assert core.gain(17) == pytest.approx(1 + 1 / (7 * UNIT) / conductance, rel=1e-12)
+
+
+def test_higher_code_lowers_the_gain():
+    gains = known_core().gain(model.CODES)
+    assert np.all(np.diff(gains) < 0)
+
+
+def test_fit_recovers_the_conductances():
+    truth = known_core()
+    core, error_pct = model.fit_core(model.CODES, truth.gain(model.CODES), truth.follower, UNIT)
+    assert error_pct < 1e-6
+    assert core.s_conductance == pytest.approx(truth.s_conductance, rel=1e-4)
+    assert core.segments == pytest.approx(SEGMENTS, rel=1e-6)
+
+
+def test_fit_of_doubled_gains_is_another_curve():
+    truth = known_core()
+    doubled, _ = model.fit_core(model.CODES, 2 * truth.gain(model.CODES), truth.follower, UNIT)
+    assert not np.allclose(doubled.gain(model.CODES), truth.gain(model.CODES), rtol=0.01)
+
+
+def test_fit_refuses_inverted_gains():
+    truth = known_core()
+    with pytest.raises(model.ModelError, match="at or below"):
+        model.fit_core(model.CODES, -truth.gain(model.CODES), truth.follower, UNIT)
+
+
+def test_transfer_terms():
+    x = np.linspace(-0.25, 0.25, 51)
+    offset, linear, second, third = model.fit_transfer(x, 0.01 + 2 * (x + 0.1 * x**2 - 0.5 * x**3))
+    assert (offset, linear, second, third) == pytest.approx((0.01, 2, 0.1, -0.5), rel=1e-6)
+
+
+# Settling
+
+def test_settling_slews_then_settles():
+    settling = model.Settling(slew=0.5e9, tau=1e-9, delay=0.5e-9)
+    assert settling.value(0.0, 1.0, 0.5e-9) == pytest.approx(0.0)
+    assert settling.value(0.0, 1.0, 1.0e-9) == pytest.approx(0.25)
+    assert settling.value(0.0, -1.0, 1.0e-9) == pytest.approx(-0.25)
+    assert settling.value(0.0, 1.0, 1.5e-9) == pytest.approx(0.5)
+    assert settling.value(0.0, 1.0, 2.5e-9) == pytest.approx(1 - 0.5 * np.exp(-1))
+    assert settling.value(0.2, 0.3, 1.5e-9) == pytest.approx(0.3 - 0.1 * np.exp(-1))
+
+
+def test_settling_fit_recovers_a_step():
+    truth = model.Settling(slew=0.4e9, tau=1.1e-9, delay=1.5e-9)
+    times = np.arange(0.5e-9, 9.8e-9, 0.05e-9)
+    segments = [(times, truth.value(start, final, times), start)
+                for start, final in ((0.0, -0.4), (-0.4, 0.0), (0.0, 0.4), (0.5, -0.5))]
+    fitted, finals, _ = model.fit_settling(segments)
+    assert finals == pytest.approx([-0.4, 0.0, 0.4, -0.5], abs=1e-6)
+    for start, final in ((0.0, -0.4), (0.4, -0.4)):
+        assert fitted.value(start, final, 9.3e-9) == pytest.approx(
+            truth.value(start, final, 9.3e-9), abs=2e-6)
+
+
+# Memory
+
+def test_sampling_fit_recovers_transfer_memory_and_slow_segments():
+    core = known_core()
+    truth = model.Sampling((model.Channel(0.98, 1e-3), model.Channel(0.975, -2e-3)),
+                           model.Channel(0.97, 1e-3), 0.015)
+    phased = model.replace(core, phase_segments=SEGMENTS * [0.9, 0.95, 0.98, 1.02, 0.99])
+    samples, previous = [], 0.0
+    for n, channel, path, vid, code in model_bench.step_samples():
+        chosen = truth.calibration if path == "calibration" else truth.signal[channel - 1]
+        previous = truth.next_input(vid, previous, chosen)
+        samples.append((channel, path, vid, code,
+                        phased.output(code, previous, phase=True) + chosen.offset))
+    fitted, segments, rms_mv = model.fit_sampling(samples, core)
+    assert rms_mv < 1e-6
+    assert fitted.memory == pytest.approx(0.015, rel=1e-4)
+    assert fitted.signal[1].transfer == pytest.approx(0.975, rel=1e-6)
+    assert fitted.calibration.transfer == pytest.approx(0.97, rel=1e-6)
+    assert segments == pytest.approx(phased.phase_segments, rel=1e-4)
+
+
+# Search as the calibration logic runs it
+
+def falling_curve(crossing):
+    """Gain above 2 up to and including code crossing, 0.5% a code."""
+    return 2 * (1 + 0.005 * (crossing + 0.5 - model.CODES))
+
+
+@pytest.mark.parametrize("crossing", [0, 3, 10, 16, 21, 30])
+def test_search_finds_the_last_code_above_two(crossing):
+    code, searches, _ = ideal_model(falling_curve(crossing)).calibrate()
+    assert searches == [crossing, crossing]
+    assert code == crossing
+
+
+def test_search_clips_at_the_ends():
+    assert ideal_model(falling_curve(40)).calibrate()[:2] == (31, [31, 31])
+    assert ideal_model(falling_curve(-5)).calibrate()[:2] == (0, [0, 0])
+
+
+@pytest.mark.parametrize("offset, expected", [(0.004, (12, 8)), (-0.004, (8, 12))])
+def test_comparator_offset_splits_the_searches(offset, expected):
+    # An offset shifts both thresholds the same way: polarity 0 then keeps bits down
+    # to a gain of 2 - 5 offset, and polarity 1 only above 2 + 5 offset.
+    curve = 2 + 0.01 * (10.5 - model.CODES)
+    code, searches, _ = ideal_model(curve, (-0.4 + offset, 0.4 + offset)).calibrate()
+    assert tuple(searches) == expected
+    assert code == 10
+
+
+def test_average_rounds_up():
+    curve = 2 + 0.01 * (10.5 - model.CODES)
+    code, searches, _ = ideal_model(curve, (-0.4 + 0.004, 0.4 - 0.006)).calibrate()
+    assert searches == [12, 13]
+    assert code == 13
+
+
+def test_pair_gain_is_the_gain_after_zero():
+    amplifier = ideal_model(np.full(32, 2.0))
+    amplifier.sampling = model.Sampling((model.Channel(0.99, 0.003), model.Channel(0.98, 0.0)),
+                                        model.Channel(0.99, 0.0), 0.01)
+    gains = amplifier.pair_gains(16)
+    assert gains[1] == pytest.approx(2 * 0.99, rel=1e-3)
+    assert gains[2] == pytest.approx(2 * 0.98, rel=1e-3)
+
+
+# Damaged simulation output
+
+def write_comparator(directory, decisions, latch=None):
+    times, dec, clock, latches, vod = [], [], [], [], []
+    for period, level in enumerate(model_bench.COMPARATOR_LEVELS):
+        ready = 10.55e-9 + 20e-9 * (period + 1)
+        fire = ready - 7e-9
+        bit = decisions[period]
+        sign = -1 if level < 0 else 1
+        value = latch[period] if latch else -3 * sign * (abs(level) - 0.4) * 1e3 * 1e-3
+        for instant, clk in ((ready - 19.4e-9, 0.0), (fire - 1e-9, 0.0), (fire, 1.8),
+                             (ready - 0.5e-9, 1.8),
+                             (ready - 0.3e-9, 0.0)):
+            times.append(instant)
+            clock.append(clk)
+            dec.append(1.8 * bit)
+            latches.append(value)
+            vod.append(level)
+    write_wave(directory, {"time": times, "v(dec)": dec, "v(clkc)": clock, "latch": latches,
+                           "vod": vod})
+
+
+def test_comparator_thresholds(tmp_path):
+    write_comparator(tmp_path, [0, 0, 1, 1, 0, 0, 1, 1])
+    comparator, figures = model_bench.fit_comparator(tmp_path, 1.8)
+    assert comparator.thresholds == pytest.approx((-0.4, 0.4), abs=1e-6)
+
+
+def test_comparator_refuses_swapped_decisions(tmp_path):
+    write_comparator(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1])
+    with pytest.raises(MeasurementError, match="polarity 0 decisions"):
+        model_bench.fit_comparator(tmp_path, 1.8)
+
+
+def test_comparator_refuses_a_missing_wave(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        model_bench.fit_comparator(tmp_path, 1.8)
+
+
+def test_comparator_refuses_a_cut_wave(tmp_path):
+    write_comparator(tmp_path, [0, 0, 1, 1, 0, 0, 1, 1])
+    path = tmp_path / "wave.txt"
+    path.write_text(path.read_text()[:-9])
+    with pytest.raises(MeasurementError, match="cut"):
+        model_bench.fit_comparator(tmp_path, 1.8)
+
+
+def write_codes(directory, core, skip=None):
+    lines = [" v-sweep v(code) v(dif) vod vs vocm"]
+    for code in range(32):
+        if code == skip:
+            continue
+        for dif in (-0.2, 0.2):
+            vod = core.gain(code) * dif
+            lines.append(f" {dif: .10e} {code: .10e} {dif: .10e} {vod: .10e} "
+                         f"{core.follower * dif: .10e} {0.9: .10e}")
+    (directory / "codes.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_core_dc(directory, core, skip=None):
+    write_codes(directory, core, skip)
+    x = np.round(np.arange(-0.25, 0.2501, 0.01), 6)
+    rows = [" v-sweep v(dif) vod vs"]
+    rows += [f" {v: .10e} {v: .10e} {core.gain(16) * v: .10e} {v: .10e}" for v in x]
+    (directory / "transfer.txt").write_text("\n".join(rows) + "\n")
+    rows = [" v-sweep v(cmo) v(dif) vod vocm"]
+    for cm in (-0.025, 0.0, 0.025):
+        for dif in (-0.2, 0.0, 0.2):
+            rows.append(f" {dif: .10e} {cm: .10e} {dif: .10e} {core.gain(16) * dif: .10e} "
+                        f"{0.9: .10e}")
+    (directory / "common_mode.txt").write_text("\n".join(rows) + "\n")
+    (directory / "operating.txt").write_text(
+        f"unit_ohm = {UNIT}\nvcmi_v = 1.15\nvs_v = 0.5\nvocm_v = 0.9\n")
+
+
+def test_core_dc_reads_its_files(tmp_path):
+    truth = known_core()
+    write_core_dc(tmp_path, truth)
+    core, figures = model_bench.fit_core_dc(tmp_path)
+    assert figures["core_gain_code16"] == pytest.approx(truth.gain(16), rel=1e-9)
+    assert core.segments == pytest.approx(SEGMENTS, rel=1e-5)
+
+
+def test_core_dc_refuses_a_missing_code(tmp_path):
+    write_core_dc(tmp_path, known_core(), skip=7)
+    with pytest.raises(MeasurementError, match="not 0 to 31"):
+        model_bench.fit_core_dc(tmp_path)
+
+
+def test_core_dc_refuses_a_garbled_value(tmp_path):
+    write_core_dc(tmp_path, known_core())
+    edit_line(tmp_path / "codes.txt", 5, " 2.0e-01 1.0e+00 2.0e-01 nan 1.0e-01 9.0e-01")
+    with pytest.raises(MeasurementError, match="not finite"):
+        model_bench.fit_core_dc(tmp_path)
+
+
+def test_core_dc_refuses_a_missing_operating_point(tmp_path):
+    write_core_dc(tmp_path, known_core())
+    (tmp_path / "operating.txt").write_text("vcmi_v = 1.15\n")
+    with pytest.raises(MeasurementError, match="unit_ohm"):
+        model_bench.fit_core_dc(tmp_path)
+
+
+def test_noise_needs_resistor_noise(tmp_path):
+    (tmp_path / "core_noise.txt").write_text(
+        "onoise_total = 1e-3\nonoise_total_m.xcore.x1.msky130_fd_pr__nfet_01v8 = 1e-3\n")
+    (tmp_path / "sampler_noise.txt").write_text("onoise_total = 8e-5\n")
+    with pytest.raises(MeasurementError, match="no resistor"):
+        model_bench.fit_noise(tmp_path, 2.0)
+
+
+def test_simulator_errors_are_failures(tmp_path):
+    with pytest.raises(MeasurementError, match="Error"):
+        model_bench.check_log(tmp_path, "Circuit: x\nError: no such vector vod\n")
+    model_bench.check_log(tmp_path, "Warning: vdd ramps\nNote: gmin stepping\n")
+
+
+def test_bench_fails_without_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main([]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_compare_shift_moves_the_searches():
+    # A residue that shrinks by 1% before the comparator samples it reads as 1% less gain.
+    curve = 2 + 0.01 * (10.5 - model.CODES)
+    amplifier = ideal_model(curve)
+    amplifier.timing = model.Timing(9e-9, compare_shift=-0.01)
+    code, searches, _ = amplifier.calibrate()
+    assert searches == [8, 8]
+    assert code == 8

@@ -80,7 +80,7 @@ Every figure below comes from the sign-off run of `.ci/run` on commit 8542829 (`
 | Local loop phase margin, deg | at least 45 | 90.6 | 95.4 | 99.7 | 86.6 | stab | extracted core |
 | CM loop phase margin, deg | at least 45 | 104 | 92.7 | 77.4 | 126 | stab | extracted core |
 | Local loop phase margin of the core alone, deg | at least 45 | 88.2 | 92.2 | 95.9 | 85.0 | stab (wg_core) | extracted |
-| Model against transistors, calibrated gain, pp | at most 0.6 | | | | | model | model |
+| Model against transistors, calibrated gain, pp | at most 0.6 | 0.044 | 0.166 | 0.080 | 0.037 | model (runs/model_bench.md) | model against extracted core |
 | Logic bench, failed checks / checks | 0 / at least 200 | 0 / 949 | | | | logic | RTL |
 | Unknown output bits after reset | 0 | 0 | | | | reset | RTL, Icarus |
 | Setup / hold slack, slow and fast libraries, 5% derate, ns | at least 0 | 0.450 / 0.155 | | | | flow | gate netlist |
@@ -103,9 +103,24 @@ The gain at bin 29 of the thd record, where each sample follows an unrelated one
 | CM loop, deg | 92.7 | 77.4 | stab |
 | CM loop DC gain | -13.0 | -15.1 | stab |
 
+## Model
+
+python/wgain/model.py describes the amplifier by its equations: the gain against code from RD, RF's fixed part, the five trim segments and the conductance at S with the follower's transfer, the second- and third-order terms, the input common-mode terms, slew and linear settling, each sampling path's transfer and the one-sample memory, the comparator's threshold in each polarity, and the input-referred noise. It runs the same search and averaging as rtl/wg_cal.sv. The model bench fits it at each corner from its own block runs (the core's DC gain at all 32 codes, .noise, the comparator's thresholds, a sampling and step run, and a reduced whole-circuit calibration that it compares with), so no figure is carried over from another bench. The figures of this section come from the model bench runs recorded in runs/model_bench.md, on the same circuits as commit 8542829.
+
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| Calibrated gain, model / transistors | 1.9963 / 1.9954 | 1.9956 / 1.9989 | 2.0005 / 1.9989 | 2.0139 / 2.0131 |
+| Final code, model / transistors | 19 / 18 | 19 / 19 | 15 / 14 | 15 / 15 |
+| RD and RF fixed part (kohm) | 6.17, 7.93 | 7.19, 9.24 | 6.81, 8.76 | 5.17, 6.64 |
+| DC gain at codes 0, 16 and 31 | 2.258, 2.084, 1.960 | 2.246, 2.071, 1.946 | 2.236, 2.060, 1.934 | 2.262, 2.091, 1.968 |
+| One-sample memory, fitted (%) | 1.00 | 0.77 | 1.37 | 2.01 |
+| Gain change for +50 mV of input common mode (%) | -0.13 | -0.32 | -0.61 | -0.14 |
+
+Over 1000 fixed-seed model draws of mismatch (core gain, output offset and comparator offset, with the sigmas of the block mismatch records), no part at tt or ff and one part in 1000 at ss and at ss_cold ends outside 2 +-1.5%, while 82 of 1000 searches at ss reach code 0 or 31 (runs/model_yield.md, figures of the model). The model's 1024-point spectrum (runs/model_spectrum.md) reads -70.8 dB of THD at tt and -70.6 dB at ff. At ss its fitted slew rate cannot settle a full-scale step, so its -23.9 dB there describes the model and not the circuit, whose thd bench reads -57.1 dB.
+
 ## Noise
 
-The noise estimate is not yet written here: it comes from the model's bench, which runs .noise on the core and the sampler at each corner, and is a .noise estimate, since ngspice has no periodic noise analysis.
+Noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise on the core at code 16 and on a sampling channel while it tracks. Referred to the amplifier input, the core gives 446 uV rms at tt, 462 uV at ss, 407 uV at ss_cold and 423 uV at ff, and the sampler's tracking noise is 77, 79, 62 and 72 uV rms (about kT/C of 1.2 pF a side). The resistors make about 6% of the core's output noise. At the output the core's noise is about 0.9 mV rms, against the 15.6 mV step of a 6-bit converter at 1 V full scale.
 
 ## Power and area
 
@@ -115,7 +130,11 @@ The whole circuit draws 2.79 mW at tt (1.8 V, 27 C), calibrated and amplifying. 
 
 ## Curves
 
-The curves are drawn by doc/plots.py from the run folders of the sign-off run on commit 8542829 (`make plots RUN=build/signoff/wendel_gain/spec`); the PNG files are generated and are kept beside their generator.
+The curves are drawn by doc/plots.py (`make plots RUN=FOLDER`) from the run folders of the sign-off run on commit 8542829 (main, thd and settle) and of the model bench runs recorded in runs/model_bench.md (model). The PNG files are generated and are kept beside their generator.
+
+DC gain at +-200 mV against code at every corner, transistors (the model bench's DC run on the extracted core) and the fitted model. The band is 2 +-1.5%.
+
+![Gain against code](gain_code.png)
 
 Residue error after calibration over the main staircase at tt (extracted core). Each level is visited after the opposite full-scale level and after zero, so the spread at one input is the one-sample memory.
 
@@ -125,6 +144,6 @@ The 1 V step after a full-scale sample of the other sign at ss, against the end 
 
 ![Settling of the 1 V step at ss](settling_ss.png)
 
-Output spectrum of the 64-point interleaved thd record at tt (extracted core).
+Output spectrum of the 64-point interleaved thd record at tt (extracted core) beside the model's 1024-point record at tt, each relative to its own fundamental. The model's record carries the .noise estimate as random input noise, which sets its floor, and the transistor record carries none.
 
 ![Output spectrum at tt](spectrum_tt.png)

@@ -58,3 +58,9 @@ The first extraction of the drawn core read 20.9 mV of drift in the last ns befo
 
 ## Comparator decisions biased while the residue slews
 On the extracted core at ss (85 C, 1.62 V) both searches ended at code 31 and the calibrated gain read 1.929. The comparator's nodes, written out during calibration in a copy of the main deck, showed that every trial was decided as gain high, at residues of 387 to 404 mV against the 400 mV level. In calibration the residue starts from the other channel's zero every period and at ss slews for about 6 of the 9.4 ns of ph2. Its motion reached in_p - in_n through the hold switches as several mV, and the preamplifier (25 kohm loads, about 3 ns) had not followed it back when its offset was stored at p2e's fall, so the latch saw 20 to 100 mV of stored error. The comparator bench, whose residue stepped within 0.2 ns, did not show it. The bench now has eight periods whose residue slews from zero as in calibration, which the former comparator decided wrong four times at ss. The comparator now shorts in_p to in_n during the hold, has preamplifier loads of a third (three times the current) and 3.5 um storage capacitors, and decides all 20 periods right at every corner. Wider hold switches alone changed nothing, and a 24 um short shifted both thresholds by its release charge (cmp bench, schematic, runs/comparator_cmp.md).
+
+## Model settling fitted to one time constant
+The first settling model, a slew segment and one time constant fitted to whole steps, missed the end of the phase by about 6 mV, because the steps end in a slower tail. The fit is now weighted towards each step's tail (model bench, runs/model_bench.md).
+
+## Model gain from the DC curve alone
+With the gain against code taken from the DC runs only, the model's calibrated gain at ss_cold came out 0.45% below the transistors' at their code, because the trim step at the end of an amplify phase is smaller than at DC. The model now fits the segment conductances at the end of the phase from pairs at codes 15 to 24, beside the DC ones.

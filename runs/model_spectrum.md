@@ -1,0 +1,12 @@
+# Model spectrum, 1024 interleaved points
+
+The behavioural model of the residue amplifier takes its parameters from the block simulations of the model bench at each corner. This record calibrates it, then runs a coherent interleaved record of 1024 points of a 250 mV peak differential sine at bin 463, with the one-sample memory and the input-referred noise of the .noise estimate (fixed seed), and reads each output at the end of its amplify phase. The figures are the model's.
+
+The settling model is fitted to the end of steps of at most 0.5 V, weighted towards their tails, so its slew rate is not that of a full-scale step. Where its slew rate and delay do not let a step of about 1 V settle within the phase, the record's distortion and gain at the bin are the settling model's and not the circuit's, and the thd bench on the transistors is the figure to use.
+
+| Corner | Code | THD (dB) | SNDR (dB) | Interleaving image (dBc) | Gain at the bin |
+|---|---|---|---|---|---|
+| tt | 19 | -70.8 | 51.4 | -79.5 | 1.9776 |
+| ss | 19 | -23.9 | 23.8 | -66.2 | 1.8267 |
+| ss_cold | 15 | -47.4 | 46.1 | -64.3 | 1.9632 |
+| ff | 15 | -70.6 | 51.9 | -70.7 | 1.9764 |
