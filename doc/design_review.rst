@@ -36,7 +36,7 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - A four-input StrongARM turned output common mode into gain error and kept its offset.
      - Serious
      - A two-input StrongARM behind a switched-capacitor front end on matched MIM units.
-     - The comparator common-mode sweep from 0.85 to 0.95 V at tt and ss_cold (``cmp_cm`` bench, ``runs/comparator_cm_tt.md`` and ``runs/comparator_cm_ss_cold.md``), and the comparator's offset over 10 fixed-seed samples at tt and ss_cold (``runs/comparator_offset.md``). The model's calibration yield is *planned*.
+     - The comparator common-mode sweep from 0.85 to 0.95 V at tt and ss_cold (``cmp_cm`` bench, ``runs/comparator_cm_tt.md`` and ``runs/comparator_cm_ss_cold.md``), and the comparator's offset over 10 fixed-seed samples at tt and ss_cold (``runs/comparator_offset.md``). The model's calibration yield over 1000 draws, comparator offset included (``runs/model_yield.md``).
    * - R6
      - Settling measured against a held level counted the no-reset memory Cp/(Cs+Cp).
      - Serious
@@ -46,12 +46,12 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - Amplifier output offset could push one polarity's search off the end of the trim.
      - Serious
      - I1 and I2 sized for matching; offset budget 6 mV at 3 sigma.
-     - Calibration over 20 mismatch samples at ss (``make calibration-mismatch``, recorded in ``runs/calibration_mismatch_ss.md`` where it has been run); the model's calibration yield is *planned*. The output offset is larger than its budget (see S1).
+     - Calibration over 20 mismatch samples at ss (``make calibration-mismatch``, ``runs/calibration_mismatch_ss.md``: every gain within 1.976 to 2.015, one search at code 31 in 3 samples) and the model's calibration yield over 1000 draws (``runs/model_yield.md``: 82 of 1000 searches at code 0 or 31 at ss, one part in 1000 outside 2 +-1.5% at ss and at ss_cold). The output offset is larger than its budget (see S1).
    * - R8
      - Uneven conductance-trim steps and a quantization budget of +-0.2%.
      - Moderate
      - Step between 0.3% and 0.6% over the range, one step (+-0.5%) in the gain budget.
-     - *Planned*: the model's gain against code at every corner.
+     - The model bench's DC gain at all 32 codes at every corner, fitted to 0.01% (``runs/model_bench.md``, ``doc/gain_code.png``): steps of 0.37 to 0.57% of the gain at DC over the corners, inside the planned 0.3 to 0.6%. The worst final-code error against each part's own gain-against-code curve over 1000 model draws is 2 codes at tt, 7 at ss, 4 at ss_cold and 1 at ff (``runs/model_yield.md``), the large ones where a search reaches an end code.
    * - R9
      - The CPU budget did not add up.
      - Moderate
