@@ -63,5 +63,8 @@ while n < 9
   let n = n + 1
 end
 
+
+* Run time of this run, for the CPU budget
+rusage totalcputime
 .endc
 .end

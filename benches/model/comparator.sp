@@ -73,5 +73,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(dec) v(clkc) latch vod
 
+
+* Run time of this run, for the CPU budget
+rusage totalcputime
 .endc
 .end

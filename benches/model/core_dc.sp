@@ -80,5 +80,8 @@ let vs_v = v(xcore.sp)
 let vocm_v = (v(outp) + v(outn))/2
 print unit_ohm vcmi_v vs_v vocm_v > operating.txt
 
+
+* Run time of this run, for the CPU budget
+rusage totalcputime
 .endc
 .end

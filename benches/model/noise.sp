@@ -55,5 +55,8 @@ noise v(plates) vcalp dec 20 1k 1t 1
 setplot noise4
 print all > sampler_noise.txt
 
+
+* Run time of this run, for the CPU budget
+rusage totalcputime
 .endc
 .end

@@ -106,5 +106,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vod vocm vid v(p2e) v(vctl)
 
+
+* Run time of this run, for the CPU budget
+rusage totalcputime
 .endc
 .end

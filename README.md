@@ -38,7 +38,7 @@ The figures below come from `.ci/run` (which calls `make test`) on a clean clone
 | Local loop phase margin, deg (stab, whole circuit) | at least 45 | 90.6 | 95.4 | 99.7 | 86.6 | met |
 | Local loop phase margin, deg (core alone, extracted) | at least 45 | 88.2 | 92.2 | 95.9 | 85.0 | met |
 | CM loop phase margin, deg (stab) | at least 45 | 104 | 92.7 | 77.4 | 126 | met |
-| Model against transistors, calibrated gain, pp (model) | at most 0.6 | | | | | not built |
+| Model against transistors, calibrated gain, pp (model) | at most 0.6 | 0.044 | 0.166 | 0.080 | 0.037 | met |
 | Logic bench failures / checks (logic) | 0 / at least 200 | 0 / 949 | | | | met |
 | Unknown output bits after reset (reset, Icarus) | 0 | 0 | | | | met |
 | Setup / hold slack, ns (flow, slow and fast libraries, 5% derate) | at least 0 | 0.450 / 0.155 | | | | met |
@@ -55,7 +55,7 @@ Rows of the project's own in the same run:
 | Gain drift over the settle record, % | at most 0.2 | 0.017 | 0.007 | 0.017 | 0.001 | met |
 | One-sample memory, mV for a 1 V step (settle) | at most 10 | 14.5 | 14.0 | 14.4 | 15.7 | missed |
 
-Other figures of the same run that are not rows: calibrated code 18 (tt), 19 (ss), 14 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.967 (tt), 1.986 (ss), 1.952 (ss_cold), 1.962 (ff) against 1.995, 1.999, 1.999 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. Both planted faults of the models configuration (a compare level wired uncrossed, the rounding of the average dropped) and the layout fault of wg_core were caught. The model is not built yet, so model_agreement is not measured. The whole sign-off took 20 min 15 s of wall time on 8 cores, while another job used two of them, and 127.3 minutes of ngspice run time, one thread a run (main 23.5, thd 30.5, settle 27.9, untrim 28.7, stab 10.9, cmp 5.8, the core alone 0.1), plus about 2 minutes for the flow.
+Other figures of the same run that are not rows: calibrated code 18 (tt), 19 (ss), 14 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.967 (tt), 1.986 (ss), 1.952 (ss_cold), 1.962 (ff) against 1.995, 1.999, 1.999 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. The three planted faults of the models configuration (a compare level wired uncrossed in the comparator, a calibration switch wired straight in the sampler, which also halves the model's fitted calibration transfer, and the rounding of the average dropped in the logic) and the layout fault of wg_core were caught. The whole sign-off took 20 min 15 s of wall time on 8 cores, while another job used two of them, and 127.3 minutes of ngspice run time, one thread a run (main 23.5, thd 30.5, settle 27.9, untrim 28.7, stab 10.9, cmp 5.8, the core alone 0.1), plus about 2 minutes for the flow.
 
 ## Use
 
@@ -77,7 +77,7 @@ make core_step CORNER=ss
 
 `make layout` rebuilds `build/layout/wg_core.gds` from `layout/wg_core.tcl`, and `make layout-picture` redraws `doc/layout.png`. `make logic` runs the calibration-logic testbench, `make reset` the Icarus reset test, and `make flow` the stock OpenROAD flow of the calibration logic in build/flow (OpenROAD-flow-scripts from `$FLOW_HOME`, platform sky130hd).
 
-Three records are made outside CI and written to `runs/`, failures too: `make calibration-mismatch` (main with calibration over 20 fixed-seed mismatch samples at ss), `make calibration-signal` (calibration with -250 mV held on the signal input, at every corner) and `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml`).
+These records are made outside CI and written to `runs/`, failures too: `make calibration-mismatch` (main with calibration over 20 fixed-seed mismatch samples at ss), `make calibration-signal` (calibration with -250 mV held on the signal input, at every corner; `make -j4` runs the corners side by side), `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml`), and `make model-records` (the model bench at every corner, then the model's 1024-point interleaved spectrum and its calibration yield over 1000 mismatch draws). `make plots RUN=build/signoff/wendel_gain/spec` redraws the datasheet's curves from a sign-off run.
 
 ## Ports
 
@@ -103,12 +103,12 @@ Three records are made outside CI and written to `runs/`, failures too: `make ca
 | spice/ | One subcircuit a file: wg_core, wg_sampler, wg_comparator, wg_clkgen, wg_bias, the logic wrapper wg_logic and the top wendel_gain |
 | layout/ | The Magic Tcl script that draws wg_core from the kit's generators, and the script that draws its picture |
 | rtl/ | wg_cal.sv and its d_cosim wrapper |
-| benches/ | ngspice decks main, thd, settle, untrim, stab, cmp and the core-alone core_stab, with the include that the three whole-circuit decks share; block benches under benches/blocks; the crossings configuration |
-| python/wgain/ | Gain, THD, settling and start-up measurements that the benches' post scripts call, run times, and the record writer |
+| benches/ | ngspice decks main, thd, settle, untrim, stab, cmp and the core-alone core_stab, with the include that the three whole-circuit decks share; block benches under benches/blocks; the model bench's deck templates under benches/model; the crossings configuration |
+| python/wgain/ | Gain, THD, settling and start-up measurements that the benches' post scripts call, the behavioural model and its bench, run times, and the record writer |
 | tb/logic/ | Self-checking Verilator testbench of the calibration logic |
 | tb/reset/ | Icarus reset test of the calibration logic |
 | flow/ | The stock OpenROAD flow's configuration, constraints and runner for the calibration logic |
 | signoff/ | The models configuration, the core's analog configuration, the locked limits and the pending list |
-| doc/ | Design review, design failures, the layout picture |
+| doc/ | Datasheet and its curves with the script that draws them, design review, design failures, the layout picture |
 | tests/ | Tests of the measurements, and the planted faults under tests/faults |
 | runs/ | Records of runs that are not rows |
