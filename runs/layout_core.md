@@ -136,4 +136,13 @@ In the whole circuit the calibrated code at ss moved from 31 to 19 once the comp
 | 16 | schematic | 0.4945 | 16.1 | 497.9 |
 | 31 | schematic | 0.4707 | 3.56 | 472.0 |
 
-At code 31 the extracted core rises faster than at code 16 (489 mV 6 ns into the phase against 424 mV) and overshoots, while the schematic at code 31 does not. The kit's res_high_po_0p35 model puts half of a segment's capacitance at each end, so a 795 um segment loads S with about 46 fF when its gate is closed. Splitting each long segment into shorter devices in copies of both netlists spreads that capacitance along the segment and barely changed the step, so the segments' own capacitance is not the cause. The local loop at code 31 keeps 92.1 deg at ss and 87.5 deg at tt on the extracted core (stab of signoff/wg_core.toml with all code inputs high, in a copy of the deck), against 88.8 and 85.1 deg on the schematic, so the overshoot is not a small-signal margin either. The remaining suspect is the array's coupling (array_coupling in signoff/pending): at a high code about a fifth of the feedback current bypasses the RF chain, whose internal nodes carry the coupled capacitance, so the chain's delay no longer balances the Miller capacitors that were sized at code 16. An array with fewer couplings between chains is not drawn yet.
+At code 31 the extracted core rises faster than at code 16 (489 mV 6 ns into the phase against 424 mV) and overshoots, while the schematic at code 31 does not. The kit's res_high_po_0p35 model puts half of a segment's capacitance at each end, so a 795 um segment loads S with about 46 fF when its gate is closed. Splitting each long segment into shorter devices in copies of both netlists spreads that capacitance along the segment and barely changed the step, so the segments' own capacitance is not the cause. The local loop at code 31 keeps 92.1 deg at ss and 87.5 deg at tt on the extracted core (stab of signoff/wg_core.toml with all code inputs high, in a copy of the deck), against 88.8 and 85.1 deg on the schematic, so the overshoot is not a small-signal margin either. The array's parasitics were then taken out of copies of build/extracted/wg_core.spice (written from the present layout), at code 31 at ss, in the same way as for the Miller capacitor study above (copies under build/arr, each named as wg_core's extracted netlist in a copy of the configuration with the code-31 deck). The 29 internal nodes of the RF and RD array are the nets that touch only res_high_po_2p85 units.
+
+| Capacitors removed (code 31, ss) | Removed, fF | step_drift_mv | Peak, mV |
+|---|---|---|---|
+| None (as drawn) | 0 | 19.2 | 517.2 |
+| Every capacitor on the array's internal nodes | 209.0 | 3.68 | 475.9 |
+| Their couplings to nets other than vdd and vss | 117.2 | 7.21 | 484.2 |
+| Their capacitance to vdd and vss only | 91.8 | 14.9 | 504.7 |
+
+Without the array's internal-node capacitance the drawn core at code 31 settles like its schematic (3.56 mV, no overshoot), so the code-dependent overshoot is the array's. At a high code about a fifth of the feedback current bypasses the RF chain, whose internal nodes carry that capacitance, so the chain's delay no longer balances the Miller capacitors that were sized at code 16. An array with fewer couplings between chains and less capacitance on its internal nodes (units of one chain joined by short straps instead of channel tracks) is not drawn yet.
