@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from wgain.model_bench import load_model, read_table, spectrum_record  # noqa: E402
+from wgain.model_bench import code_gains, load_model, spectrum_record  # noqa: E402
 from wgain.thd import bin_powers  # noqa: E402
 from wgain.waves import MeasurementError, read_schedule, read_wave  # noqa: E402
 
@@ -87,15 +87,7 @@ def gain_code(run, path):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         folder = run / "model" / corner
-        codes = read_table(folder / "core_dc" / "codes.txt", ("v(code)", "v(dif)", "vod"))
-        code = np.rint(codes["v(code)"]).astype(int)
-        measured = []
-        for value in range(32):
-            rows = np.flatnonzero(code == value)
-            if len(rows) != 2:
-                raise MeasurementError(f"{folder}/core_dc/codes.txt: code {value} has no pair")
-            measured.append((codes["vod"][rows[1]] - codes["vod"][rows[0]])
-                            / (codes["v(dif)"][rows[1]] - codes["v(dif)"][rows[0]]))
+        measured, _ = code_gains(folder / "core_dc")
         core = load_model(folder).core
         line, = axis.plot(range(32), [core.gain(value) for value in range(32)], linewidth=0.9,
                           label=f"{corner}, model")
@@ -109,6 +101,13 @@ def gain_code(run, path):
     save(figure, path)
 
 
+# Bin frequencies over the sample rate, and power relative to the largest bin
+def relative_spectrum(record):
+    power = bin_powers(record)
+    return (np.arange(len(power)) / len(record),
+            10 * np.log10(np.maximum(power / power.max(), 1e-16)))
+
+
 # Output spectrum of the 64-point transistor record, beside a model record
 def spectrum(directory, model_folder, path):
     wave, entries = samples(directory)
@@ -116,17 +115,11 @@ def spectrum(directory, model_folder, path):
                     key=lambda entry: entry.values[0])
     values = [wave.at("vod", entry.values[0], entry.origin) for entry in record]
     figure, axis = plt.subplots(figsize=SIZE)
-    for data, label, style in ((values, f"transistors, {len(values)} points", "o-"),):
-        power = bin_powers(data)
-        relative = 10 * np.log10(np.maximum(power / power.max(), 1e-16))
-        bins = np.arange(len(relative)) / len(data)
-        axis.plot(bins, relative, style, markersize=3, linewidth=0.8, label=label)
+    axis.plot(*relative_spectrum(values), "o-", markersize=3, linewidth=0.8,
+              label=f"transistors, {len(values)} points")
     if model_folder:
         _, model = spectrum_record(load_model(model_folder))
-        power = bin_powers(model)
-        relative = 10 * np.log10(np.maximum(power / power.max(), 1e-16))
-        axis.plot(np.arange(len(relative)) / len(model), relative, linewidth=0.6,
-                  label=f"model, {len(model)} points")
+        axis.plot(*relative_spectrum(model), linewidth=0.6, label=f"model, {len(model)} points")
     axis.set_xlabel("frequency / sample rate")
     axis.set_ylabel("power (dBc)")
     axis.set_ylim(-140, 5)

@@ -112,7 +112,8 @@ def read_printed(path, required):
 
 # Block fits
 
-def fit_core_dc(folder):
+def code_gains(folder):
+    """DC gain and S transfer at each of the 32 codes, from the +-200 mV pairs."""
     codes = read_table(folder / "codes.txt", ("v(code)", "v(dif)", "vod", "vs"))
     code = np.rint(codes["v(code)"]).astype(int)
     found = sorted(set(code))
@@ -126,7 +127,11 @@ def fit_core_dc(folder):
             raise MeasurementError(f"{folder}/codes.txt: code {value} has no +-200 mV pair")
         gains.append((codes["vod"][rows[1]] - codes["vod"][rows[0]]) / 0.4)
         follower.append((codes["vs"][rows[1]] - codes["vs"][rows[0]]) / 0.4)
-    gains = np.array(gains)
+    return np.array(gains), follower
+
+
+def fit_core_dc(folder):
+    gains, follower = code_gains(folder)
 
     transfer = read_table(folder / "transfer.txt", ("v(dif)", "vod"))
     if transfer["v(dif)"].min() > -0.249 or transfer["v(dif)"].max() < 0.249:
