@@ -22,7 +22,7 @@ The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit f3f358d beside the shared lock folder, with an empty HOME (earlier runs on commits 8542829 and f710cbb gave the same figures for every row they measured); its verdicts were SIGNOFF OPEN for wendel_gain (every miss is in `signoff/pending`, which CI prints with every part not yet built) and SIGNOFF PASS for the drawn core, wg_core. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. The logic rows come from the RTL (Verilator, Icarus) and from the stock OpenROAD flow's own reports.
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 306f288 beside the shared lock folder, with an empty HOME (earlier runs on commits 8542829, f710cbb and f3f358d gave the same figures for every row they measured); its verdicts were SIGNOFF OPEN for wendel_gain (every miss is in `signoff/pending`, which CI prints with every part not yet built) and SIGNOFF PASS for the drawn core, wg_core. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. The logic rows come from the RTL (Verilator, Icarus) and from the stock OpenROAD flow's own reports.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Rows of the project's own in the same run:
 | Gain drift over the settle record, % | at most 0.2 | 0.017 | 0.007 | 0.017 | 0.001 | met |
 | One-sample memory, mV for a 1 V step (settle) | at most 10 | 14.5 | 14.0 | 14.4 | 15.7 | missed |
 
-Other figures of the same run that are not rows: calibrated code 18 (tt), 19 (ss), 14 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.967 (tt), 1.986 (ss), 1.952 (ss_cold), 1.962 (ff) against 1.995, 1.999, 1.999 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. The three planted faults of the models configuration (a compare level wired uncrossed in the comparator, a calibration switch wired straight in the sampler, which also halves the model's fitted calibration transfer, and the rounding of the average dropped in the logic) and the layout fault of wg_core were caught. The whole sign-off took 24 min 11 s of wall time on 8 cores and 126.9 minutes of ngspice run time, one thread a run (main 19.2 with the sampler fault's rerun at tt, thd 22.9, settle 24.2, untrim 21.6, model 26.6, stab 7.1, cmp 5.2, the core alone 0.1), plus about 2 minutes for the flow.
+Other figures of the same run that are not rows: calibrated code 18 (tt), 19 (ss), 14 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.967 (tt), 1.986 (ss), 1.952 (ss_cold), 1.962 (ff) against 1.995, 1.999, 1.999 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. The three planted faults of the models configuration (a compare level wired uncrossed in the comparator, a calibration switch wired straight in the sampler, which also halves the model's fitted calibration transfer, and the rounding of the average dropped in the logic) and the layout fault of wg_core were caught. The whole sign-off took 22 min 11 s of wall time on 8 cores and 120.5 minutes of ngspice run time, one thread a run (main 19.7, thd 22.5, settle 22.9, untrim 21.5, model 22.5, stab 6.6, cmp 4.7, the core alone 0.1; the sampler fault's rerun of main at tt is outside these), plus about 2 minutes for the flow.
 
 ## Use
 

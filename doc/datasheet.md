@@ -64,7 +64,7 @@ In polarity 0 the sampler takes cal_p on the p side (vid = +200 mV, ideal vod = 
 
 ## Performance
 
-Every figure below comes from the sign-off run of `.ci/run` on commit f3f358d (`signoff run signoff/wendel_gain.toml` and `signoff run signoff/wg_core.toml`) unless the Run column names another. In the whole-circuit benches wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic. The source column says extracted where the drawn core's extraction carries the figure.
+Every figure below comes from the sign-off run of `.ci/run` on commit 306f288 (the run on f3f358d gave the same figures) (`signoff run signoff/wendel_gain.toml` and `signoff run signoff/wg_core.toml`) unless the Run column names another. In the whole-circuit benches wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic. The source column says extracted where the drawn core's extraction carries the figure.
 
 | Row | Limit | tt | ss | ss_cold | ff | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The gain at bin 29 of the thd record, where each sample follows an unrelated one
 
 ## Model
 
-python/wgain/model.py describes the amplifier by its equations: the gain against code from RD, RF's fixed part, the five trim segments and the conductance at S with the follower's transfer, the second- and third-order terms, the input common-mode terms, slew and linear settling, each sampling path's transfer and the one-sample memory, the comparator's threshold in each polarity, and the input-referred noise. It runs the same search and averaging as rtl/wg_cal.sv. The model bench fits it at each corner from its own block runs (the core's DC gain at all 32 codes, .noise, the comparator's thresholds, a sampling and step run, and a reduced whole-circuit calibration that it compares with), so no figure is carried over from another bench. The figures of this section come from the model bench runs recorded in runs/model_bench.md, on the same circuits as commit 8542829; the sign-off run on commit f3f358d printed the same agreement and codes.
+python/wgain/model.py describes the amplifier by its equations: the gain against code from RD, RF's fixed part, the five trim segments and the conductance at S with the follower's transfer, the second- and third-order terms, the input common-mode terms, slew and linear settling, each sampling path's transfer and the one-sample memory, the comparator's threshold in each polarity, and the input-referred noise. It runs the same search and averaging as rtl/wg_cal.sv. The model bench fits it at each corner from its own block runs (the core's DC gain at all 32 codes, .noise, the comparator's thresholds, a sampling and step run, and a reduced whole-circuit calibration that it compares with), so no figure is carried over from another bench. The figures of this section come from the model bench runs recorded in runs/model_bench.md, on the same circuits as commit 8542829; the sign-off runs on commits f3f358d and 306f288 printed the same agreement and codes.
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ The whole circuit draws 2.79 mW at tt (1.8 V, 27 C), calibrated and amplifying. 
 
 ## Curves
 
-The curves are drawn by doc/plots.py (`make plots RUN=FOLDER`) from the run folders of the sign-off run on commit 8542829 (main, thd and settle, whose figures the run on commit f3f358d repeats) and of the model bench runs recorded in runs/model_bench.md (model, whose figures the same sign-off run repeats). The PNG files are generated and are kept beside their generator.
+The curves are drawn by doc/plots.py (`make plots RUN=FOLDER`) from the run folders of the sign-off run on commit 8542829 (main, thd and settle, whose figures the runs on commits f3f358d and 306f288 repeat) and of the model bench runs recorded in runs/model_bench.md (model, whose figures the same sign-off run repeats). The PNG files are generated and are kept beside their generator.
 
 DC gain at +-200 mV against code at every corner, transistors (the model bench's DC run on the extracted core) and the fitted model. The band is 2 +-1.5%.
 
