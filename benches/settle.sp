@@ -55,7 +55,7 @@ rinn inns inn 200
 
 .control
 set num_threads=1
-save outp outn done ph1s inps inns
+save outp outn done ph1s inps inns vdd vdd#branch code4 code3 code2 code1 code0 xdut.pol xdut.dec
 run
 
 * Period from the phase source, since .param values do not reach this block
@@ -102,6 +102,45 @@ end
 meas tran done_at when v(done)=0.9 rise=1
 let done_ns = done_at*1e9
 print done_ns
+
+* Result of each search, timed by the period so that 100 MHz phases read alike
+* Search A's result is applied when pol rises. Search B's last trial sets bit 0,
+* which the decision taken with done keeps only if it is 1.
+meas tran pol_at when v(xdut.pol)=0.9 rise=1
+let ta = pol_at + tp/4
+let tb = done_at - 0.75*tp
+let tdec = done_at - tp/20
+meas tran a4 find v(code4) at=$&ta
+meas tran a3 find v(code3) at=$&ta
+meas tran a2 find v(code2) at=$&ta
+meas tran a1 find v(code1) at=$&ta
+meas tran a0 find v(code0) at=$&ta
+meas tran t4 find v(code4) at=$&tb
+meas tran t3 find v(code3) at=$&tb
+meas tran t2 find v(code2) at=$&tb
+meas tran t1 find v(code1) at=$&tb
+meas tran t0 find v(code0) at=$&tb
+meas tran last_dec find v(xdut.dec) at=$&tdec
+let code_a = 16*(a4 gt 0.9) + 8*(a3 gt 0.9) + 4*(a2 gt 0.9) + 2*(a1 gt 0.9) + (a0 gt 0.9)
+let code_b = 16*(t4 gt 0.9) + 8*(t3 gt 0.9) + 4*(t2 gt 0.9) + 2*(t1 gt 0.9) + (t0 gt 0.9) - (last_dec lt 0.9)
+let tcode = tnorm1
+meas tran b4 find v(code4) at=$&tcode
+meas tran b3 find v(code3) at=$&tcode
+meas tran b2 find v(code2) at=$&tcode
+meas tran b1 find v(code1) at=$&tcode
+meas tran b0 find v(code0) at=$&tcode
+let cal_code = 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
+print code_a
+print code_b
+print cal_code
+
+* Power over the periods before the first held phase, calibrated and amplifying
+let tpower0 = kalt*tp
+let tpower1 = hone*tp
+meas tran isup avg vdd#branch from=$&tpower0 to=$&tpower1
+meas tran vsup avg v(vdd) from=$&tpower0 to=$&tpower1
+let power_mw = -isup*vsup*1e3
+print power_mw
 
 * Run time of this run, for the CPU budget
 rusage totalcputime

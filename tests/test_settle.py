@@ -57,10 +57,10 @@ def good_run(directory):
 @pytest.mark.parametrize("levels, same, expected", [
     ({1: (0.503, 0.5), 2: (-0.495, -0.5)}, 0.512,
      [("err_mv", 5), ("memory_mv", 12), ("err_mv_ch1", 3), ("err_mv_ch2", 5),
-      ("memory_mv_ch1", 12), ("gain_drift_pct", 0)]),
+      ("memory_mv_ch1", 12), ("gain", 2), ("gain", 2), ("gain_drift_pct", 0)]),
     ({1: (0.509, 0.5), 2: (-0.498, -0.5)}, 0.496,
      [("err_mv", 9), ("memory_mv", 4), ("err_mv_ch1", 9), ("err_mv_ch2", 2),
-      ("memory_mv_ch1", 4), ("gain_drift_pct", 0)]),
+      ("memory_mv_ch1", 4), ("gain", 2), ("gain", 2), ("gain_drift_pct", 0)]),
 ], ids=["channel_2_worse_error", "channel_1_worse_error"])
 def test_worst_channel(tmp_path, levels, same, expected):
     figures = measure(make_run(tmp_path, levels, same))
@@ -76,6 +76,11 @@ def test_gain_drift(tmp_path, gains, drift):
     assert figures["gain_drift_pct"] == pytest.approx(drift, abs=1e-3)
 
 
+def test_pair_gains_in_time_order(tmp_path):
+    figures = measure(make_run(tmp_path, {1: (0.5, 0.5), 2: (-0.5, -0.5)}, gains=(1.96, 2.04)))
+    assert [value for name, value in figures if name == "gain"] == pytest.approx([1.96, 2.04], abs=1e-6)
+
+
 def test_without_common_mode_column(tmp_path):
     make_run(tmp_path, {1: (0.503, 0.5), 2: (-0.495, -0.5)}, columns=("time", "vod"))
     assert dict(measure(tmp_path))["err_mv"] == pytest.approx(5, abs=1e-6)
@@ -87,7 +92,7 @@ def test_ngspice_case():
     assert result.returncode == 0, result.stderr
     assert "settle: read 120 rows" in result.stderr
     expected = [("err_mv", 5), ("memory_mv", 12), ("err_mv_ch1", 3), ("err_mv_ch2", 5),
-                ("memory_mv_ch1", 12), ("gain_drift_pct", 0.5)]
+                ("memory_mv_ch1", 12), ("gain", 2), ("gain", 2.01), ("gain_drift_pct", 0.5)]
     figures = parse_figures(result.stdout)
     assert [name for name, _ in figures] == [name for name, _ in expected]
     for (_, value), (_, wanted) in zip(figures, expected):

@@ -57,6 +57,7 @@ def measure(directory):
     figures = [("err_mv", max(errors.values())), ("memory_mv", max(memories.values()))]
     figures += [(f"err_mv_ch{channel}", errors[channel]) for channel in CHANNELS]
     figures += [(f"memory_mv_ch{channel}", value) for channel, value in memories.items()]
+    figures += [("gain", gain) for values in gains.values() for gain in values]
     figures.append(("gain_drift_pct", drift_percent(gains, schedule_path)))
     return figures
 
