@@ -25,8 +25,10 @@ set sizes {
     tgp2  {pfet_01v8_lvt  2     0.35  1  1}
 }
 
-# RD and RF unit (res_high_po, w 2.85)
+# RD and RF: unit width and length (res_high_po), and units a side
+set unit_w 2.85
 set unit_l 6.48
+set array_units {rf 9 rd 7}
 
 # Trim segments: schematic length, legs of the snake, drawn leg length,
 # gate width. Magic extracts a snake shorter than legs times leg, by an
@@ -299,10 +301,12 @@ proc iso_extent {item} {
     return [list [expr {min($x0, $bx0 - 3.2)}] [expr {$by0 - 4.6}] [expr {max($x1 + 0.8, $bx1 + 3.2)}] [expr {$by1 + 4.6}]]
 }
 
-# Resistor units side by side in one ring: nets {top bottom} per unit
-proc res_item {name nx nets} {
-    global unit_l
-    set def [device_def res_high_po_2p85 w 2.85 l $unit_l nx $nx guard 1 viagt 100]
+# Resistor units side by side in one ring: nets {top bottom} per unit,
+# and the nets that leave the row on stubs
+proc res_item {name nx nets routed} {
+    global unit_w unit_l
+    set type res_high_po_[string map {. p} [format %.2f $unit_w]]
+    set def [device_def $type w $unit_w l $unit_l nx $nx guard 1 viagt 100]
     set pads [mag_rects $def xpolycontact]
     set ring [bounds [mag_rects $def psubdiffcont]]
     set ringm1 {}
@@ -310,7 +314,11 @@ proc res_item {name nx nets} {
     foreach r [mag_rects $def metal1] {
         if {[lindex $r 1] > $ptop} {lappend ringm1 $r}
     }
-    return [list res $name $def $nets $pads $ring [bounds $ringm1]]
+    set out {}
+    foreach n [concat {*}$nets] {
+        if {$n in $routed && $n ni $out} {lappend out $n}
+    }
+    return [list res $name $def $nets $pads $ring [bounds $ringm1] $out]
 }
 
 # Stubs sit at these offsets from a unit's centre, by row, so that the
@@ -318,7 +326,7 @@ proc res_item {name nx nets} {
 set res_slots {lower {-1.05 -0.25} upper {0.55 1.35}}
 
 proc res_draw {item ox oy sx slots bulk} {
-    lassign $item kind name def nets pads ring ringm1
+    lassign $item kind name def nets pads ring ringm1 routed
     place_def $def $name $ox $oy
     set terms {}
     set cols {}
@@ -326,6 +334,7 @@ proc res_draw {item ox oy sx slots bulk} {
         lassign $p x0 y0 x1 y1
         dict lappend cols [q [expr {($x0 + $x1) / 2.0}]] $p
     }
+    set heads {}
     set i 0
     foreach xc [lsort -real [dict keys $cols]] {
         set pp [lsort -real -index 1 [dict get $cols $xc]]
@@ -335,10 +344,28 @@ proc res_draw {item ox oy sx slots bulk} {
         set top [lindex $pp 1]
         set yt [expr {$oy + ([lindex $top 1] + [lindex $top 3]) / 2.0}]
         set yb [expr {$oy + ([lindex $bot 1] + [lindex $bot 3]) / 2.0}]
-        lappend terms [list $ntop [expr {$ox + $xc + $st}] $yt m1]
-        lappend terms [list $nbot [expr {$ox + $xc + $sb}] $yb m1]
+        if {$ntop eq "vss" || $ntop in $routed} {
+            lappend terms [list $ntop [expr {$ox + $xc + $st}] $yt m1]
+        }
+        if {$nbot eq "vss" || $nbot in $routed} {
+            lappend terms [list $nbot [expr {$ox + $xc + $sb}] $yb m1]
+        }
+        lappend heads [list $ntop $top $nbot $bot]
         incr i
     }
+
+    # Straps on met1 across the gap between neighbouring heads of a net
+    foreach a [lrange $heads 0 end-1] b [lrange $heads 1 end] {
+        foreach k {0 2} {
+            set net [lindex $a $k]
+            if {$net ne [lindex $b $k] || $net eq "vss"} continue
+            set pa [lindex $a [expr {$k + 1}]]
+            set pb [lindex $b [expr {$k + 1}]]
+            rect metal1 [expr {$ox + [lindex $pa 2] - 0.1}] [expr {$oy + [lindex $pa 1] + 0.06}] \
+                [expr {$ox + [lindex $pb 0] + 0.1}] [expr {$oy + [lindex $pa 3] - 0.06}]
+        }
+    }
+
     lassign $ringm1 mx0 my0 mx1 my1
     lassign $ring rx0 ry0 rx1 ry1
     set xb [expr {$ox + $rx1 + 0.8}]
@@ -480,48 +507,126 @@ foreach bit {1 0} {
 }
 lappend rows [list down $left $right]
 
-# RD and RF array: the lower row holds the pattern below, the upper row
-# the same pattern turned through 180 degrees with p and n exchanged.
-# Units of each resistor sit about the centre of the array, and RF and
-# RD of one side share their centroid to 0.02 of the unit pitch. Each row
-# has a dummy unit at both ends.
-set pattern {Dp Dn Fp Fn Fp Fn Dp Fp Fn Dp Dn Fp Dn Fp Fn Dp}
-set upper {}
-foreach u [lreverse $pattern] {
-    lappend upper [string map {p n n p} $u]
+# RD and RF array. Each side takes one half of both rows, p on the left
+# and n mirrored on the right, columns counted from the centre. RF holds
+# the inner columns of the lower row and the outer ones of the upper row,
+# RD the rest, so RF and RD of one side share a centroid as nearly as
+# whole units allow. Each resistor is one run of units a row, joined head
+# to head, with one jump between the rows. Each row has a dummy unit at
+# both ends.
+set nrf [dict get $array_units rf]
+set nrd [dict get $array_units rd]
+if {($nrf + $nrd) % 2} {error "RF and RD units must fill both rows of a half"}
+set half [expr {($nrf + $nrd) / 2}]
+
+# Choose the split with the closest centroids
+set best ""
+for {set a 1} {$a < $half} {incr a} {
+    set b [expr {$half - ($nrf - $a)}]
+    if {$b < 1 || $b >= $half} continue
+    set xf 0.0
+    set xd 0.0
+    for {set c 0} {$c < $half} {incr c} {
+        set xf [expr {$xf + ($c < $a) * $c + ($c >= $b) * $c}]
+        set xd [expr {$xd + ($c >= $a) * $c + ($c < $b) * $c}]
+    }
+    set dx [expr {abs($xf / $nrf - $xd / $nrd)}]
+    set dy [expr {abs(double($nrf - $a) / $nrf - double($b) / $nrd)}]
+    if {$best eq "" || $dx + $dy < [lindex $best 2] + [lindex $best 3] - 1e-9} {
+        set best [list $a $b $dx $dy]
+    }
 }
-set chain [dict create]
+if {$best eq ""} {error "no split of $nrf RF and $nrd RD units over two rows"}
+lassign $best a b dx dy
+puts "wg_core: RF and RD centroids [format %.3f $dx] unit and [format %.3f $dy] row apart"
+
+# Units of one side in chain order, from out to s through RF, then to
+# rdx through RD, as {row column}
+set path {}
+for {set c 0} {$c < $a} {incr c} {lappend path [list lower $c]}
+for {set c $b} {$c < $half} {incr c} {lappend path [list upper $c]}
+for {set c [expr {$half - 1}]} {$c >= $a} {incr c -1} {lappend path [list lower $c]}
+for {set c [expr {$b - 1}]} {$c >= 0} {incr c -1} {lappend path [list upper $c]}
+
+# Set the head each run of units enters by. A jump's heads face the
+# channel between the rows, an internal node's before an end node's.
+set channel_side {lower top upper bot}
+set runs {}
+set start 0
+for {set k 1} {$k <= [llength $path]} {incr k} {
+    if {$k == [llength $path] || [lindex $path $k 0] ne [lindex $path $start 0]} {
+        lappend runs [list $start [expr {$k - 1}]]
+        set start $k
+    }
+}
+proc flip {side} {return [expr {$side eq "top" ? "bot" : "top"}]}
+proc chain_node {side k} {
+    global nrf nrd
+    if {$k == 0} {return out$side}
+    if {$k < $nrf} {return rf$k$side}
+    if {$k == $nrf} {return s$side}
+    set k [expr {$k - $nrf}]
+    if {$k < $nrd} {return rd$k$side}
+    return rdx
+}
+set entry {}
+foreach run $runs r [lrange $runs 1 end] {
+    lassign $run k0 k1
+    set row [lindex $path $k0 0]
+    set face [dict get $channel_side $row]
+    set len [expr {$k1 - $k0 + 1}]
+    set in_jump [expr {$k0 > 0}]
+    set out_jump [expr {$r ne ""}]
+    set in_internal [expr {$k0 != $nrf}]
+    if {$in_jump && $in_internal} {
+        set side $face
+    } elseif {$out_jump} {
+        set side [expr {$len % 2 ? [flip $face] : $face}]
+    } else {
+        set side $face
+    }
+    for {set k $k0} {$k <= $k1} {incr k} {
+        lappend entry $side
+        set side [flip $side]
+    }
+}
+
+# Nets of every unit, by row: a dummy, the p half from the outside in,
+# the n half from the centre out, a dummy
+set heads [dict create]
+set row_nets [dict create]
+foreach row {lower upper} {
+    dict set row_nets $row [lrepeat [expr {2 * $half + 2}] {vss vss}]
+}
 foreach side {p n} {
-    set d [list s$side]
-    for {set i 1} {$i <= 6} {incr i} {lappend d rd$i$side}
-    lappend d rdx
-    set f [list out$side]
-    for {set i 1} {$i <= 8} {incr i} {lappend f rf$i$side}
-    lappend f s$side
-    dict set chain D$side $d
-    dict set chain F$side $f
-}
-set used [dict create Dp 0 Dn 0 Fp 0 Fn 0]
-proc unit_nets {units} {
-    global chain used
-    set nets [list {vss vss}]
-    foreach u $units {
-        set i [dict get $used $u]
-        dict incr used $u
-        set c [dict get $chain $u]
-        lappend nets [list [lindex $c $i] [lindex $c [expr {$i + 1}]]]
+    set k 0
+    foreach unit $path e $entry {
+        lassign $unit row c
+        set i [expr {$side eq "p" ? $half - $c : $half + 1 + $c}]
+        set n0 [chain_node $side $k]
+        set n1 [chain_node $side [expr {$k + 1}]]
+        set nets [expr {$e eq "top" ? [list $n0 $n1] : [list $n1 $n0]}]
+        dict set row_nets $row [lreplace [dict get $row_nets $row] $i $i $nets]
+        dict lappend heads $n0 [list $row $i $e]
+        dict lappend heads $n1 [list $row $i [flip $e]]
+        incr k
     }
-    lappend nets {vss vss}
-    return $nets
 }
-foreach units [list $pattern $upper] name {lower upper} dir {up down} {
-    set array [res_item r$name 18 [unit_nets $units]]
-    lappend rows [list $dir {} {} $name [list $array]]
+
+# A node on two neighbouring heads of one row and side is strapped. The
+# others, and the chain ends that other rows use, leave on stubs.
+set routed {}
+dict for {net list} $heads {
+    lassign $list h0 h1
+    if {![regexp {^(out|s)[pn]$} $net] && [llength $list] == 2 && [lindex $h0 0] eq [lindex $h1 0]
+            && [lindex $h0 2] eq [lindex $h1 2]
+            && abs([lindex $h0 1] - [lindex $h1 1]) == 1} continue
+    lappend routed $net
 }
-dict for {u n} $used {
-    if {$n != [llength [dict get $chain $u]] - 1} {
-        error "the array holds $n units of $u, the schematic [expr {[llength [dict get $chain $u]] - 1}]"
-    }
+puts "wg_core: array nets on stubs: $routed"
+foreach row {lower upper} dir {up down} {
+    set array [res_item r$row [expr {2 * $half + 2}] [dict get $row_nets $row] $routed]
+    lappend rows [list $dir {} {} $row [list $array]]
 }
 
 # Tails, second-stage sinks, the I2 reference and the CM actuator
@@ -628,7 +733,7 @@ proc item_nets {item} {
     switch [lindex $item 0] {
         mos {return [lindex $item 3]}
         iso {return [concat [lindex $item 1 3] [lindex $item 2]]}
-        res {return [concat {*}[lindex $item 3] vss]}
+        res {return [concat [lindex $item 7] vss]}
         snake {return [lindex $item 3]}
         cap {return [lindex $item 3]}
     }

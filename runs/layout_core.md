@@ -6,7 +6,7 @@ wg_core is drawn by layout/wg_core.tcl, a Magic script that generates every devi
 |---|---|
 | Trim segments | Ten snakes of res_high_po_0p35, 2 to 32 legs of about 25 um, bit 4 nearest the centre |
 | Trim gates | The transmission gates (the bit-4 NMOS as two 4 um halves) and the five code inverters |
-| RD and RF | Two rows of 16 res_high_po_2p85 units, 2.85 x 6.48 um, and a dummy at both ends of each row with both ends on vss. The upper row is the lower row turned through 180 degrees with p and n exchanged. The centroids of RD and RF of one side lie within 0.02 unit pitch of each other and 0.07 of the array's centre |
+| RD and RF | Two rows of 16 res_high_po_2p85 units, 2.85 x 6.48 um, and a dummy at both ends of each row with both ends on vss. The p side takes the eight columns left of the centre in both rows, the n side the mirror image on the right |
 | Tails | I2 (four 40/2 halves) and its cascode (four 50/2 halves), both ABBA about the centre, with the second-stage sinks, the I2 reference diode, Mcm and its 5 x 5 um capacitor |
 | Followers | Min in its own p-well over deep n-well (n-well ring to vdd, p-well tap to S), the Miller capacitors beside them |
 | I1 | I1 (four 20/2 halves, ABBA), the cascodes and the second stages |
@@ -14,6 +14,30 @@ wg_core is drawn by layout/wg_core.tcl, a Magic script that generates every devi
 | CMFB capacitors | The CF2 capacitors with their control-side switches, CF1, Ch and Chd |
 
 The schematic has its RD and RF units at w = 2.85, l = 6.48, a width the kit draws (868 ohm at tt in the res_high_po_2p85 model, against 866 ohm for the former 2 x 4.2 um unit in the generic model). It has no estimated wire loads, which the extracted netlist replaces. The dummy resistors are shorted, so LVS drops them.
+
+## RD and RF array
+
+The 32 units form one series string from outp through RF (9 units) to sp, through RD (7 units) to rdx, and back through the n side's RD and RF to outn. Each side fills its half of both rows, with columns counted from the centre:
+
+| Row | RF columns | RD columns |
+|---|---|---|
+| Upper | 3 to 7 | 0 to 2 |
+| Lower | 0 to 3 | 4 to 7 |
+
+The chain of one side starts at column 0 of the lower row, runs out to column 3, goes up and runs out to column 7 of the upper row (sp), comes down to column 7 of the lower row, runs in to column 4 and ends in the upper row from column 2 in to column 0 (rdx).
+
+A unit is joined to the next unit of its chain by a met1 strap across the 0.48 um gap between their heads, so no internal node has a stub or a track. Each resistor has one jump between the rows. RF jumps straight up at column 3, and RD jumps from column 4 of the lower row to column 2 of the upper row on a met2 track of about 9 um in the channel between the rows, which meets the stubs of the RF jump at right angles. sp joins the outer columns of both rows, and rdx is a strap between the two inner units of the upper row. Only outp, outn, sp, sn, the four jump nodes and the dummies' vss reach that channel.
+
+With 9 and 7 units in a half of 16, RF and RD of one side cannot share a centroid exactly. The split was chosen by the script for the closest centroids, which lie 0.127 unit pitch apart along the rows and 0.127 row pitch apart across them. The p and n sides are mirror images about the centre line. A linear gradient therefore changes the ratio RF/RD by 0.127 of its change over one unit pitch, and gives the two sides equal and opposite errors along the rows.
+
+## Changing sizes
+
+Every size comes from the tables at the top of the script. A change of a device's width, length or fingers, of a MIM capacitor, of the unit's width or length, or of the number of RF or RD units is a table edit, and the rows, channels and the array's split follow it. Two edits need more than that:
+
+- A trim segment's drawn leg length is fitted by extracting, because Magic extracts a snake shorter than its legs times the leg length by an amount that depends on the leg count. After a change of length, extract the core (`signoff extract signoff/wg_core.toml wg_core`) and adjust the leg length until the extracted l matches the schematic.
+- A device of a new kind, or a change of the number of parts of a split device, also needs its item in the netlist section of the script. A source degeneration resistor of I1, for example, needs a resistor item (a snake or a unit row, drawn like the trim segments) placed in the I1 row beside each half of I1, with the source of each m1 half moved from vdd to its own net.
+
+The script was also run with 11 RF and 9 RD units a side (centroids 0.101 unit pitch apart) and with 8 of each (centroids together). Both drew a GDS, which was not put through DRC or LVS because the schematic has 9 and 7.
 
 ## Run
 
@@ -24,40 +48,97 @@ signoff run signoff/wg_core.toml
 
 | Item | Value |
 |---|---|
-| Layout script | layout/wg_core.tcl (sha256 f146a81ad66d...), Magic 8.3.629, build/layout/wg_core.gds |
-| Schematic | spice/wg_core.spice (b489d5ea99a6...) |
-| Bench | benches/core_stab.sp (e5df25fb1c79...), with spice/wg_bias.spice (f0823bc73232...) |
+| Layout script | layout/wg_core.tcl (sha256 4e9a80fbb25d...), Magic 8.3.629, build/layout/wg_core.gds |
+| Schematic | spice/wg_core.spice (b07414aab6a3...) |
+| Bench | benches/core_stab.sp (e5df25fb1c79...), with spice/wg_bias.spice |
 | Tools | Netgen 1.5.321, KLayout 0.30.8, ngspice-45 on one thread, kit models through signoff |
-| Run time | about 1 s for the script, 8 s for the whole sign-off |
+| Run time | about 1 s for the script, 20 s for the whole sign-off |
 
 ## Results
 
-The sign-off of signoff/wg_core.toml passes: zero errors in the kit's KLayout deck and in Magic's full rules, and the circuits match uniquely (123 devices after merging).
+The sign-off of signoff/wg_core.toml passes: zero errors in the kit's KLayout deck and in Magic's full rules, the circuits match, and the planted fault (the n side's trim segments on outp) is refused by LVS.
 
 | Figure | Value |
 |---|---|
-| wg_core.area_um2 | 48965 (218 x 234 um drawn) |
-| wg_core.wiring_fF | 1760 |
-| Wiring capacitance on ainp / ainn (fF) | 3.7 / 3.7 |
-| on dp / dn, gp / gn (fF) | 19.3 / 19.4, 8.1 / 8.2 |
-| on sp / sn (fF) | 145 / 139 |
-| on outp / outn (fF) | 109 / 116 |
-| on vctl, iref (fF) | 87, 87 |
+| wg_core.area_um2 | 44651 (218 x 214 um drawn, 48965 with the former array) |
+| wg_core.wiring_fF | 1569 (1726 with the former array) |
 
-The stability bench at code 16, on the extracted core and on the schematic alone (the same schematic, run with an empty layout key in a copy of the configuration under build/):
+| Figure, extracted core (stab, code 16) | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| pm_local (deg), limit at least 45 | 87.1 | 90.8 | 93.5 | 84.1 |
+| Local loop crossover (MHz) | 214 | 193 | 289 | 262 |
+| Local loop gain at 1 kHz (dB) | 47.9 | 45.5 | 45.9 | 49.2 |
+| pm_cm (deg) | 105.0 | 93.8 | 78.5 | 127.2 |
 
-| Figure | Netlist | tt | ss | ss_cold | ff |
+## Capacitance on the array's nodes
+
+From build/extracted/wg_core.spice, written by `signoff extract signoff/wg_core.toml wg_core`, before and after the array was redrawn. The internal nodes are named by walking the resistor chain from outp, since Magic names them by position. Values are in fF. A coupling between two internal nodes appears on both.
+
+| Node | Before, to vdd and vss | Before, coupling | Before, largest coupling | After, to vdd and vss | After, coupling | After, largest coupling |
+|---|---|---|---|---|---|---|
+| rf1p | 2.57 | 5.42 | rf1n 1.20 | 1.55 | 0.74 | rf1n 0.30 |
+| rf2p | 2.77 | 6.55 | rf2n 1.41 | 1.67 | 0.85 | outp 0.35 |
+| rf3p | 3.14 | 7.57 | rf4p 1.50 | 1.49 | 0.74 | rd3p 0.30 |
+| rf4p | 2.72 | 8.32 | rf5p 1.89 | 2.64 | 2.50 | rd4p 1.37 |
+| rf5p | 3.42 | 12.84 | rf4n 3.70 | 1.66 | 0.68 | rd5p 0.30 |
+| rf6p | 3.32 | 8.05 | rd4n 2.22 | 1.51 | 0.68 | rf4p 0.31 |
+| rf7p | 3.13 | 5.94 | rf7n 1.44 | 1.65 | 0.69 | sp 0.33 |
+| rf8p | 2.25 | 5.01 | rf8n 1.39 | 1.87 | 0.57 | rf6p 0.30 |
+| rd1p | 3.14 | 6.40 | sp 2.18 | 1.81 | 0.38 | rd3p 0.30 |
+| rd2p | 2.92 | 6.75 | rf2n 1.53 | 1.66 | 0.75 | rd4p 0.35 |
+| rd3p | 3.58 | 8.54 | rf3n 2.13 | 1.49 | 0.68 | rf3p 0.30 |
+| rd4p | 5.18 | 9.69 | rf4n 3.78 | 2.78 | 3.93 | sp 1.44 |
+| rd5p | 2.52 | 6.18 | rf5n 1.61 | 1.67 | 0.76 | rf5p 0.30 |
+| rd6p | 3.53 | 7.19 | rd5p 1.33 | 1.57 | 0.79 | rd4p 0.37 |
+| rdx | 2.49 | 2.33 | rd6n 1.14 | 1.83 | 0.67 | rd5n 0.30 |
+| rf1n | 2.57 | 6.16 | outn 1.69 | 1.71 | 0.70 | rf3n 0.30 |
+| rf2n | 3.68 | 6.87 | rd2p 1.53 | 1.73 | 0.84 | rf4n 0.35 |
+| rf3n | 4.16 | 9.27 | rd3p 2.13 | 1.49 | 0.77 | rd3n 0.30 |
+| rf4n | 3.52 | 12.53 | rd4p 3.78 | 2.63 | 2.68 | rd4n 1.43 |
+| rf5n | 2.53 | 6.50 | rd5p 1.61 | 1.65 | 0.69 | rf7n 0.30 |
+| rf6n | 3.18 | 6.69 | rf5n 1.41 | 1.51 | 0.74 | rf4n 0.37 |
+| rf7n | 2.53 | 5.70 | rf7p 1.44 | 1.65 | 0.68 | sn 0.32 |
+| rf8n | 2.32 | 4.47 | rf8p 1.39 | 1.81 | 0.54 | rf6n 0.30 |
+| rd1n | 3.05 | 8.25 | sn 3.05 | 1.82 | 0.37 | rd3n 0.30 |
+| rd2n | 2.84 | 7.19 | rd3n 1.84 | 1.66 | 0.75 | sn 0.38 |
+| rd3n | 5.31 | 9.64 | rf5p 3.70 | 1.49 | 0.68 | rd1n 0.30 |
+| rd4n | 3.35 | 8.04 | rf6p 2.22 | 2.73 | 2.86 | rf4n 1.43 |
+| rd5n | 2.55 | 6.26 | rf7p 1.44 | 1.73 | 0.76 | rf5n 0.30 |
+| rd6n | 3.54 | 5.40 | rdx 1.14 | 1.73 | 0.70 | rd4n 0.31 |
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| sp | 136.2 | 116.5 |
+| sn | 131.3 | 109.2 |
+| outp | 111.2 | 105.2 |
+| outn | 117.9 | 106.7 |
+| dp | 22.4 | 22.3 |
+| dn | 22.5 | 22.4 |
+| ainp | 3.7 | 3.9 |
+| ainn | 3.7 | 3.9 |
+
+Counting each capacitor once, the 29 internal nodes carry 70.3 fF against 209.0 fF before: 52.2 fF to vdd and vss (91.8 before), 11.0 fF between internal nodes (92.6 before) and 7.1 fF to other nets (24.6 before). Most internal nodes now see 2.2 to 2.6 fF. A head couples about 0.3 fF to the next head along its row, which belongs to its own chain two nodes on, except where RF meets RD or the p side meets the n side. The jump nodes see about 5 to 7 fF, most of it where the two jumps and the sp track meet in the channel. The totals on sp and sn fall by about 20 fF, mostly from the shorter channel.
+
+## Settling
+
+core_step on the extracted core with Cc at 9 x 9 um, at code 16 in the bench as it stands and at code 31 through a copy of the deck with every code input on the high tie cell (build/h_layout/core_step31.sp, de907fc42198...) named by a copy of signoff/wendel_gain.toml (build/h_layout/wg31.toml). The 1 V step is the -250 mV level after +250 mV (phase ending at 509.5 ns), whose output is positive. The peak is the largest vod in that phase, and the slope is taken over its last nanosecond.
+
+| Code, netlist | Corner | step_drift_mv | 1 V step: ae (mV) | Peak (mV) | Slope at the end (mV/ns) |
 |---|---|---|---|---|---|
-| pm_local (deg), limit at least 45 | extracted | 68.5 | 75.3 | 82.7 | 63.2 |
-| | schematic | 71.9 | 77.5 | 82.2 | 67.3 |
-| Local loop crossover (MHz) | extracted | 155 | 137 | 196 | 190 |
-| | schematic | 200 | 177 | 259 | 247 |
-| Local loop gain at 1 kHz (dB) | extracted | 47.9 | 45.5 | 45.9 | 49.2 |
-| | schematic | 48.7 | 46.2 | 46.5 | 50.0 |
-| pm_cm (deg) | extracted | 104.0 | 93.0 | 90.0 | 123.7 |
-| | schematic | 102.7 | 92.2 | 85.6 | 120.7 |
+| 16, extracted | tt | 1.54 | 496.3 | 498.0 | -1.2 |
+| 16, extracted | ss | 11.6 | 483.2 | 481.3 at the phase end | +9.4 |
+| 16, extracted | ss_cold | 7.62 | 479.9 | 478.6 at the phase end | +6.2 |
+| 31, extracted | tt | 9.79 | 470.3 | 507.1 | -8.1 |
+| 31, extracted | ss | 7.20 | 475.9 | 484.2 | -5.2 |
+| 31, extracted | ss_cold | 3.41 | 462.2 | 467.5 | -2.5 |
+| 31, extracted, array's internal-node capacitance removed | tt | 8.47 | 470.5 | 500.7 | -7.0 |
+| 31, schematic | tt | 2.38 | 470.9 | 476.4 | -2.0 |
 
-The wiring on dp, sp and the outputs lowers the local crossover by about a quarter and the phase margin by up to 4 degrees.
+Commands: `signoff sim signoff/wendel_gain.toml core_step --corner CORNER --out build/h_layout/cs_CORNER` and `signoff sim build/h_layout/wg31.toml core_step --corner CORNER --out build/h_layout/cs31_CORNER`. The schematic row adds `--schematic`. The row without the array's capacitance uses build/h_layout/noarr.spice, a copy of the extracted netlist without the 70.3 fF on the internal nodes, named with `extracted` in build/h_layout/wg31_noarr.toml. The other blocks are schematic. These runs used the GDS of an earlier state of the script (146863f0cc57...), whose extracted netlist is identical to that of the present one.
+
+Against the former array, the code-31 overshoot at ss fell from 19.2 to 7.20 mV (peak 517.2 to 484.2 mV), and at code 16 the drawn core now settles more like its schematic: the step still rises at the end of the phase at ss and ss_cold (11.6 and 7.62 mV, against 2.35 and 1.16 mV with the former array and 16.1 mV for the schematic at ss). Cc at 9 x 9 um was sized against the former array's coupling, which sped the step, so the drawn core is now slow at the slow corners and Cc must be sized again on the redrawn core.
+
+At code 31 at tt the drawn core still overshoots by about 8% (peak 507.1 mV, ending at 470.3 mV), where its schematic does not. Removing the capacitance left on the array's internal nodes changes that little (8.47 against 9.79 mV), so what remains is no longer the array's. The earlier study by net (below) points at outp, outn, dp, dn, sp and sn. The step_drift_mv limit of well under 1 mV is met at no corner and no code.
 
 ## Extracted device models
 
@@ -74,7 +155,11 @@ The trim segments are therefore about 13% higher in the extracted core than in t
 
 The p-well of Min over its deep n-well is extracted as a capacitance from S to vdd (Magic's overlap rule of 0.12 fF/um2 of p-well), not as a diode. With the wiring near vdd, sp and sn see 14.2 and 16.3 fF to vdd.
 
-## Settling of the drawn core
+## Earlier attempts
+
+The attempts below were made on the former array, whose units were interleaved across both halves and whose internal nodes each went out on a stub to a track in the channel between the rows.
+
+### Miller capacitor sized against the former array
 
 With Cc at 8 x 8 um the drawn core overshot in core_step at ss (peak 544.7 mV for about 504.5 mV settled, step_drift_mv 20.9) where the schematic read 0.29. The cause was found by taking capacitors out of the extracted netlist by net. Each variant is a copy of build/extracted/wg_core.spice under build/layout2/, simulated through a copy of signoff/wendel_gain.toml whose wg_core cell names it with `extracted`, so that the match with the schematic is still checked (`signoff sim build/layout2/wg_VARIANT.toml core_step --corner ss --out build/layout2_VARIANT`).
 
@@ -123,7 +208,7 @@ At ss the larger Cc removes the overshoot, but the 1 V output step after a sampl
 
 The step_drift_mv of well under 1 mV is not met at any corner, and the fix that remains is in the array itself: fewer and shorter couplings between the internal nodes of RF and RD.
 
-## Settling against code
+### Settling against code, former array
 
 In the whole circuit the calibrated code at ss moved from 31 to 19 once the comparator decided right (runs/comparator_cmp.md), and the settling error at ss fell from 30.6 to 16.9 mV, but the step still ends about 4% high and relaxes over several ns (settle bench at ss, extracted core, commit 57ecfb9: the 1 V step ends at -502.3 mV, falling by about 4 mV/ns, against -485.3 mV at the end of the same phase held). core_step was run on the extracted core at ss with the code tied to other values in copies of the deck under build/ (`signoff sim CONFIG core_step --corner ss`, the configuration a copy of signoff/wendel_gain.toml that names the copy of the deck):
 
@@ -145,4 +230,4 @@ At code 31 the extracted core rises faster than at code 16 (489 mV 6 ns into the
 | Their couplings to nets other than vdd and vss | 117.2 | 7.21 | 484.2 |
 | Their capacitance to vdd and vss only | 91.8 | 14.9 | 504.7 |
 
-Without the array's internal-node capacitance the drawn core at code 31 settles like its schematic (3.56 mV, no overshoot), so the code-dependent overshoot is the array's. At a high code about a fifth of the feedback current bypasses the RF chain, whose internal nodes carry that capacitance, so the chain's delay no longer balances the Miller capacitors that were sized at code 16. An array with fewer couplings between chains and less capacitance on its internal nodes (units of one chain joined by short straps instead of channel tracks) is not drawn yet.
+Without the array's internal-node capacitance the drawn core at code 31 settles like its schematic (3.56 mV, no overshoot), so the code-dependent overshoot is the array's. At a high code about a fifth of the feedback current bypasses the RF chain, whose internal nodes carry that capacitance, so the chain's delay no longer balances the Miller capacitors that were sized at code 16. An array with fewer couplings between chains and less capacitance on its internal nodes (units of one chain joined by short straps instead of channel tracks) was drawn next, and is the present one.
