@@ -1,4 +1,4 @@
-stab: local and common-mode loop gain of wg_core alone, code 16
+stab: local and common-mode loop gain of wg_core alone
 * The core's loop-break pairs are separate ports here, opened with a zero-volt
 * source and a zero-amp source each (double injection). Each input sits on the
 * amplifying channel's 1.2 pF, the outputs carry 500 fF and the comparator's
@@ -8,6 +8,12 @@ stab: local and common-mode loop gain of wg_core alone, code 16
 .include $ROOT/spice/wg_bias.spice
 
 .param vac=0 iac=0 vacc=0 iacc=0
+
+* Trim code, 0 to 31
+.param code=16
+.param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
 
 * Supply, references and bias
 vdd vdd 0 {vdd}
@@ -22,13 +28,18 @@ rp1 p1s p1 50
 vp2 p2s 0 {vdd}
 rp2 p2s p2 50
 
-* Code 16 through 1 kOhm
+* Trim code through 1 kOhm
 vhi his 0 {vdd}
-rhi his c4 1k
-rlo3 c3 vss 1k
-rlo2 c2 vss 1k
-rlo1 c1 vss 1k
-rlo0 c0 vss 1k
+rc4h c4 his {b4 > 0.5 ? 1000 : 1e12}
+rc4l c4 vss {b4 > 0.5 ? 1e12 : 1000}
+rc3h c3 his {b3 > 0.5 ? 1000 : 1e12}
+rc3l c3 vss {b3 > 0.5 ? 1e12 : 1000}
+rc2h c2 his {b2 > 0.5 ? 1000 : 1e12}
+rc2l c2 vss {b2 > 0.5 ? 1e12 : 1000}
+rc1h c1 his {b1 > 0.5 ? 1000 : 1e12}
+rc1l c1 vss {b1 > 0.5 ? 1e12 : 1000}
+rc0h c0 his {b0 > 0.5 ? 1000 : 1e12}
+rc0l c0 vss {b0 > 0.5 ? 1e12 : 1000}
 
 * Bias and core
 xbias vdd vss ibias vbp vbpc vbn iref vbcm vcmi wg_bias

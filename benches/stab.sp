@@ -6,6 +6,12 @@ stab: local and common-mode loop gain of wg_core, and the vcm step
 .param fph=50e6 tp={1/fph} tnov=0.5n tedge=100p
 .param vac=0 iac=0 vacc=0 iacc=0
 
+* Trim code, 0 to 31
+.param code=16
+.param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+
 * Supply and references
 vdd vdd 0 {vdd}
 ib vdd ibias 20u
@@ -26,8 +32,18 @@ rph1 ph1s ph1 50
 vph2 ph2s 0 pulse({vdd} 0 {tp/2-tnov-tedge} {tedge} {tedge} {tp/2+tnov} {tp})
 rph2 ph2s ph2 50
 
-* Code 16 and idle calibration controls from kit tie cells
+* Trim code and idle calibration controls from kit tie cells
 xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
+rc4h c4 hi {b4 > 0.5 ? 1 : 1e12}
+rc4l c4 lo {b4 > 0.5 ? 1e12 : 1}
+rc3h c3 hi {b3 > 0.5 ? 1 : 1e12}
+rc3l c3 lo {b3 > 0.5 ? 1e12 : 1}
+rc2h c2 hi {b2 > 0.5 ? 1 : 1e12}
+rc2l c2 lo {b2 > 0.5 ? 1e12 : 1}
+rc1h c1 hi {b1 > 0.5 ? 1 : 1e12}
+rc1l c1 lo {b1 > 0.5 ? 1e12 : 1}
+rc0h c0 hi {b0 > 0.5 ? 1 : 1e12}
+rc0l c0 lo {b0 > 0.5 ? 1e12 : 1}
 vss vss 0 0
 
 * Blocks
@@ -35,7 +51,7 @@ xbias vdd vss ibias vbp vbpc vbn iref vbcm vcmi wg_bias
 xclk vdd vss ph1 ph2 lo p1 p1e p2 p2e clkc wg_clkgen
 xs1 vdd vss inp inn cal_p cal_n vcm vcmi ainp ainn p1 p1e p2 lo lo wg_sampler
 xs2 vdd vss inp inn cal_p cal_n vcm vcmi ainp ainn p2 p2e p1 lo lo wg_sampler
-xcore vdd vss ainp ainn outp outn vcm vbcm vbp vbpc vbn iref p1 p2 hi lo lo lo lo
+xcore vdd vss ainp ainn outp outn vcm vbcm vbp vbpc vbn iref p1 p2 c4 c3 c2 c1 c0
 + dp gp dn gn vctl cmg wg_core
 cl1 outp vss 500f
 cl2 outn vss 500f

@@ -8,7 +8,7 @@ xmb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * PMOS branch for I1 and iref, 40 uA
 xmb1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbp pd1c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* PMOS unit 4/1 at 10 uA; the core I1 devices are 5 units
+* PMOS unit 4/1 at 10 uA; the core I1 devices are 10 units
 xmbpc vbp vbpc pd1c vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * gate taken from the cascode drain, so both mirror sides see the same Vds
 

@@ -13,18 +13,19 @@
 * the drawn core as a capacitance from S to vdd.
 
 * half p: follower and fixed current I1
-xm1p dcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* I1 = 50 uA. Its mismatch appears as RF times the current difference at the
-* output, the largest offset term, so the device is large.
-xm1cp dp vbpc dcp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1p dcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* I1 = 100 uA, which slews Cc at about 1.2 V/ns. Its mismatch appears as RF times
+* the current difference at the output, the largest offset term, so the device is large.
+xm1cp dp vbpc dcp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * cascode keeps D high impedance for the loop gain
 xminp dp ainp sp sp sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * The follower keeps only gm/(gm + gds) of the input, and that share moves with
 * Min's Vds, so L = 1. Cgs is bootstrapped by the follower and Cgd stays small.
 
 * half p: tail I2 from the shared reference, cascoded
-xm2p tp iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm2cp sp vbn tp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2p tp iref vss vss sky130_fd_pr__nfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=208.58 ps=208.58
+* 6.5 times the reference diode, about 150 uA, so RF carries I2 - I1 at vctl near vbcm
+xm2cp sp vbn tp vss sky130_fd_pr__nfet_01v8_lvt w=65 l=1 ad=18.85 as=18.85 pd=130.58 ps=130.58
 * Any conductance at S adds to 1/RD and sets gain, so the tail is cascoded. The
 * cascode gate shares vbn, which leaves the tail device about 0.2 V of Vds.
 * Keep the cascode short. From S it looks like its ro in series with tp's
@@ -36,26 +37,27 @@ xmp2p outp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 ad=20.88 as=20.88 
 * lvt and wide for a low Vsg, so D leaves Min its Vds at ss_cold and 1.62 V
 xmn3p outp vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 15 bias units, about 380 uA, sinks the 0.5 pF load and the RF current
-xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=9 l=9 mult=1
-* Cc about 165 fF. At 100 fF the closed-loop step overshot by about 5% at ss,
-* although the loop gain shows over 75 deg of margin. The drawn core adds
-* about 300 fF on the internal nodes of the RF and RD array, much of it
-* coupling between p and n and between RF and RD units, and at 130 fF it
-* overshot by 8% at ss with a tail of several ns.
+xccp dp outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
+* Cc about 130 fF
+xcfp outp sp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=1
+* CF about 27 fF across RF cancels the lead that the capacitance on S gives the
+* feedback divider, so the step neither overshoots nor depends on the array's
+* internal nodes. A larger CF leaves a slow tail of RF times CF.
 
 * half n: follower and fixed current I1
-xm1n dcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm1cn dn vbpc dcn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1n dcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm1cn dn vbpc dcn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xminn dn ainn sn sn sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * half n: tail I2, cascoded
-xm2n tn iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm2cn sn vbn tn vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2n tn iref vss vss sky130_fd_pr__nfet_01v8 w=104 l=2 ad=30.16 as=30.16 pd=208.58 ps=208.58
+xm2cn sn vbn tn vss sky130_fd_pr__nfet_01v8_lvt w=65 l=1 ad=18.85 as=18.85 pd=130.58 ps=130.58
 
 * half n: class-A second stage
 xmp2n outn gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 ad=20.88 as=20.88 pd=144.58 ps=144.58
 xmn3n outn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9 mult=1
+xccn dn outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1
+xcfn outn sn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=1
 
 * RD, seven units each side to the common node
 * RF carries about 0.4 V of DC drop, so its mismatch is an output offset, and the
@@ -95,18 +97,22 @@ xrfn7 rf6n rf7n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfn8 rf7n rf8n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfn9 rf8n sn vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 
-* RF trim segments, binary resistances from about 50 kOhm (bit 4) to 790 kOhm (bit 0)
+* RF trim segments, binary resistances from about 60 kOhm (bit 4) to 955 kOhm (bit 0)
 * A set bit closes its gate and adds conductance, so a higher code lowers the gain.
-xsg4p outp sp c4 c4b vdd vss wg_core_trim length=48.8 gate=8
-xsg3p outp sp c3 c3b vdd vss wg_core_trim length=98.5 gate=4
-xsg2p outp sp c2 c2b vdd vss wg_core_trim length=198
-xsg1p outp sp c1 c1b vdd vss wg_core_trim length=397.5
-xsg0p outp sp c0 c0b vdd vss wg_core_trim length=795
-xsg4n outn sn c4 c4b vdd vss wg_core_trim length=48.8 gate=8
-xsg3n outn sn c3 c3b vdd vss wg_core_trim length=98.5 gate=4
-xsg2n outn sn c2 c2b vdd vss wg_core_trim length=198
-xsg1n outn sn c1 c1b vdd vss wg_core_trim length=397.5
-xsg0n outn sn c0 c0b vdd vss wg_core_trim length=795
+* The fixed segment of about 345 kOhm trims RF/RD to 1.257 with every bit off, so
+* code 16 sits midway in the corners' spread about a gain of 2 after the sampler's loss.
+xrfxp outp sp vss sky130_fd_pr__res_high_po_0p35 l=312.2
+xrfxn outn sn vss sky130_fd_pr__res_high_po_0p35 l=312.2
+xsg4p outp sp c4 c4b vdd vss wg_core_trim length=53.46 gate=8
+xsg3p outp sp c3 c3b vdd vss wg_core_trim length=107.47 gate=4
+xsg2p outp sp c2 c2b vdd vss wg_core_trim length=215.48
+xsg1p outp sp c1 c1b vdd vss wg_core_trim length=431.5
+xsg0p outp sp c0 c0b vdd vss wg_core_trim length=863.5
+xsg4n outn sn c4 c4b vdd vss wg_core_trim length=53.46 gate=8
+xsg3n outn sn c3 c3b vdd vss wg_core_trim length=107.47 gate=4
+xsg2n outn sn c2 c2b vdd vss wg_core_trim length=215.48
+xsg1n outn sn c1 c1b vdd vss wg_core_trim length=431.5
+xsg0n outn sn c0 c0b vdd vss wg_core_trim length=863.5
 
 * Complements of the trim code
 xiv4 c4 c4b vdd vss wg_core_inv
@@ -159,10 +165,12 @@ xn a en b vss sky130_fd_pr__nfet_01v8_lvt w={gate} l=0.15 ad={0.29*gate} as={0.2
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w={gate} l=0.35 ad={0.29*gate} as={0.29*gate} pd={2*gate+0.58} ps={2*gate+0.58}
 .ends wg_core_tg
 
-* Trim segments: res_high_po w=0.35, 48.8 um (about 50 kOhm) for bit 4 and twice
-* the resistance, head included, for each lower bit, each behind its gate at the S end
-.subckt wg_core_trim out s en enb vdd vss length=48.8 gate=2
-xr out t vss sky130_fd_pr__res_high_po w=0.35 l={length}
+* Trim segment and its gate at the S end
+* The segments use the width-specific model, which Magic extracts and which reads
+* about 13% above the generic model at w = 0.35. Each lower bit has twice the
+* resistance, head included.
+.subckt wg_core_trim out s en enb vdd vss length=53.46 gate=2
+xr out t vss sky130_fd_pr__res_high_po_0p35 l={length}
 xg t s en enb vdd vss wg_core_tg gate={gate}
 .ends wg_core_trim
 
