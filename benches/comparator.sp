@@ -14,8 +14,9 @@ cmp: wg_comparator decisions 1 mV either side of both compare levels
 *
 * From period 12 the residue slews from the other channel's zero, as the core
 * drives it at ss (85 C, 1.62 V) during calibration, and reaches its level
-* about 2 ns before p2e falls. Periods 14-15 and 18-19 approach it from a 2.5%
-* overshoot.
+* about 2 ns before p2e falls (1 ns with 100 MHz phases, where the slew is
+* compressed into the shorter ph2). Periods 14-15 and 18-19 approach it from a
+* 2.5% overshoot.
 *
 * period  pol  cm (V)  vod (mV)  expected dec
 * 12-13    0    0.90   -399 -401   1 0   slewing
@@ -24,7 +25,9 @@ cmp: wg_comparator decisions 1 mV either side of both compare levels
 * 18-19    1    0.90   +401 +399   1 0   from an overshoot
 *    20    cmp_en low, residue still switching
 
-.param tp=20n
+.param fphase=50e6 tp={1/fphase} tedge=100p tnov=0.5n pw={tp/2-tnov-tedge}
+.param slew={(tp/2-1.2n)/8.8}
+.csparam tp={tp}
 
 * Supply and references
 vdd vdd 0 {vdd}
@@ -34,65 +37,116 @@ rcmpp cmp_p_src cmp_p 200
 vcmpn cmp_n_src 0 0.7
 rcmpn cmp_n_src cmp_n 200
 
-* Phases, 50 MHz, 100 ps edges, 0.5 ns non-overlap at mid-swing
-vph1 ph1_src 0 pulse(0 {vdd} 0.5n 100p 100p 9.4n {tp})
+* Phases, 100 ps edges, 0.5 ns non-overlap at mid-swing
+vph1 ph1_src 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {pw} {tp})
 rph1 ph1_src ph1 50
-vph2 ph2_src 0 pulse(0 {vdd} 10.5n 100p 100p 9.4n {tp})
+vph2 ph2_src 0 pulse(0 {vdd} {tp/2+0.5n} {tedge} {tedge} {pw} {tp})
 rph2 ph2_src ph2 50
 
 * Polarity and enable through kit buffers, changing just after ph2 rises
-vpol pol_src 0 pwl(0 0 130.7n 0 130.8n {vdd} 250.7n {vdd} 250.8n 0 330.7n 0 330.8n {vdd})
+vpol pol_src 0 pwl(0 0 {6*tp+tp/2+0.7n} 0 {6*tp+tp/2+0.8n} {vdd} {12*tp+tp/2+0.7n} {vdd}
++ {12*tp+tp/2+0.8n} 0 {16*tp+tp/2+0.7n} 0 {16*tp+tp/2+0.8n} {vdd})
 xbufpol pol_src vss vss vdd vdd pol sky130_fd_sc_hd__buf_2
-ven en_src 0 pwl(0 0 10.7n 0 10.8n {vdd} 410.7n {vdd} 410.8n 0)
+ven en_src 0 pwl(0 0 {tp/2+0.7n} 0 {tp/2+0.8n} {vdd} {20*tp+tp/2+0.7n} {vdd} {20*tp+tp/2+0.8n} 0)
 xbufen en_src vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 
 * Residue through the amplifier's output impedance, 300 ohm and 500 fF a side
-vresp resp_src 0 pwl(0n 0.9 10.6n 0.9 10.8n 0.7005 20.5n 0.7005 20.7n 1.0995 30.6n 1.0995 30.8n 0.6995 40.5n
-+ 0.6995 40.7n 1.1005 50.6n 1.1005 50.8n 0.6505 60.5n 0.6505 60.7n 1.0995 70.6n 1.0995 70.8n
-+ 0.6495 80.5n 0.6495 80.7n 1.1005 90.6n 1.1005 90.8n 0.7505 100.5n 0.7505 100.7n 1.0995 110.6n
-+ 1.0995 110.8n 0.7495 120.5n 0.7495 120.7n 1.1005 130.6n 1.1005 130.8n 1.1005 140.5n 1.1005
-+ 140.7n 0.6995 150.6n 0.6995 150.8n 1.0995 160.5n 1.0995 160.7n 0.7005 170.6n 0.7005 170.8n
-+ 1.0505 180.5n 1.0505 180.7n 0.6995 190.6n 0.6995 190.8n 1.0495 200.5n 1.0495 200.7n 0.7005
-+ 210.6n 0.7005 210.8n 1.1505 220.5n 1.1505 220.7n 0.6995 230.6n 0.6995 230.8n 1.1495 240.5n
-+ 1.1495 240.7n 0.7005 250.6n 0.7005
-+ 250.8n 0.9 252.1n 0.87207 253.1n 0.81621 254.1n 0.76633 255.1n 0.73242 256.1n 0.71247
-+ 257.1n 0.70449 258.1n 0.70050 260.5n 0.70050 260.7n 0.9 270.6n 0.9 272.1n 0.87193
-+ 273.1n 0.81579 274.1n 0.76567 275.1n 0.73158 276.1n 0.71153 277.1n 0.70351 278.1n 0.69950
-+ 280.5n 0.69950 280.7n 0.9 290.6n 0.9 292.1n 0.87008 293.1n 0.81022 294.1n 0.75636
-+ 295.1n 0.71646 296.1n 0.69651 297.1n 0.69551 298.1n 0.69851 299.1n 0.70050 300.5n 0.70050
-+ 300.7n 0.9 310.6n 0.9 312.1n 0.86993 313.1n 0.80978 314.1n 0.75564 315.1n 0.71554
-+ 316.1n 0.69549 317.1n 0.69449 318.1n 0.69749 319.1n 0.69950 320.5n 0.69950 320.7n 0.9
-+ 330.6n 0.9 332.1n 0.92807 333.1n 0.98421 334.1n 1.03434 335.1n 1.06842 336.1n 1.08847
-+ 337.1n 1.09649 338.1n 1.10050 340.5n 1.10050 340.7n 0.9 350.6n 0.9 352.1n 0.92793
-+ 353.1n 0.98379 354.1n 1.03367 355.1n 1.06758 356.1n 1.08753 357.1n 1.09551 358.1n 1.09950
-+ 360.5n 1.09950 360.7n 0.9 370.6n 0.9 372.1n 0.93007 373.1n 0.99023 374.1n 1.04436
-+ 375.1n 1.08446 376.1n 1.10451 377.1n 1.10551 378.1n 1.10251 379.1n 1.10050 380.5n 1.10050
-+ 380.7n 0.9 390.6n 0.9 392.1n 0.92993 393.1n 0.98978 394.1n 1.04364 395.1n 1.08354
-+ 396.1n 1.10349 397.1n 1.10449 398.1n 1.10150 399.1n 1.09950 400.5n 1.09950 400.7n 0.9
-+ 410.6n 0.9 410.8n 1.025 420.5n 1.025 420.7n 0.775)
-vresn resn_src 0 pwl(0n 0.9 10.6n 0.9 10.8n 1.0995 20.5n 1.0995 20.7n 0.7005 30.6n 0.7005 30.8n 1.1005 40.5n
-+ 1.1005 40.7n 0.6995 50.6n 0.6995 50.8n 1.0495 60.5n 1.0495 60.7n 0.7005 70.6n 0.7005 70.8n
-+ 1.0505 80.5n 1.0505 80.7n 0.6995 90.6n 0.6995 90.8n 1.1495 100.5n 1.1495 100.7n 0.7005 110.6n
-+ 0.7005 110.8n 1.1505 120.5n 1.1505 120.7n 0.6995 130.6n 0.6995 130.8n 0.6995 140.5n 0.6995
-+ 140.7n 1.1005 150.6n 1.1005 150.8n 0.7005 160.5n 0.7005 160.7n 1.0995 170.6n 1.0995 170.8n
-+ 0.6495 180.5n 0.6495 180.7n 1.1005 190.6n 1.1005 190.8n 0.6505 200.5n 0.6505 200.7n 1.0995
-+ 210.6n 1.0995 210.8n 0.7495 220.5n 0.7495 220.7n 1.1005 230.6n 1.1005 230.8n 0.7505 240.5n
-+ 0.7505 240.7n 1.0995 250.6n 1.0995
-+ 250.8n 0.9 252.1n 0.92793 253.1n 0.98379 254.1n 1.03367 255.1n 1.06758 256.1n 1.08753
-+ 257.1n 1.09551 258.1n 1.09950 260.5n 1.09950 260.7n 0.9 270.6n 0.9 272.1n 0.92807
-+ 273.1n 0.98421 274.1n 1.03434 275.1n 1.06842 276.1n 1.08847 277.1n 1.09649 278.1n 1.10050
-+ 280.5n 1.10050 280.7n 0.9 290.6n 0.9 292.1n 0.92993 293.1n 0.98978 294.1n 1.04364
-+ 295.1n 1.08354 296.1n 1.10349 297.1n 1.10449 298.1n 1.10150 299.1n 1.09950 300.5n 1.09950
-+ 300.7n 0.9 310.6n 0.9 312.1n 0.93007 313.1n 0.99023 314.1n 1.04436 315.1n 1.08446
-+ 316.1n 1.10451 317.1n 1.10551 318.1n 1.10251 319.1n 1.10050 320.5n 1.10050 320.7n 0.9
-+ 330.6n 0.9 332.1n 0.87193 333.1n 0.81579 334.1n 0.76567 335.1n 0.73158 336.1n 0.71153
-+ 337.1n 0.70351 338.1n 0.69950 340.5n 0.69950 340.7n 0.9 350.6n 0.9 352.1n 0.87207
-+ 353.1n 0.81621 354.1n 0.76633 355.1n 0.73242 356.1n 0.71247 357.1n 0.70449 358.1n 0.70050
-+ 360.5n 0.70050 360.7n 0.9 370.6n 0.9 372.1n 0.86993 373.1n 0.80978 374.1n 0.75564
-+ 375.1n 0.71554 376.1n 0.69549 377.1n 0.69449 378.1n 0.69749 379.1n 0.69950 380.5n 0.69950
-+ 380.7n 0.9 390.6n 0.9 392.1n 0.87008 393.1n 0.81022 394.1n 0.75636 395.1n 0.71646
-+ 396.1n 0.69651 397.1n 0.69551 398.1n 0.69851 399.1n 0.70050 400.5n 0.70050 400.7n 0.9
-+ 410.6n 0.9 410.8n 0.775 420.5n 0.775 420.7n 1.025)
+vresp resp_src 0 pwl(0 0.9 {tp/2+0.6n} 0.9 {tp/2+0.8n} 0.7005 {1*tp+0.5n} 0.7005 {1*tp+0.7n} 1.0995
++ {1*tp+tp/2+0.6n} 1.0995 {1*tp+tp/2+0.8n} 0.6995 {2*tp+0.5n} 0.6995 {2*tp+0.7n} 1.1005
++ {2*tp+tp/2+0.6n} 1.1005 {2*tp+tp/2+0.8n} 0.6505 {3*tp+0.5n} 0.6505 {3*tp+0.7n} 1.0995
++ {3*tp+tp/2+0.6n} 1.0995 {3*tp+tp/2+0.8n} 0.6495 {4*tp+0.5n} 0.6495 {4*tp+0.7n} 1.1005
++ {4*tp+tp/2+0.6n} 1.1005 {4*tp+tp/2+0.8n} 0.7505 {5*tp+0.5n} 0.7505 {5*tp+0.7n} 1.0995
++ {5*tp+tp/2+0.6n} 1.0995 {5*tp+tp/2+0.8n} 0.7495 {6*tp+0.5n} 0.7495 {6*tp+0.7n} 1.1005
++ {6*tp+tp/2+0.6n} 1.1005 {6*tp+tp/2+0.8n} 1.1005 {7*tp+0.5n} 1.1005 {7*tp+0.7n} 0.6995
++ {7*tp+tp/2+0.6n} 0.6995 {7*tp+tp/2+0.8n} 1.0995 {8*tp+0.5n} 1.0995 {8*tp+0.7n} 0.7005
++ {8*tp+tp/2+0.6n} 0.7005 {8*tp+tp/2+0.8n} 1.0505 {9*tp+0.5n} 1.0505 {9*tp+0.7n} 0.6995
++ {9*tp+tp/2+0.6n} 0.6995 {9*tp+tp/2+0.8n} 1.0495 {10*tp+0.5n} 1.0495 {10*tp+0.7n} 0.7005
++ {10*tp+tp/2+0.6n} 0.7005 {10*tp+tp/2+0.8n} 1.1505 {11*tp+0.5n} 1.1505 {11*tp+0.7n} 0.6995
++ {11*tp+tp/2+0.6n} 0.6995 {11*tp+tp/2+0.8n} 1.1495 {12*tp+0.5n} 1.1495 {12*tp+0.7n} 0.7005
++ {12*tp+tp/2+0.6n} 0.7005 {12*tp+tp/2+0.8n} 0.9 {12*tp+tp/2+0.8n+1.3*slew} 0.87207
++ {12*tp+tp/2+0.8n+2.3*slew} 0.81621 {12*tp+tp/2+0.8n+3.3*slew} 0.76633
++ {12*tp+tp/2+0.8n+4.3*slew} 0.73242 {12*tp+tp/2+0.8n+5.3*slew} 0.71247
++ {12*tp+tp/2+0.8n+6.3*slew} 0.70449 {12*tp+tp/2+0.8n+7.3*slew} 0.70050 {13*tp+0.5n} 0.70050
++ {13*tp+0.7n} 0.9 {13*tp+tp/2+0.6n} 0.9 {13*tp+tp/2+0.8n+1.3*slew} 0.87193
++ {13*tp+tp/2+0.8n+2.3*slew} 0.81579 {13*tp+tp/2+0.8n+3.3*slew} 0.76567
++ {13*tp+tp/2+0.8n+4.3*slew} 0.73158 {13*tp+tp/2+0.8n+5.3*slew} 0.71153
++ {13*tp+tp/2+0.8n+6.3*slew} 0.70351 {13*tp+tp/2+0.8n+7.3*slew} 0.69950 {14*tp+0.5n} 0.69950
++ {14*tp+0.7n} 0.9 {14*tp+tp/2+0.6n} 0.9 {14*tp+tp/2+0.8n+1.3*slew} 0.87008
++ {14*tp+tp/2+0.8n+2.3*slew} 0.81022 {14*tp+tp/2+0.8n+3.3*slew} 0.75636
++ {14*tp+tp/2+0.8n+4.3*slew} 0.71646 {14*tp+tp/2+0.8n+5.3*slew} 0.69651
++ {14*tp+tp/2+0.8n+6.3*slew} 0.69551 {14*tp+tp/2+0.8n+7.3*slew} 0.69851
++ {14*tp+tp/2+0.8n+8.3*slew} 0.70050 {15*tp+0.5n} 0.70050 {15*tp+0.7n} 0.9
++ {15*tp+tp/2+0.6n} 0.9 {15*tp+tp/2+0.8n+1.3*slew} 0.86993 {15*tp+tp/2+0.8n+2.3*slew} 0.80978
++ {15*tp+tp/2+0.8n+3.3*slew} 0.75564 {15*tp+tp/2+0.8n+4.3*slew} 0.71554
++ {15*tp+tp/2+0.8n+5.3*slew} 0.69549 {15*tp+tp/2+0.8n+6.3*slew} 0.69449
++ {15*tp+tp/2+0.8n+7.3*slew} 0.69749 {15*tp+tp/2+0.8n+8.3*slew} 0.69950 {16*tp+0.5n} 0.69950
++ {16*tp+0.7n} 0.9 {16*tp+tp/2+0.6n} 0.9 {16*tp+tp/2+0.8n+1.3*slew} 0.92807
++ {16*tp+tp/2+0.8n+2.3*slew} 0.98421 {16*tp+tp/2+0.8n+3.3*slew} 1.03434
++ {16*tp+tp/2+0.8n+4.3*slew} 1.06842 {16*tp+tp/2+0.8n+5.3*slew} 1.08847
++ {16*tp+tp/2+0.8n+6.3*slew} 1.09649 {16*tp+tp/2+0.8n+7.3*slew} 1.10050 {17*tp+0.5n} 1.10050
++ {17*tp+0.7n} 0.9 {17*tp+tp/2+0.6n} 0.9 {17*tp+tp/2+0.8n+1.3*slew} 0.92793
++ {17*tp+tp/2+0.8n+2.3*slew} 0.98379 {17*tp+tp/2+0.8n+3.3*slew} 1.03367
++ {17*tp+tp/2+0.8n+4.3*slew} 1.06758 {17*tp+tp/2+0.8n+5.3*slew} 1.08753
++ {17*tp+tp/2+0.8n+6.3*slew} 1.09551 {17*tp+tp/2+0.8n+7.3*slew} 1.09950 {18*tp+0.5n} 1.09950
++ {18*tp+0.7n} 0.9 {18*tp+tp/2+0.6n} 0.9 {18*tp+tp/2+0.8n+1.3*slew} 0.93007
++ {18*tp+tp/2+0.8n+2.3*slew} 0.99023 {18*tp+tp/2+0.8n+3.3*slew} 1.04436
++ {18*tp+tp/2+0.8n+4.3*slew} 1.08446 {18*tp+tp/2+0.8n+5.3*slew} 1.10451
++ {18*tp+tp/2+0.8n+6.3*slew} 1.10551 {18*tp+tp/2+0.8n+7.3*slew} 1.10251
++ {18*tp+tp/2+0.8n+8.3*slew} 1.10050 {19*tp+0.5n} 1.10050 {19*tp+0.7n} 0.9
++ {19*tp+tp/2+0.6n} 0.9 {19*tp+tp/2+0.8n+1.3*slew} 0.92993 {19*tp+tp/2+0.8n+2.3*slew} 0.98978
++ {19*tp+tp/2+0.8n+3.3*slew} 1.04364 {19*tp+tp/2+0.8n+4.3*slew} 1.08354
++ {19*tp+tp/2+0.8n+5.3*slew} 1.10349 {19*tp+tp/2+0.8n+6.3*slew} 1.10449
++ {19*tp+tp/2+0.8n+7.3*slew} 1.10150 {19*tp+tp/2+0.8n+8.3*slew} 1.09950 {20*tp+0.5n} 1.09950
++ {20*tp+0.7n} 0.9 {20*tp+tp/2+0.6n} 0.9 {20*tp+tp/2+0.8n} 1.025 {21*tp+0.5n} 1.025
++ {21*tp+0.7n} 0.775)
+vresn resn_src 0 pwl(0 0.9 {tp/2+0.6n} 0.9 {tp/2+0.8n} 1.0995 {1*tp+0.5n} 1.0995 {1*tp+0.7n} 0.7005
++ {1*tp+tp/2+0.6n} 0.7005 {1*tp+tp/2+0.8n} 1.1005 {2*tp+0.5n} 1.1005 {2*tp+0.7n} 0.6995
++ {2*tp+tp/2+0.6n} 0.6995 {2*tp+tp/2+0.8n} 1.0495 {3*tp+0.5n} 1.0495 {3*tp+0.7n} 0.7005
++ {3*tp+tp/2+0.6n} 0.7005 {3*tp+tp/2+0.8n} 1.0505 {4*tp+0.5n} 1.0505 {4*tp+0.7n} 0.6995
++ {4*tp+tp/2+0.6n} 0.6995 {4*tp+tp/2+0.8n} 1.1495 {5*tp+0.5n} 1.1495 {5*tp+0.7n} 0.7005
++ {5*tp+tp/2+0.6n} 0.7005 {5*tp+tp/2+0.8n} 1.1505 {6*tp+0.5n} 1.1505 {6*tp+0.7n} 0.6995
++ {6*tp+tp/2+0.6n} 0.6995 {6*tp+tp/2+0.8n} 0.6995 {7*tp+0.5n} 0.6995 {7*tp+0.7n} 1.1005
++ {7*tp+tp/2+0.6n} 1.1005 {7*tp+tp/2+0.8n} 0.7005 {8*tp+0.5n} 0.7005 {8*tp+0.7n} 1.0995
++ {8*tp+tp/2+0.6n} 1.0995 {8*tp+tp/2+0.8n} 0.6495 {9*tp+0.5n} 0.6495 {9*tp+0.7n} 1.1005
++ {9*tp+tp/2+0.6n} 1.1005 {9*tp+tp/2+0.8n} 0.6505 {10*tp+0.5n} 0.6505 {10*tp+0.7n} 1.0995
++ {10*tp+tp/2+0.6n} 1.0995 {10*tp+tp/2+0.8n} 0.7495 {11*tp+0.5n} 0.7495 {11*tp+0.7n} 1.1005
++ {11*tp+tp/2+0.6n} 1.1005 {11*tp+tp/2+0.8n} 0.7505 {12*tp+0.5n} 0.7505 {12*tp+0.7n} 1.0995
++ {12*tp+tp/2+0.6n} 1.0995 {12*tp+tp/2+0.8n} 0.9 {12*tp+tp/2+0.8n+1.3*slew} 0.92793
++ {12*tp+tp/2+0.8n+2.3*slew} 0.98379 {12*tp+tp/2+0.8n+3.3*slew} 1.03367
++ {12*tp+tp/2+0.8n+4.3*slew} 1.06758 {12*tp+tp/2+0.8n+5.3*slew} 1.08753
++ {12*tp+tp/2+0.8n+6.3*slew} 1.09551 {12*tp+tp/2+0.8n+7.3*slew} 1.09950 {13*tp+0.5n} 1.09950
++ {13*tp+0.7n} 0.9 {13*tp+tp/2+0.6n} 0.9 {13*tp+tp/2+0.8n+1.3*slew} 0.92807
++ {13*tp+tp/2+0.8n+2.3*slew} 0.98421 {13*tp+tp/2+0.8n+3.3*slew} 1.03434
++ {13*tp+tp/2+0.8n+4.3*slew} 1.06842 {13*tp+tp/2+0.8n+5.3*slew} 1.08847
++ {13*tp+tp/2+0.8n+6.3*slew} 1.09649 {13*tp+tp/2+0.8n+7.3*slew} 1.10050 {14*tp+0.5n} 1.10050
++ {14*tp+0.7n} 0.9 {14*tp+tp/2+0.6n} 0.9 {14*tp+tp/2+0.8n+1.3*slew} 0.92993
++ {14*tp+tp/2+0.8n+2.3*slew} 0.98978 {14*tp+tp/2+0.8n+3.3*slew} 1.04364
++ {14*tp+tp/2+0.8n+4.3*slew} 1.08354 {14*tp+tp/2+0.8n+5.3*slew} 1.10349
++ {14*tp+tp/2+0.8n+6.3*slew} 1.10449 {14*tp+tp/2+0.8n+7.3*slew} 1.10150
++ {14*tp+tp/2+0.8n+8.3*slew} 1.09950 {15*tp+0.5n} 1.09950 {15*tp+0.7n} 0.9
++ {15*tp+tp/2+0.6n} 0.9 {15*tp+tp/2+0.8n+1.3*slew} 0.93007 {15*tp+tp/2+0.8n+2.3*slew} 0.99023
++ {15*tp+tp/2+0.8n+3.3*slew} 1.04436 {15*tp+tp/2+0.8n+4.3*slew} 1.08446
++ {15*tp+tp/2+0.8n+5.3*slew} 1.10451 {15*tp+tp/2+0.8n+6.3*slew} 1.10551
++ {15*tp+tp/2+0.8n+7.3*slew} 1.10251 {15*tp+tp/2+0.8n+8.3*slew} 1.10050 {16*tp+0.5n} 1.10050
++ {16*tp+0.7n} 0.9 {16*tp+tp/2+0.6n} 0.9 {16*tp+tp/2+0.8n+1.3*slew} 0.87193
++ {16*tp+tp/2+0.8n+2.3*slew} 0.81579 {16*tp+tp/2+0.8n+3.3*slew} 0.76567
++ {16*tp+tp/2+0.8n+4.3*slew} 0.73158 {16*tp+tp/2+0.8n+5.3*slew} 0.71153
++ {16*tp+tp/2+0.8n+6.3*slew} 0.70351 {16*tp+tp/2+0.8n+7.3*slew} 0.69950 {17*tp+0.5n} 0.69950
++ {17*tp+0.7n} 0.9 {17*tp+tp/2+0.6n} 0.9 {17*tp+tp/2+0.8n+1.3*slew} 0.87207
++ {17*tp+tp/2+0.8n+2.3*slew} 0.81621 {17*tp+tp/2+0.8n+3.3*slew} 0.76633
++ {17*tp+tp/2+0.8n+4.3*slew} 0.73242 {17*tp+tp/2+0.8n+5.3*slew} 0.71247
++ {17*tp+tp/2+0.8n+6.3*slew} 0.70449 {17*tp+tp/2+0.8n+7.3*slew} 0.70050 {18*tp+0.5n} 0.70050
++ {18*tp+0.7n} 0.9 {18*tp+tp/2+0.6n} 0.9 {18*tp+tp/2+0.8n+1.3*slew} 0.86993
++ {18*tp+tp/2+0.8n+2.3*slew} 0.80978 {18*tp+tp/2+0.8n+3.3*slew} 0.75564
++ {18*tp+tp/2+0.8n+4.3*slew} 0.71554 {18*tp+tp/2+0.8n+5.3*slew} 0.69549
++ {18*tp+tp/2+0.8n+6.3*slew} 0.69449 {18*tp+tp/2+0.8n+7.3*slew} 0.69749
++ {18*tp+tp/2+0.8n+8.3*slew} 0.69950 {19*tp+0.5n} 0.69950 {19*tp+0.7n} 0.9
++ {19*tp+tp/2+0.6n} 0.9 {19*tp+tp/2+0.8n+1.3*slew} 0.87008 {19*tp+tp/2+0.8n+2.3*slew} 0.81022
++ {19*tp+tp/2+0.8n+3.3*slew} 0.75636 {19*tp+tp/2+0.8n+4.3*slew} 0.71646
++ {19*tp+tp/2+0.8n+5.3*slew} 0.69651 {19*tp+tp/2+0.8n+6.3*slew} 0.69551
++ {19*tp+tp/2+0.8n+7.3*slew} 0.69851 {19*tp+tp/2+0.8n+8.3*slew} 0.70050 {20*tp+0.5n} 0.70050
++ {20*tp+0.7n} 0.9 {20*tp+tp/2+0.6n} 0.9 {20*tp+tp/2+0.8n} 0.775 {21*tp+0.5n} 0.775
++ {21*tp+0.7n} 1.025)
 rresp resp_src resp 300
 rresn resn_src resn 300
 cresp resp vss 500f
@@ -120,7 +174,8 @@ save v(vdd) v(dec) v(clkc) v(ph2) v(p2) v(p2e) v(resp) v(resn) v(resp_ref) v(res
 + v(xcmp.out_p) v(xcmp.out_n) v(xcmp.in_p) v(xcmp.in_n) v(xcmp.pre_p) v(xcmp.pre_n)
 + v(xcmp.reset_on) v(xcmp.residue_on)
 echo "cmp: transient, 21 periods"
-tran 10p 442n
+let t_stop = 22*tp + 2n
+tran 10p $&t_stop
 
 * Check each decision just before and just after the next ph2 rise
 compose expected values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
@@ -131,13 +186,14 @@ let split_level = 0.9*supply
 let wrong = 0
 let resolve_worst = 0
 let window_worst = 1
+let fire_worst = 0
 let k = 0
 echo "period  expected  dec_before  dec_after  clkc_ns  resolve_ns  window_ns"
 while k < 20
-  let t_rise = 10.55n + 20n*(k + 1)
+  let t_rise = tp/2 + 0.55n + tp*(k + 1)
   let t_before = t_rise - 0.1n
   let t_after = t_rise + 0.5n
-  let t_start = t_rise - 20n
+  let t_start = t_rise - tp
   meas tran dec_before find v(dec) at=$&t_before
   meas tran dec_after find v(dec) at=$&t_after
   let bit_before = dec_before gt half
@@ -154,6 +210,10 @@ while k < 20
   meas tran t_split when split=$&split_level rise=1 from=$&t_clkc to=$&t_rise
   let resolve = t_split - t_clkc
   let window = t_rise - t_clkc
+  let fire = t_clkc - (t_rise - tp/2)
+  if fire gt fire_worst
+    let fire_worst = fire
+  end
   if resolve gt resolve_worst
     let resolve_worst = resolve
   end
@@ -169,24 +229,30 @@ end
 
 * Kickback on the residue against its replica
 let kick = abs((v(resp) - v(resp_ref)) - (v(resn) - v(resn_ref)))/1m
-meas tran kick_release_mv max kick from=39.5n to=40.45n
-meas tran kick_off_mv max kick from=422n to=442n
+let t_from = 2*tp - 0.5n
+let t_to = 2*tp + 0.45n
+meas tran kick_release_mv max kick from=$&t_from to=$&t_to
+let t_from = 21*tp + 2n
+meas tran kick_off_mv max kick from=$&t_from to=$&t_stop
 
 * Lead of the latch-side release over the residue switch opening
-meas tran t_release when v(xcmp.reset_on)=$&half fall=1 from=35n
-meas tran t_disconnect when v(xcmp.residue_on)=$&half fall=1 from=35n
+let t_from = 1.5*tp + 1.5n
+meas tran t_release when v(xcmp.reset_on)=$&half fall=1 from=$&t_from
+meas tran t_disconnect when v(xcmp.residue_on)=$&half fall=1 from=$&t_from
 let release_lead_ps = (t_disconnect - t_release)/1p
 
 * Preamplifier output level in ph1, the latch pair's gate voltage
-meas tran preamp_out_v find v(xcmp.pre_p) at=39n
+let t_read = 2*tp - 1n
+meas tran preamp_out_v find v(xcmp.pre_p) at=$&t_read
 
 let decisions = 20
 let wrong_decisions = wrong
 let resolve_ns = resolve_worst/1n
 let resolve_window_ns = window_worst/1n
 let resolve_margin_ns = resolve_window_ns/3 - resolve_ns
+let clkc_after_ph1_ns = fire_worst/1n
 print decisions wrong_decisions resolve_ns resolve_window_ns resolve_margin_ns
-print release_lead_ps kick_release_mv kick_off_mv preamp_out_v
+print clkc_after_ph1_ns release_lead_ps kick_release_mv kick_off_mv preamp_out_v
 
 * Run time of this run, for the CPU budget
 rusage totalcputime

@@ -5,17 +5,18 @@
 xin1 ph1 fast1_b vdd vss wg_clkgen_inv wn=1 wp=2
 xfast1 fast1_b fast1 vdd vss wg_clkgen_inv wn=1 wp=2
 
-* Delay line setting the early-phase lead
-xdel1a fast1 del1a vdd vss wg_clkgen_inv wn=0.5 wp=1 l=0.25
-xdel1b del1a del1b vdd vss wg_clkgen_inv wn=0.5 wp=1 l=0.25
-xdel1c del1b del1c vdd vss wg_clkgen_inv wn=0.5 wp=1 l=0.25
-xdel1d del1c late1 vdd vss wg_clkgen_inv wn=1 wp=2 l=0.25
+* Delay the fall of phase 1
+xdel1 fast1 late1_b vdd vss wg_clkgen_inv wn=1 wp=2
+xlate1 late1_b late1 vdd vss wg_clkgen_inv wn=0.5 wp=1
 
-* Phase 1 output, about 250 fF of gates and wire
-xbuf1a late1 p1_b vdd vss wg_clkgen_inv wn=2 wp=4
-xbuf1b p1_b p1 vdd vss wg_clkgen_inv wn=8 wp=16
+* Phase 1 output, rising with the fast copy and falling with the delayed one
+* The rise is four stages from the pin, so the amplify switches close early in
+* the phase. The fall is two stages later, after the early phase.
+xor1 fast1_b late1_b p1_raw vdd vss wg_clkgen_nand2 wn=2 wp=4
+xbuf1a p1_raw p1_b vdd vss wg_clkgen_inv wn=3 wp=6
+xbuf1b p1_b p1 vdd vss wg_clkgen_inv wn=10 wp=20
 
-* Early phase 1, rising with p1 and falling with the fast copy
+* Early phase 1, rising with the delayed copy and falling with the fast one
 xnand1e fast1 late1 p1e_b vdd vss wg_clkgen_nand2 wn=2 wp=2
 xbuf1e p1e_b p1e vdd vss wg_clkgen_inv wn=3 wp=6
 
@@ -23,15 +24,14 @@ xbuf1e p1e_b p1e vdd vss wg_clkgen_inv wn=3 wp=6
 xin2 ph2 fast2_b vdd vss wg_clkgen_inv wn=1 wp=2
 xfast2 fast2_b fast2 vdd vss wg_clkgen_inv wn=1 wp=2
 
-* Delay line
-xdel2a fast2 del2a vdd vss wg_clkgen_inv wn=0.5 wp=1 l=0.25
-xdel2b del2a del2b vdd vss wg_clkgen_inv wn=0.5 wp=1 l=0.25
-xdel2c del2b del2c vdd vss wg_clkgen_inv wn=0.5 wp=1 l=0.25
-xdel2d del2c late2 vdd vss wg_clkgen_inv wn=1 wp=2 l=0.25
+* Delay the fall of phase 2
+xdel2 fast2 late2_b vdd vss wg_clkgen_inv wn=1 wp=2
+xlate2 late2_b late2 vdd vss wg_clkgen_inv wn=0.5 wp=1
 
 * Phase 2 output
-xbuf2a late2 p2_b vdd vss wg_clkgen_inv wn=2 wp=4
-xbuf2b p2_b p2 vdd vss wg_clkgen_inv wn=8 wp=16
+xor2 fast2_b late2_b p2_raw vdd vss wg_clkgen_nand2 wn=2 wp=4
+xbuf2a p2_raw p2_b vdd vss wg_clkgen_inv wn=3 wp=6
+xbuf2b p2_b p2 vdd vss wg_clkgen_inv wn=10 wp=20
 
 * Early phase 2
 xnand2e fast2 late2 p2e_b vdd vss wg_clkgen_nand2 wn=2 wp=2
@@ -42,13 +42,14 @@ xbuf2e p2e_b p2e vdd vss wg_clkgen_inv wn=3 wp=6
 * level, and is cleared by the next ph2, by which time the SR latch in the
 * comparator holds the decision. The ph1 copy is a NAND with one input tied
 * high, so fast1_b keeps the load of the NAND input it always carried.
+* The line fires clkc about 2.1 ns after ph1 rises at ss, which leaves three
+* resolve times before the next ph2 with 100 MHz phases. The preamplifier's
+* short in the comparator ends about 1.2 ns before that.
 xcopy1 fast1_b vdd cph1 vdd vss wg_clkgen_nand2 wn=1 wp=1
 xcdel1 cph1 cdel1 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
 xcdel2 cdel1 cdel2 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
-xcdel3 cdel2 cdel3 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
-xcdel4 cdel3 cdel4 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
-xcdel5 cdel4 cdel5 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
-xcdel6 cdel5 cfire vdd vss wg_clkgen_inv wn=0.5 wp=1 l=1
+xcdel3 cdel2 cdel3 vdd vss wg_clkgen_inv wn=0.5 wp=1 l=0.5
+xcdel4 cdel3 cfire vdd vss wg_clkgen_inv wn=0.5 wp=1 l=0.5
 xset cph1 cfire set_b vdd vss wg_clkgen_nand2 wn=1 wp=1
 xhold set_b hold_b hold vdd vss wg_clkgen_nand2 wn=1 wp=1
 xclear fast2_b hold hold_b vdd vss wg_clkgen_nand2 wn=1 wp=1
@@ -56,11 +57,11 @@ xgate hold cmp_en clkc_b vdd vss wg_clkgen_nand2 wn=2 wp=2
 xbufc clkc_b clkc vdd vss wg_clkgen_inv wn=3 wp=6
 
 * Match the loads of the two phase paths
-* The pair of NAND inputs on fast2_b and late2 is the load that the clock
-* latch once took from phase 2, and fast1_b and late1 carry the same, so the
-* phases keep their timing and stay matched between the channels.
-xdummyset2 fast2_b late2 dummy_set2 vdd vss wg_clkgen_nand2 wn=1 wp=1
-xdummyset fast1_b late1 dummy_set vdd vss wg_clkgen_nand2 wn=1 wp=1
+* fast1_b carries the comparator clock's copy and fast2_b its clear, so each
+* also takes a NAND input matching the other's, and the phases stay matched
+* between the channels.
+xdummyset2 fast2_b vdd dummy_set2 vdd vss wg_clkgen_nand2 wn=1 wp=1
+xdummyset fast1_b vdd dummy_set vdd vss wg_clkgen_nand2 wn=1 wp=1
 
 * Load p1e and p2 as the comparator loads p2e and p1
 * The comparator takes p2e for its sampling switches and p1 for its level

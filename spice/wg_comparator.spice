@@ -70,9 +70,12 @@ xl1on level1_b level1_on vdd vss wg_comparator_inv wn=1 wp=2
 xl1pre level1_b level1_pre vdd vss wg_comparator_inv wn=1 wp=2
 xl1off level1_pre level1_off vdd vss wg_comparator_inv wn=2 wp=4
 
-* Preamplifier bias, about 10 uA while en is high
+* Preamplifier bias, about 10 uA
+* It stays on outside calibration, because gated with en it took about 50 ns
+* to settle, and the first decision after en rises was wrong at ss. The tail
+* is gated instead. The series device is kept on for the same mirror ratio.
 xpbiasres vdd bias_r vss sky130_fd_pr__res_high_po w=0.35 l=120
-xpbiasswitch bias_r en bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbiasswitch bias_r vdd bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbiasdiode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Preamplifier
@@ -84,24 +87,26 @@ xpbiasdiode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 * how far the stored offset lags a residue that slews until about 2 ns before
 * p2e falls. At 25 kohm that lag alone made the decisions of calibration at ss
 * wrong by up to 8 mV at the residue.
+* Tail gate, so the bias is already settled when en rises
+xptailswitch tail_source en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpin1a pre_n in_p pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpin1b pre_n in_p pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpin2a pre_p in_n pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpin2b pre_p in_n pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpload1 vdd pre_n vss sky130_fd_pr__res_high_po w=1 l=29
 xpload2 vdd pre_p vss sky130_fd_pr__res_high_po w=1 l=29
-xptail1 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail2 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail3 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail4 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail5 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail6 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail7 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail8 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail9 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail10 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail11 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptail12 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail1 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail2 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail3 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail4 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail5 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail6 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail7 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail8 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail9 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail10 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail11 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptail12 pre_tail bias_n tail_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output offset storage
 * While the front end is held in ph2 the preamplifier's inputs are equal, and
@@ -110,18 +115,20 @@ xptail12 pre_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16
 * preamplifier's outputs since the end of ph2. The hold opens one stage after
 * the front end's hold and one stage before the residue switches. Held at
 * cmp_p instead, the latch made wrong decisions at ss, -40 C and 1.62 V.
+* At 0.5 um the hold devices left the stored offset behind a residue that
+* slews late in a 100 MHz ph2, and two of those decisions were wrong at ss.
 * 3.5 um (about 25 fF) keeps the preamplifier outputs fast at ss, -40 C
 xccp lat_p pre_p sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xccn lat_n pre_n sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xlatinv reset_on lat_hold_b vdd vss wg_comparator_inv wn=1 wp=2
-xlathp lat_p lat_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xlathn lat_n lat_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xlathp lat_p lat_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlathn lat_n lat_hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Short the preamplifier outputs while the far plates settle in ph1
 * The short starts only once the offset is stored, and ends well before clkc,
 * so the outputs have several time constants to return to the stored offset.
-xeqdel1 p1 eq_del1 vdd vss wg_comparator_inv wn=0.5 wp=1 l=1
-xeqdel2 eq_del1 eq_del2 vdd vss wg_comparator_inv wn=0.5 wp=1 l=1
+xeqdel1 p1 eq_del1 vdd vss wg_comparator_inv wn=0.5 wp=1 l=0.5
+xeqdel2 eq_del1 eq_del2 vdd vss wg_comparator_inv wn=0.5 wp=1 l=0.5
 xeqdel3 eq_del2 eq_wait vdd vss wg_comparator_inv wn=1 wp=2
 xeqdec lat_hold_b eq_wait eq_b vdd vss wg_comparator_nand2
 xeq pre_p eq_b pre_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

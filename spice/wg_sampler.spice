@@ -78,10 +78,10 @@ xresetoff trke reset_off vdd vss wg_sampler_inv wn=4 wp=12
 xreseton reset_off reset_on vdd vss wg_sampler_inv wn=1 wp=2
 
 * Drive the amplify switches
-xampin amp amp_b vdd vss wg_sampler_inv wn=2 wp=4
-xampon amp_b amp_on vdd vss wg_sampler_inv wn=4 wp=8
-xamppre amp_b amp_pre vdd vss wg_sampler_inv wn=2 wp=4
-xampoff amp_pre amp_off vdd vss wg_sampler_inv wn=8 wp=16
+* The PMOS gates take amp's first inversion, so the top-plate switch is one
+* stage from amp and the vcm switches two.
+xampoff amp amp_off vdd vss wg_sampler_inv wn=6 wp=12
+xampon amp_off amp_on vdd vss wg_sampler_inv wn=4 wp=8
 
 * Estimated wire loads
 cw1 top_p vss 2f

@@ -79,7 +79,7 @@ destroy all
 
 * Transient
 echo "sampler_tb: transient, 41 periods"
-save v(vdd) v(vcmi) v(topp) v(topn) v(ph1) v(ph2) v(p1) v(p1e) v(p2) v(p2e) v(xch1.reset_off) v(xch1.sig_on) v(xch1.amp_on) i(vdd) i(vron)
+save v(vdd) v(vcmi) v(topp) v(topn) v(ph1) v(ph2) v(p1) v(p1e) v(p2) v(p2e) v(xch1.reset_off) v(xch1.sig_on) v(xch1.amp_on) v(xch1.amp_off) v(xch2.amp_on) v(xch2.amp_off) i(vdd) i(vron)
 tran 100p 821n
 
 * Signal switch Ron at the end of each track, periods 10 to 20
@@ -139,6 +139,39 @@ echo "p1e rises after p2 falls by (ps): $&gap_p2_p1e"
 echo "p1 10-90 rise time (ps): $&p1_edge_ps"
 echo "channel 1 top-plate reset opens ahead of the signal switch by (ps): $&lead_switch"
 echo "channel 1 amplify switches close after the signal switch opens by (ps): $&gap_switch"
+
+* Amplify switches against the phase pins, each gate through vdd/2
+meas tran amp1_on_rise when v(xch1.amp_on)=$&half rise=3
+meas tran amp1_off_fall when v(xch1.amp_off)=$&half fall=3
+meas tran amp1_on_fall when v(xch1.amp_on)=$&half fall=3
+meas tran amp1_off_rise when v(xch1.amp_off)=$&half rise=3
+meas tran amp2_on_fall when v(xch2.amp_on)=$&half fall=3
+meas tran amp2_off_rise when v(xch2.amp_off)=$&half rise=3
+meas tran amp2_on_rise when v(xch2.amp_on)=$&half rise=4
+meas tran amp2_off_fall when v(xch2.amp_off)=$&half fall=4
+meas tran ph1_rise_next when v(ph1)=$&half rise=4
+let edge_to_amp_vcm_ps = (amp1_on_rise - ph2_rise)/1p
+let edge_to_amp_top_ps = (amp1_off_fall - ph2_rise)/1p
+let edge_to_amp2_top_ps = (amp2_off_fall - ph1_rise_next)/1p
+let amp1_closed = amp1_on_rise
+if amp1_off_fall lt amp1_closed
+  let amp1_closed = amp1_off_fall
+end
+let amp2_open = amp2_on_fall
+if amp2_off_rise gt amp2_open
+  let amp2_open = amp2_off_rise
+end
+let amp2_closed = amp2_on_rise
+if amp2_off_fall lt amp2_closed
+  let amp2_closed = amp2_off_fall
+end
+let amp1_open = amp1_on_fall
+if amp1_off_rise gt amp1_open
+  let amp1_open = amp1_off_rise
+end
+let amp_gap_21_ps = (amp1_closed - amp2_open)/1p
+let amp_gap_12_ps = (amp2_closed - amp1_open)/1p
+print edge_to_amp_vcm_ps edge_to_amp_top_ps edge_to_amp2_top_ps amp_gap_21_ps amp_gap_12_ps
 
 * Sampled values at the end of each amplify phase
 let vout = v(topp) - v(topn)

@@ -19,6 +19,8 @@ benches/comparator.sp holds wg_comparator and wg_clkgen with the phase loads of 
 
 ## Results
 
+These figures were taken with the former timing, where clkc fired from a six-stage line 4.3 to 4.7 ns after ph1 rose at the slow corners. The present timing, with 50 and 100 MHz phases, is recorded in runs/clock_path.md.
+
 resolve_ns is the worst time over the twenty decisions from clkc rising through vdd/2 until the latch outputs differ by 0.9 vdd. resolve_window_ns is the shortest time from clkc rising to the next ph2 rise, and resolve_margin_ns is a third of the window less the resolve time, which the comparator_resolve row holds at 0 or more. release_lead_ps is the time from the hold switch's NMOS gate falling through vdd/2 to the residue switch's NMOS gate doing the same. The kick figures are the differential difference between the residue and a replica of its network without the comparator: kick_release_mv over the end of ph2 (the residue switches open inside this window at tt and ff) and kick_off_mv over the period with cmp_en low.
 
 | Figure | tt | ss | ss_cold | ff | ff, 1.62 V, 85 C | ss, 1.98 V, -40 C | ss, res and cap low | ff, res and cap high |
