@@ -64,3 +64,24 @@ The first settling model, a slew segment and one time constant fitted to whole s
 
 ## Model gain from the DC curve alone
 With the gain against code taken from the DC runs only, the model's calibrated gain at ss_cold came out 0.45% below the transistors' at their code, because the trim step at the end of an amplify phase is smaller than at DC. The model now fits the segment conductances at the end of the phase from pairs at codes 15 to 24, beside the DC ones.
+
+## Overshoot that depended on the trim code
+With the Miller capacitors enlarged to cancel the array's delay at code 16, the drawn core's step at ss read 2.35 mV of drift at code 16 and 19.2 mV at code 31 (core_step, extracted). Every internal node of the RF and RD chains went out on a met3 stub to a met2 track that ran along the other chains' tracks, which put 209 fF on those nodes, over half of it coupling between chains. At a high code a fifth of the feedback current bypasses RF through the trim segments, so the chain's delay no longer matched the compensation. Each chain now fills its own half of the array with its units joined by met1 straps (70 fF on the internal nodes, 11 fF of it between them), and a small capacitor CF across RF balances the divider against the capacitance on S, so Cc is sized for margin again (runs/layout_core.md, runs/core_feedback.md).
+
+## Feedback capacitor above the balance point
+A CF of 5 x 5 or 8 x 8 um across RF made the step slower instead of faster (41.9 and 78.0 mV of step error at ss on the schematic), because above the balance a CF puts a pole at 1/(RF CF) below its zero and leaves a tail of a few ns. CF is now 3.5 x 3.5 um (runs/core_feedback.md).
+
+## Smaller Miller capacitor at the former I1
+At 50 uA a Cc of 5 x 5 to 7 x 7 um overshot by up to 44% with a ring of about 7 ns at ss, because Min cuts off while Cc slews at I1/Cc. I1 is now 100 uA (runs/core_feedback.md).
+
+## Amplify switches of the two channels nearly overlapping
+A first faster clock path took the falling edge of each phase through one 0.25 um long inverter, and the two channels' amplify switches were then only 6 to 14 ps apart. The falling edge now passes through a normal inverter after the fast copy (sampler_tb, schematic, runs/clock_path.md).
+
+## Comparator fired before its preamplifier short ended
+With clkc moved to 1.5 ns after ph1 rises, the latch fired while the preamplifier's outputs were still shorted, and 3 cmp decisions were wrong at ss. The delay line now puts clkc about 2.1 ns after ph1 at ss, after the short ends (runs/clock_path.md).
+
+## First decision after enable wrong
+When the comparator's preamplifier bias started only with its enable, it had reached 0.57 of its settled 0.68 V at the first decision, which came out wrong at ss. The bias now stays on and a series device gates the tail, at about 10 uA of idle current (runs/clock_path.md).
+
+## One-sample memory above its row
+The settle bench reads 14.0 to 15.7 mV for a 1 V step against the project's 10 mV. About 14 fF of real capacitance sits on each amplifier input (Min's gate to its drain and its bootstrapped gate, both channels' amplify-switch junctions, the estimated and extracted wiring), and the amplify switch releases 3.8 to 4.7 fF more of signal-dependent channel charge when it opens, which an ac probe cannot see (runs/memory_breakdown.md). No single term is as large as the 5.6 fF the row needs removed, and the row stays in the pending list.
