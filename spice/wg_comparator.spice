@@ -18,9 +18,14 @@ xrpn in_n reset_off cmp_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=
 * The residue still slews during most of ph2, and through the hold switches
 * alone its motion reached in_p - in_n as several mV, which the preamplifier
 * carried into its stored offset. The short holds the difference near zero.
-* It is one device between two nodes at the same voltage, so its release
-* charge splits evenly; at 24 um it shifted both thresholds at ss.
-xrsh in_p reset_off in_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Its n-well is tied to cmp_p, not vdd. With the body at vdd it barely
+* conducted at ss, -40 C and 1.62 V, and in_p - in_n was still about 1 mV at
+* the release after a late-slewing residue with 100 MHz phases. Wider, or as
+* an lvt device at L = 0.35 um, its release charge moved both thresholds
+* instead, because that charge splits between in_p and in_n by the residue
+* switches' Ron at 0.7 and 1.1 V. In ph1 in_p and in_n sit near cmp_p, so
+* the junctions to that well stay far from a diode drop.
+xrsh in_p reset_off in_n cmp_p sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Far plates to the residue during p2e
 * Two switches a side, because the hold switches' release charge reaches the

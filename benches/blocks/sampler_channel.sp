@@ -64,7 +64,9 @@ cw_ap ainp vss 3f
 cw_an ainn vss 3f
 
 * DC fixtures for the operating point and the ac probe, 1 GOhm so they act below 1 kHz
-* Both phases are low at t = 0, so ainp, ainn and vctl float there.
+* Both phases are low at t = 0, so ainp, ainn and vctl float there. vhold
+* starts the transient near the settled level, and the ac probe moves it to
+* the level vctl ran at, which differs by corner.
 rfixp ainp vcmi 1g
 rfixn ainn vcmi 1g
 vhold hold 0 0.64
@@ -76,18 +78,9 @@ iproben 0 ainn dc 0 ac -1
 .control
 set num_threads=1
 
-* Measure the differential capacitance on ainp, every channel switch off
-echo "sampler_channel: capacitance on the amplifier input"
-op
-ac lin 1 10meg 10meg
-let cp_total = imag(1/v(ainp))/(2*pi*10meg)
-let cp_ainp_ff = cp_total/1f
-print cp_ainp_ff
-destroy all
-
 * Run the calibration, memory and sine segments
 echo "sampler_channel: transient, 1.19 us"
-save ainp ainn outp outn vcmi inp xs1.xsigp.gate xs1.xsigp.top xs1.bottom_p
+save ainp ainn outp outn vcmi vctl inp xs1.xsigp.gate xs1.xsigp.top xs1.bottom_p
 tran 0.1n 1190n
 
 let vin = v(ainp) - v(ainn)
@@ -211,6 +204,20 @@ meas tran boot_top_max max v(xs1.xsigp.top) from=540n to=1190n
 let boot_vgd = v(xs1.xsigp.gate) - v(xs1.bottom_p)
 meas tran boot_vgd_max max boot_vgd from=540n to=1190n
 print boot_vgs_sample boot_vgs_max boot_vgd_max boot_gate_max boot_top_max
+
+* Hold vctl at its level over the last four periods
+meas tran vctl_run avg v(vctl) from=1110n to=1190n
+print vctl_run
+alter vhold dc = vctl_run
+destroy all
+
+* Measure the differential capacitance on ainp, every channel switch off
+echo "sampler_channel: capacitance on the amplifier input"
+op
+ac lin 1 10meg 10meg
+let cp_total = imag(1/v(ainp))/(2*pi*10meg)
+let cp_ainp_ff = cp_total/1f
+print cp_ainp_ff
 
 rusage totalcputime
 .endc

@@ -41,7 +41,7 @@ signoff sim signoff/wendel_gain.toml cmp --corner CORNER [--at fphase=100e6] --o
 | resolve_window_ns | 8.55 | 3.55 | 7.88 | 2.88 | 8.01 | 3.01 | 9.00 | 4.00 |
 | resolve_margin_ns | 2.41 | 0.72 | 1.95 | 0.28 | 2.12 | 0.39 | 2.70 | 1.03 |
 
-At ss_cold with 100 MHz phases the two slewing periods that end at the compare level without an overshoot (12 and 17) are decided wrong. The latch-side nodes are held during ph2 by the 2 um lvt PMOS alone, since the residue short (a regular-Vt PMOS at 1.1 V) barely conducts at -40 C, and in_p - in_n decays with about 0.5 ns after the residue stops moving. It is still about 1 mV at the release, and the preamplifier's stored offset lags it. Wider hold devices fixed these periods but moved the threshold at 0.95 V common mode (runs cmp7 and cmp8 below), so this is open.
+These figures are from the runs cmp6_NAME, with the residue short's body at vdd. At ss_cold with 100 MHz phases the two slewing periods that end at the compare level without an overshoot (12 and 17) were decided wrong. The latch-side nodes were held during ph2 by the 2 um lvt PMOS alone, since the residue short (a regular-Vt PMOS at 1.1 V with its body at vdd) barely conducted at -40 C, and in_p - in_n decayed with about 0.5 ns after the residue stopped moving. It was still about 1 mV at the release. With the short's n-well tied to cmp_p, every decision is right at the four corners and both rates (runs r2b_CORNER, recorded in runs/comparator_cmp.md).
 
 ## Attempts
 
@@ -56,6 +56,13 @@ At ss_cold with 100 MHz phases the two slewing periods that end at the compare l
 | cmp6 | storage hold devices 0.5 to 2 um (the netlist as it stands) | 0 wrong at tt, ss and ff at both rates and at ss_cold 50; 2 wrong at ss_cold 100 (slewing) |
 | cmpdbg_sscold100 | node probes for one run | in_p - in_n still -26.7 mV 1.5 ns before the release and -1.07 mV at it, decaying with about 0.5 ns; the residue short (regular-Vt PMOS) barely conducts at -40 C, so in_p and in_n are held only by the 2 um lvt PMOS |
 | cmp7, cmp8 | front-end hold PMOS 2 to 6 um, then also a stronger driver on reset_off | slewing periods right at ss_cold 100, but the two decisions at 0.95 V residue common mode wrong; withdrawn to cmp6 |
+| r2a_sscold100, r2a_ss | residue short as an lvt PMOS, 8/0.35 um | 10 wrong at ss_cold 100, ss 50 and ss 100: every decision of polarity 0 read 1 and of polarity 1 read 0, so both thresholds moved outwards by more than 1 mV. The larger release charge splits between in_p and in_n by the residue switches' Ron, which differs between 0.7 and 1.1 V; withdrawn |
+| r2b_CORNER | residue short back to the regular-Vt 8/0.15 um device, its n-well on cmp_p instead of vdd | 0 wrong at tt, ss, ss_cold and ff at 50 and 100 MHz; resolve margin 0.20 ns at ss with 100 MHz phases (0.28 ns before) |
+| dbg2_sscold100 | node probes in a copy of the cmp bench for one run | the preamplifier's output short is on for 128 ps at the start of ph2 and off at the storage instant (runs/comparator_cmp.md) |
+| ctb2_tt, ctb2_sscold | cmp_tb on the present netlists | 10 of 10 right at both corners (runs/comparator_cmp.md) |
+| ccm2_tt, ccm2_sscold | cmp_cm on the present netlists | threshold shift over common mode 0.063 mV at tt and 0.23 mV at ss_cold, against 0.023 and 0.039 mV with the short's body at vdd (the cmp_cm records) |
+| sch2_tt, sch2_sscold | sampler_channel with the ac probe's vctl fixture set from the transient, schematic core | 12.28 and 13.77 fF on ainp, memory 1.42 and 1.35% (runs/sampler_channel.md) |
+| off2 | offset over 10 seeds at tt and ss_cold, body of the short at vdd and on cmp_p | sigma 3.47 and 3.50 mV at tt, 4.27 mV at ss_cold on cmp_p (runs/comparator_offset.md). The first launch failed at once, because a one-value compose in the cut deck gave a scalar that the loop indexed, and was repeated with the level set directly |
 
 ## Whole circuit
 
@@ -71,4 +78,6 @@ The settling error at 100 MHz is the present core's, which is being reworked for
 
 ## Not run
 
-The cmp bench was not run at the crossings (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, ss_cold with low resistance and capacitance) or over mismatch, so the comparator's offset record was not repeated. cmp_tb, cmp_cm and sampler_channel were not rerun. The settle bench was not run at 50 MHz, and main only at ss.
+The cmp bench was not run at the crossings (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, ss_cold with low resistance and capacitance). cmp_tb and cmp_cm were rerun at tt and ss_cold with the short's body on cmp_p, and sampler_channel at tt and ss_cold with the schematic core (their own records). The whole circuit (settle, main) was not rerun with the short's body on cmp_p. The settle bench was not run at 50 MHz, and main only at ss.
+
+The top plate's lead over the signal switch at ff (93 ps) was not restored. It is the two gate stages by which p1 and p2 fall after p1e and p2e, and a later fall of p1 and p2 would take the same time from the gap between the channels' amplify switches, which is the smaller margin at ss (135 ps). Removing a stage from the early phases' fall would move the comparator's sampling instant and the early phases' rise as well, and was not tried.

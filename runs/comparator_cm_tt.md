@@ -1,6 +1,6 @@
 # Comparator threshold against residue common mode (tt)
 
-wg_comparator samples the residue on the far plates of its front end (2 x 50 fF MIM units per side) while the latch side is held at cmp_p, releases the latch side on the fall of p2e and then puts the compare level on the far plates during ph1. The latch side therefore moves by the compare level minus the residue, and the residue common mode should not move the threshold. This record checks that at tt, 1.8 V and 27 C.
+wg_comparator samples the residue on the far plates of its front end (2 x 50 fF MIM units per side) while the latch side is held at cmp_p and shorted across, releases the latch side on the fall of p2e and then puts the compare level on the far plates during ph1. The latch side therefore moves by the compare level minus the residue, and the residue common mode should not move the threshold. This record checks that at tt, 1.8 V and 27 C.
 
 ## Run
 
@@ -8,9 +8,9 @@ You repeat the run from the project root with `signoff sim signoff/wendel_gain.t
 
 | Item | Value |
 |---|---|
-| Netlists | spice/wg_comparator.spice (sha256 ccfc9391f2ff..., whose comments were edited after the runs), spice/wg_clkgen.spice (c5e0f356b60a...) |
+| Netlists | spice/wg_comparator.spice (sha256 15e24f8e3ed0...), spice/wg_clkgen.spice (13c22f001803...) |
 | Bench | benches/blocks/comparator_cm.sp (6cd8f304257d...) |
-| Simulator | ngspice-45, one thread, schematic |
+| Simulator | ngspice-45, one thread, schematic (run ccm2_tt under build/h_clock) |
 | Run time | about 4 minutes |
 | Brackets without a decision change | 0 of 10 |
 
@@ -20,17 +20,19 @@ Each entry is the threshold minus the compare level (-400 mV in polarity 0, +400
 
 | Residue common mode | pol 0 | pol 1 |
 |---|---|---|
-| 0.850 V | +0.012 | -0.012 |
-| 0.875 V | +0.004 | -0.004 |
-| 0.900 V | -0.004 | +0.004 |
-| 0.925 V | -0.012 | +0.012 |
-| 0.950 V | -0.012 | +0.012 |
+| 0.850 V | -0.027 | +0.027 |
+| 0.875 V | -0.027 | +0.027 |
+| 0.900 V | -0.051 | +0.051 |
+| 0.925 V | -0.066 | +0.066 |
+| 0.950 V | -0.090 | +0.090 |
 
 | Figure | Value | Target |
 |---|---|---|
-| Threshold shift over 0.85 to 0.95 V, each polarity | 0.023 mV | under 0.4 mV |
-| Mean threshold magnitude at 0.9 V | 400.00 mV | 400 mV |
+| Threshold shift over 0.85 to 0.95 V, each polarity | 0.063 mV | under 0.4 mV |
+| Mean threshold magnitude at 0.9 V | 400.05 mV | 400 mV |
 | Offset common to both polarities at 0.9 V | 0 mV | |
+
+Both thresholds sit slightly outside the compare level, which is a gain error of 0.01%. The comparator with the residue short's body at vdd and the former timing read a shift of 0.023 mV and 400.00 mV here.
 
 ## Not run
 

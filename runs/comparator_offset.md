@@ -4,7 +4,34 @@ wg_comparator stores the preamplifier's offset on a coupling capacitor pair betw
 
 The offset left is that of the StrongARM divided by the gain ahead of it, and the charge that the front end's hold switches release. This record gives it over 10 fixed-seed mismatch samples at tt and ss_cold.
 
-## Present preamplifier
+## Residue short on cmp_p
+
+The residue short across in_p and in_n now has its n-well on cmp_p (spice/wg_comparator.spice, sha256 15e24f8e3ed0...), so that it conducts at ss, -40 C and 1.62 V. The offset was rerun with a new deck on this netlist and, over the same seeds, on the netlist before the change (b3ceee0817e8..., the short's body at vdd).
+
+The deck is a scratch copy of the cmp_cm run deck that signoff writes (build/h_clock/ccm2_tt and ccm2_sscold), cut to a residue common mode of 0.9 V, with a bracket of 20 mV either side of each compare level, 11 bisection steps, `MC_MM_SWITCH=1` and `.option seed=N` for N = 1 to 10. The "before" cells differ from the "after" cells in the short's body node alone. Each sample ran alone with ngspice-45 on one thread, at most two at a time, under build/h_clock/off2 (make.py writes a sample's deck, run.sh runs it). A sample takes about 75 s at tt and 90 s at ss_cold. Every bracket held a decision change, and the magnitude stayed within 0.6 mV of 400 mV.
+
+| Seed | tt, body at vdd (mV) | tt, body on cmp_p (mV) | ss_cold, body at vdd (mV) | ss_cold, body on cmp_p (mV) |
+|---|---|---|---|---|
+| 1 | +2.55 | +2.57 |  | +3.01 |
+| 2 | +2.80 | +2.82 | +3.23 | +3.24 |
+| 3 | +0.71 | +0.71 |  | +0.98 |
+| 4 | +1.72 | +1.74 | +2.04 | +2.05 |
+| 5 | +8.08 | +8.12 |  | +9.98 |
+| 6 | +2.56 | +2.60 |  | +3.77 |
+| 7 | +2.10 | +2.14 |  | +1.98 |
+| 8 | -2.80 | -2.83 |  | -3.82 |
+| 9 | +5.97 | +6.00 |  | +6.48 |
+| 10 | -3.47 | -3.50 |  | -4.38 |
+| Mean | +2.02 | +2.04 | | +2.33 |
+| Sigma | 3.47 | 3.50 | | 4.27 |
+
+Tying the short's body to cmp_p moves no sample by more than 0.04 mV at tt. At ss_cold the two seeds run both ways (2 and 4) moved by 0.01 mV, so the other eight were not run with the body at vdd.
+
+The runs below were made with another deck on an earlier netlist (sha256 1f6cf3ad7f48..., before the preamplifier's tail was gated, its bias kept on and the storage hold devices widened to 2 um), and seed 4 reads -5.95 mV there against +1.72 mV here. The sigma of 3.47 mV at tt (4.27 mV at ss_cold) is therefore not a before and after of one change against 2.85 mV (3.39 mV). Which of the deck and the netlist makes the difference was not looked into. Ten samples give sigma to about 25%. 3 sigma is then 10.5 mV at tt and 12.8 mV at ss_cold, or 6.7 and 8.2 codes of 1.56 mV. The mean of about +2 mV over these ten samples is 1.8 standard errors from zero, and with mismatch off the offset is 0.00 mV (cmp_cm at tt and ss_cold).
+
+The preamplifier gain ahead of the offset storage was not raised, and the share of each device group was not measured on this netlist.
+
+## Earlier netlist with the present preamplifier
 
 The preamplifier now has loads of a third (res_high_po w=1, l=29), three times the tail current, 3.5 um storage capacitors and a short across in_p and in_n during the hold (spice/wg_comparator.spice, sha256 1f6cf3ad7f48...), so that its stored offset has settled while the residue slews (runs/comparator_cmp.md). Its gain is lower, so more of the StrongARM's offset reaches the residue. The same deck and seeds were run on this netlist, with the cells and corner files as signoff writes them for the cmp bench (build/cmp3), one ngspice thread a sample, two at a time, under build/cmp_off3.
 

@@ -10,7 +10,7 @@ benches/blocks/sampler_channel.sp (bench sampler_channel) runs both channels, wg
 signoff sim signoff/wendel_gain.toml sampler_channel --corner tt --out build/sampler_channel_tt
 ```
 
-The deck first measures the differential capacitance on ainp with every channel switch off (an ac probe at 10 MHz at the operating point, with both phases low). The transient then runs 1.19 us:
+The transient runs 1.19 us, and the deck then measures the differential capacitance on ainp with every channel switch off (an ac probe at 10 MHz at the operating point, with both phases low). For the probe, the 1 Gohm fixture on the core's CM control node (vctl) is set to the mean of vctl over the transient's last 80 ns, so Min is biased as it runs at each corner (0.627 V at tt and 0.687 V at ss_cold). The fixture was held at 0.64 V before, which read the ss_cold capacitance wrong. The segments are:
 
 | Segment | Time | Input | Figures |
 |---|---|---|---|
@@ -20,6 +20,29 @@ The deck first measures the differential capacitance on ainp with every channel 
 | Sine | 500 to 1190 ns | 250 mV peak at 45.3 MHz, 64 interleaved samples from 540 ns | bin29_ratio_ain, bin29_ratio_vod, thd_ain_db, thd_vod_db, image_ain_db |
 
 Every figure is read at the end of the amplify phase (ph rise + 9.3 ns), as ainp - ainn (ain) and as outp - outn (vod). The memory of each channel is the change of a +-200 mV sample between a same-sign and an opposite-sign predecessor, divided by the change of the predecessor, averaged over both signs. bin29_ratio is the fundamental of the sine record per volt of input, divided by the calibration-level gain (channel 1 after channel 2's zero sample). ain_creep_mv is the change of ainp - ainn over the last 0.6 ns of a calibration sample's amplify phase, which shows whether the input node has settled when it is read.
+
+## Results on the present blocks
+
+Runs sch2_tt and sch2_sscold under build/h_clock, `signoff sim signoff/wendel_gain.toml sampler_channel --schematic --corner CORNER`, on the blocks of this tree with the schematic core (Min 12/1 um), about 70 s each.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| vctl over the last 80 ns, the probe's fixture (V) | 0.627 | 0.687 |
+| Capacitance on ainp, every switch off (fF) | 12.28 | 13.77 |
+| Attenuation after a zero sample, cal_atten | 0.9676 | 0.9660 |
+| Attenuation after a same-sign sample, steady_atten | 0.9806 | 0.9808 |
+| One-sample memory, channel 1 / 2 (%) | 1.423 / 1.418 | 1.345 / 1.353 |
+| Gain at bin 29 against calibration, at ain | 0.9776 | 0.9788 |
+| Gain at bin 29 against calibration, at vod | 0.9780 | 0.9777 |
+| THD at ain, harmonics 2 to 9 (dB) | -80.1 | -67.0 |
+| THD at vod (dB) | -71.8 | -55.6 |
+| Interleaving image at bin 3, at ain (dBc) | -52.0 | -57.2 |
+| Channel 2's zero sample at vod during calibration (mV) | 5.60 | 5.82 |
+| ain_creep_mv | -0.012 | 0.004 |
+| Boosted Vgs of the signal switch at the sample's end (V) | 1.46 | 1.35 |
+| Highest boosted gate voltage (V) | 2.53 | 2.40 |
+
+With 1.246 pF on the node during amplification, a memory of 1.42% at tt is 14.2 mV for a 1 V step and 1.35% at ss_cold is 13.5 mV, against the row's 10 mV. The ss_cold capacitance of 13.77 fF at the running vctl agrees with the 14.00 fF that a copy of this deck with the same fixture read on the schematic core (runs/memory_breakdown.md), where the fixed 0.64 V read 22.3 fF (the snapshot below).
 
 ## Results on the first-cut blocks
 
@@ -57,7 +80,7 @@ The attenuation falls by about 0.7% against the old sampler, because the top-pla
 
 ## Results on the working tree of the moment
 
-The same sampler with wg_core, wg_bias and wg_clkgen as they stood in the working tree while the core was being reworked (Min 12/1 um, vcmi from a buffer). These blocks were still changing, so the figures are a snapshot.
+The same sampler with wg_core, wg_bias and wg_clkgen as they stood in the working tree while the core was being reworked (Min 12/1 um, vcmi from a buffer). These blocks were still changing, so the figures are a snapshot. The capacitance was read with vctl held at 0.64 V, which is wrong at ss_cold.
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|

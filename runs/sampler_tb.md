@@ -6,9 +6,33 @@ benches/blocks/sampler_tb.sp (bench sampler_tb) runs both wg_sampler channels wi
 signoff sim signoff/wendel_gain.toml sampler_tb --corner ss_cold --out build/sampler_tb_ss_cold
 ```
 
-The crossings were run with `--corner ff --at temp=85 --at vdd=1.62` and `--corner ss --at temp=-40 --at vdd=1.98`. wg_bias and wg_clkgen were those of the working tree at the time of the run, while both were being reworked (vcmi from a buffer, a new comparator clock in wg_clkgen). Schematic, ngspice 45, one thread.
-
 ## Results
+
+The runs are stb2_CORNER under build/h_clock, made on the present wg_clkgen, wg_sampler and wg_bias (the late phases rise four stages from the pin and fall two stages after the early phases). Schematic, ngspice 45, one thread. The timing figures are from the same runs, in runs/clock_path.md.
+
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| Signal switch Ron, 0.775 to 1.025 V (ohm) | 9.36 to 9.68 | 14.40 to 15.06 | 8.97 to 9.37 | 6.08 to 6.23 |
+| Ron swing (ohm) | 0.32 | 0.65 | 0.40 | 0.15 |
+| Capacitance of both channels on topp, with 2 fF of wire (fF) | 4.32 | 4.69 | 4.57 | 3.98 |
+| Memory of the previous sample, 5 fF load (%) | 1.00 | 0.82 | 0.84 | 1.11 |
+| Attenuation of one sample | 0.969 | 0.969 | 0.971 | 0.968 |
+| Fundamental at topp - topn for 250 mV peak (mV) | 238.1 | 237.7 | 238.3 | 238.0 |
+| THD, harmonics 2 to 9 (dB) | -68.8 | -80.7 | -78.8 | -78.3 |
+| Interleaving image at bin 3 (dBc) | -52.3 | -53.1 | -57.5 | -54.0 |
+| p1e and p2e lead on p1 and p2 (ps) | 106 / 118 | 152 / 169 | 144 / 155 | 69 / 80 |
+| Top plate opens ahead of the signal switch (ps) | 134 | 189 | 192 | 93 |
+| Amplify switches close after the signal switch opens (ps) | 441 | 406 | 401 | 453 |
+| ph2 pin to the top-plate amplify switch on (ps) | 299 | 409 | 407 | 218 |
+| vcmi while running (V) | 1.152 | 1.194 | 1.201 | 1.095 |
+| Power of wg_bias, wg_clkgen and two samplers (uW) | 903 | 735 | 668 | 1089 |
+| Elapsed time of the deck (s) | 60 | 35 | 44 | 87 |
+
+The top plate still opens ahead of the signal switch at every corner, so the sample is taken by the top plate, but the lead is now 93 ps at ff against 248 ps with the former clock path. The amplify switches close 400 to 450 ps after the signal switch opens. The crossings were not run with this clock path.
+
+## Results with the former clock path
+
+These runs were made while wg_bias and wg_clkgen were being reworked (vcmi from a buffer, a new comparator clock in wg_clkgen), with the late phases rising and falling through the delayed copy. The crossings were run with `--corner ff --at temp=85 --at vdd=1.62` and `--corner ss --at temp=-40 --at vdd=1.98`.
 
 | Figure | tt | ss_cold | ff | ff, 85 C, 1.62 V | ss, -40 C, 1.98 V |
 |---|---|---|---|---|---|
@@ -27,11 +51,11 @@ The crossings were run with `--corner ff --at temp=85 --at vdd=1.62` and `--corn
 | Power of wg_bias, wg_clkgen and two samplers (uW) | 912 | 676 | 1100 | 823 | 1019 |
 | Elapsed time of the deck (s) | 32 | 32 | 53 | 36 | 37 |
 
-At ss, -40 C and 1.62 V the sampler alone now reads -72.4 dB THD against the -52 dB allocation of the sampling network, where the transmission gate read -47.1 dB (runs/sampler_ss_cold.md). Ron moves by less than 0.6 ohm over the input range at every corner and crossing, against 31.6 ohm before.
+At ss, -40 C and 1.62 V the sampler alone read -72.4 dB THD in these runs (-78.8 dB with the present clock path) against the -52 dB allocation of the sampling network, where the transmission gate read -47.1 dB (runs/sampler_ss_cold.md). Ron moves by less than 0.6 ohm over the input range at every corner and crossing, against 31.6 ohm before.
 
 Every DC level comes out with the sign of -vid. The calibration samples of channel 1 read 0.967 to 0.972 of -vid, and channel 2's zero samples in calibration read 1.6 to 2.2 mV, which is the memory of channel 1's preceding +-200 mV sample and changes sign with pol.
 
-The top plate opens 250 to 500 ps before the signal switch at every corner, so the sample is taken by the top plate and the boosted gate's turn-off charge does not enter it. The amplify switches close more than 500 ps after the signal switch opens.
+With the former clock path the top plate opened 250 to 500 ps before the signal switch at every corner, so the boosted gate's turn-off charge did not enter the sample, and the amplify switches closed more than 500 ps after the signal switch opened.
 
 ## Interleaving image
 
