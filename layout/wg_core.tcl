@@ -3,11 +3,11 @@
 # Device sizes, as in the schematic: device, total w, l, fingers, parts
 # A device of two parts is drawn as two halves placed ABBA with its twin.
 set sizes {
-    m1    {pfet_01v8      40    2     4  2}
-    m1c   {pfet_01v8      20    0.5   2  1}
+    m1    {pfet_01v8      80    2     8  2}
+    m1c   {pfet_01v8      40    0.5   4  1}
     min   {nfet_01v8_lvt  12    1     2  1}
-    m2    {nfet_01v8      80    2     8  2}
-    m2c   {nfet_01v8_lvt  50    1     10 2}
+    m2    {nfet_01v8      104   2     8  2}
+    m2c   {nfet_01v8_lvt  65    1     10 2}
     mp2   {pfet_01v8_lvt  72    0.35  8  1}
     mn3   {nfet_01v8      30    0.5   3  1}
     m2r   {nfet_01v8      16    2     2  1}
@@ -30,21 +30,27 @@ set unit_w 2.85
 set unit_l 6.48
 set array_units {rf 9 rd 7}
 
-# Trim segments: schematic length, legs of the snake, drawn leg length,
-# gate width. Magic extracts a snake shorter than legs times leg, by an
-# amount that depends on the leg count, so each leg length was set to
-# extract the schematic length.
+# Trim segments and the fixed segment: schematic length, legs of the
+# snake, gate width (none for the fixed segment)
 set trims {
-    4 {48.8  2  26.42 8}
-    3 {98.5  4  25.57 4}
-    2 {198   8  25.16 2}
-    1 {397.5 16 24.98 2}
-    0 {795   32 24.85 2}
+    4 {53.46  2  8}
+    3 {107.47 4  4}
+    2 {215.48 8  2}
+    1 {431.5  16 2}
+    0 {863.5  32 2}
+    x {312.2  12 0}
 }
+
+# Magic extracts a snake as legs times leg, plus each turn, less both
+# ends. The two constants (um) were fitted by extracting snakes of 2 to 32
+# legs, and give each leg length from the schematic length.
+set snake_turn 0.13
+set snake_ends 4.16
 
 # MIM capacitors: w l
 set caps {
-    cc   {9 9}
+    cc   {8 8}
+    cfb  {3.5 3.5}
     cn2g {5 5}
     cf1  {4.9 4.9}
     ch   {16.5 16.5}
@@ -219,6 +225,14 @@ proc mos_draw {item ox oy sx} {
     set xd [expr {$ox + $sx * ($xr + 1.4)}]
     set xb [expr {$ox + $sx * ($xr + 2.2)}]
 
+    # Put the bulk stub of a trim gate between its source and drain stubs.
+    # With the gate open, the segment's end couples to S through the stubs,
+    # a slow path across RF that leaves a tail on the step at low codes.
+    if {[string match gsg* $name]} {
+        set xb [expr {$ox + $sx * ($xr + 1.4)}]
+        set xd [expr {$ox + $sx * ($xr + 2.2)}]
+    }
+
     # Source and drain: via1 on each strip, one met2 strap per net
     set i 0
     set first_s ""
@@ -383,8 +397,12 @@ proc res_extent {item} {
 
 # Trim segment: one snake of 0.35 um legs, contacts at both ends
 proc snake_item {name bit nets} {
-    global trims
-    lassign [dict get $trims $bit] length legs leg
+    global trims snake_turn snake_ends
+    lassign [dict get $trims $bit] length legs
+    # Round the leg to 0.01 um, because the generator draws a leg off that
+    # grid shorter or longer by up to a third of a micron.
+    set leg [expr {($length + $snake_ends - ($legs - 1) * $snake_turn) / $legs}]
+    set leg [format %.2f [expr {round($leg * 100.0) / 100.0}]]
     set def [device_def res_high_po_0p35 w 0.35 l $leg nx $legs snake 1 guard 1 viagt 100]
     set ends [lsort -real -index 0 [mag_rects $def xpolycontact]]
     set ring [bounds [mag_rects $def psubdiffcont]]
@@ -485,13 +503,15 @@ foreach bit {4 3 2 1 0} {
     lappend left [snake_item rsg${bit}p $bit [list outp tsg${bit}p vss]]
     lappend right [snake_item rsg${bit}n $bit [list outn tsg${bit}n vss]]
 }
+lappend left [snake_item rfxp x {outp sp vss}]
+lappend right [snake_item rfxn x {outn sn vss}]
 lappend rows [list up $left $right]
 
 # Trim gates and code inverters
 set left {}
 set right {}
 foreach bit {4 3 2 1 0} {
-    set g [lindex [dict get $trims $bit] 3]
+    set g [lindex [dict get $trims $bit] 2]
     lappend left {*}[mos_parts gsg${bit}pn tgn$g [list tsg${bit}p c$bit sp vss]]
     lappend left [mos_item gsg${bit}pp tgp$g [list tsg${bit}p c${bit}b sp vdd]]
     lappend right {*}[mos_parts gsg${bit}nn tgn$g [list tsg${bit}n c$bit sn vss]]
@@ -647,9 +667,9 @@ lappend right [mos_item mcm mcm {iref cmg vss vss}]
 lappend left [cap_item cn2g cn2g {iref vss} up]
 lappend rows [list up $left $right]
 
-# Followers in their own wells, and the Miller capacitors
-set left [list [iso_item minp min {dp ainp sp sp} vdd] [cap_item ccp cc {dp outp} up]]
-set right [list [iso_item minn min {dn ainn sn sn} vdd] [cap_item ccn cc {dn outn} up]]
+# Followers in their own wells, CF and the Miller capacitors
+set left [list [iso_item minp min {dp ainp sp sp} vdd] [cap_item cfp cfb {outp sp} up] [cap_item ccp cc {dp outp} up]]
+set right [list [iso_item minn min {dn ainn sn sn} vdd] [cap_item cfn cfb {outn sn} up] [cap_item ccn cc {dn outn} up]]
 lappend rows [list up $left $right]
 
 # I1 sources and cascodes, second stages
@@ -993,7 +1013,16 @@ dict for {c terms} $terms_of {
             via2_at $x $y
         }
         rect metal3 [expr {$x - 0.21}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.21}] [expr {max($y, $ty) + 0.2}]
-        via2_at $x $ty
+
+        # Skip a via that would sit too near another of its net on the
+        # track, since the stubs are joined on met3 below
+        set near 0
+        if {[dict exists $xs [list $net $ty]]} {
+            foreach xv [dict get $xs [list $net $ty]] {
+                if {abs($xv - $x) < 0.48} {set near 1}
+            }
+        }
+        if {!$near} {via2_at $x $ty}
         lappend stubs [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
         dict lappend xs [list $net $ty] $x
     }

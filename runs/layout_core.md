@@ -4,16 +4,18 @@ wg_core is drawn by layout/wg_core.tcl, a Magic script that generates every devi
 
 | Rows from the bottom | Devices |
 |---|---|
-| Trim segments | Ten snakes of res_high_po_0p35, 2 to 32 legs of about 25 um, bit 4 nearest the centre |
+| Trim segments | Twelve snakes of res_high_po_0p35: on each side the five trim segments (2 to 32 legs of 27 to 28.75 um, bit 4 nearest the centre) and, outermost, the fixed segment (12 legs of 26.24 um) |
 | Trim gates | The transmission gates (the bit-4 NMOS as two 4 um halves) and the five code inverters |
 | RD and RF | Two rows of 16 res_high_po_2p85 units, 2.85 x 6.48 um, and a dummy at both ends of each row with both ends on vss. The p side takes the eight columns left of the centre in both rows, the n side the mirror image on the right |
-| Tails | I2 (four 40/2 halves) and its cascode (four 50/2 halves), both ABBA about the centre, with the second-stage sinks, the I2 reference diode, Mcm and its 5 x 5 um capacitor |
-| Followers | Min in its own p-well over deep n-well (n-well ring to vdd, p-well tap to S), the Miller capacitors beside them |
-| I1 | I1 (four 20/2 halves, ABBA), the cascodes and the second stages |
+| Tails | I2 (four 52/2 halves of four fingers) and its cascode (four 32.5/1 halves of five fingers), both ABBA about the centre, with the second-stage sinks, the I2 reference diode, Mcm and its 5 x 5 um capacitor |
+| Followers | Min in its own p-well over deep n-well (n-well ring to vdd, p-well tap to S), then CF (3.5 x 3.5 um, outp to sp) and the Miller capacitor (8 x 8 um) beside each, mirrored about the centre |
+| I1 | I1 (four 40/2 halves of four fingers, ABBA), the 40/0.5 cascodes and the second stages |
 | CMFB | The sense and refresh gates and the phase inverters |
 | CMFB capacitors | The CF2 capacitors with their control-side switches, CF1, Ch and Chd |
 
-The schematic has its RD and RF units at w = 2.85, l = 6.48, a width the kit draws (868 ohm at tt in the res_high_po_2p85 model, against 866 ohm for the former 2 x 4.2 um unit in the generic model). It has no estimated wire loads, which the extracted netlist replaces. The dummy resistors are shorted, so LVS drops them.
+The schematic has its RD and RF units at w = 2.85, l = 6.48, a width the kit draws (868 ohm at tt in the res_high_po_2p85 model, against 866 ohm for the former 2 x 4.2 um unit in the generic model). It has no estimated wire loads, which the extracted netlist replaces. The dummy resistors are shorted, so LVS drops them. The trim segments and the fixed segment name res_high_po_0p35 in the schematic, the model Magic extracts, so drawn and schematic segments simulate alike.
+
+Each trim gate has its bulk stub between its source and drain stubs, where every other device has the drain stub in the middle. With the gate open, a segment's end (the node between segment and gate) hangs on hundreds of kOhm from the output, and any coupling from it to S forms a slow path across RF. With source and drain stubs side by side, those nodes coupled 40.1 fF in all to sp and sn, and the step at low codes ended with a tail of a few mV (see Settling).
 
 ## RD and RF array
 
@@ -32,14 +34,139 @@ With 9 and 7 units in a half of 16, RF and RD of one side cannot share a centroi
 
 ## Changing sizes
 
-Every size comes from the tables at the top of the script. A change of a device's width, length or fingers, of a MIM capacitor, of the unit's width or length, or of the number of RF or RD units is a table edit, and the rows, channels and the array's split follow it. Two edits need more than that:
+Every size comes from the tables at the top of the script. A change of a device's width, length or fingers, of a MIM capacitor, of the unit's width or length, of the number of RF or RD units, or of a trim segment's length or legs is a table edit, and the rows, channels and the array's split follow it.
 
-- A trim segment's drawn leg length is fitted by extracting, because Magic extracts a snake shorter than its legs times the leg length by an amount that depends on the leg count. After a change of length, extract the core (`signoff extract signoff/wg_core.toml wg_core`) and adjust the leg length until the extracted l matches the schematic.
-- A device of a new kind, or a change of the number of parts of a split device, also needs its item in the netlist section of the script. A source degeneration resistor of I1, for example, needs a resistor item (a snake or a unit row, drawn like the trim segments) placed in the I1 row beside each half of I1, with the source of each m1 half moved from vdd to its own net.
+A trim segment's leg length is derived from its schematic length and its leg count. Magic extracts a snake of n legs of length a as n a + 0.13 (n - 1) - 4.16 um. The two constants were fitted on single snakes of 2, 4, 8, 12, 16 and 32 legs with legs of 25 to 28.5 um, which follow that line to 0.01 um. The leg is rounded to 0.01 um, because the generator draws a leg off that grid differently (a 4-leg snake of 27.8125 um legs extracts as 106.12 um, one of 27.81 um legs as 107.47 um). After a change, check the extracted lengths (`signoff extract signoff/wg_core.toml wg_core`, then the res_high_po_0p35 lines of the flat netlist under build/signoff).
+
+A device of a new kind, or a change of the number of parts of a split device, also needs its item in the netlist section of the script. A source degeneration resistor of I1, for example, needs a resistor item (a snake or a unit row, drawn like the trim segments) placed in the I1 row beside each half of I1, with the source of each m1 half moved from vdd to its own net.
 
 The script was also run with 11 RF and 9 RD units a side (centroids 0.101 unit pitch apart) and with 8 of each (centroids together). Both drew a GDS, which was not put through DRC or LVS because the schematic has 9 and 7.
 
 ## Run
+
+```
+make layout
+signoff run signoff/wg_core.toml
+signoff extract signoff/wg_core.toml wg_core
+make layout-picture
+```
+
+| Item | Value |
+|---|---|
+| Layout script | layout/wg_core.tcl (sha256 7935190084a8...), Magic 8.3.629, build/layout/wg_core.gds (35b63dad736f...) |
+| Schematic | spice/wg_core.spice (38b585343771...) |
+| Benches | benches/core_stab.sp (41c0e5175504...), benches/blocks/core_step.sp (7362df7c134d...), with spice/wg_bias.spice (3b2271eb31ba...) |
+| Planted fault | tests/faults/layout_trim_wrong_half.patch (73beaab042f6...) |
+| Tools | Netgen 1.5.321, KLayout 0.30.8, ngspice-45 on one thread, kit models through signoff |
+| Run time | about 1 s for the script, 25 s for the whole sign-off with two cores, 3 to 4 min for one core_step run |
+
+## Results
+
+`signoff run signoff/wg_core.toml -j 1 --out build/h_layout/full3` passes: zero errors in the kit's KLayout deck and in Magic's full rules, the circuits match, and the planted fault (the n side's trim segments on outp) is refused by LVS. Every trim segment and the fixed segment extract within 0.05 um of the schematic length (53.47, 107.47, 215.47, 431.55, 863.55 and 312.15 um).
+
+| Figure | Value |
+|---|---|
+| wg_core.area_um2 | 45801 (218 x 220 um drawn) |
+| wg_core.wiring_fF | 1704 |
+
+| Figure, extracted core (stab, code 16) | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| pm_local (deg), limit at least 45 | 77.8 | 82.4 | 85.6 | 74.0 |
+
+## Capacitance
+
+From build/extracted/wg_core.spice (`signoff extract signoff/wg_core.toml wg_core`, copied to build/h_layout/extracted_r3.spice), counted by build/h_layout/caps2.py. The internal nodes of the array are named by walking the resistor chain from outp. Values are in fF.
+
+The 29 internal nodes of RF and RD carry 68.9 fF counting each capacitor once (70.3 fF with the former core sizes): 52.0 fF to vdd and vss, 11.0 fF between internal nodes and 5.9 fF to other nets. Most nodes see 2.2 to 2.5 fF (1.5 to 1.9 to the supplies, about 0.3 to the head two nodes on). The jump nodes rf4 and rd4 of each side see 5.1 to 6.1 fF, 1.4 fF of it from one jump to the other.
+
+| Net | Total | To vdd and vss | Largest couplings |
+|---|---|---|---|
+| sp | 122.5 | 65.7 | vbn 12.45, c4 7.71, tp 6.95, outp 4.11, segment end of bit 4 3.48 |
+| sn | 123.0 | 69.4 | vbn 10.60, tn 6.44, tp 6.35, dn 3.48, segment end of bit 4 3.48 |
+| outp | 114.9 | 73.0 | dp 7.27, sp 4.11, CMFB capacitor plate 3.88, segment end of bit 4 3.80, vctl 3.56 |
+| outn | 116.6 | 73.9 | dn 7.27, CMFB capacitor plate 3.86, segment end of bit 4 3.80, vctl 3.56, sn 3.38 |
+| dp | 24.8 | 6.5 | outp 7.27, dcp 4.97, sp 3.48, vbpc 1.75, ainp 0.75 |
+| dn | 24.9 | 6.5 | outn 7.27, dcn 5.12, sn 3.48, vbpc 1.75, ainn 0.75 |
+| ainp | 3.8 | 0.9 | sp 2.14, dp 0.75 |
+| ainn | 3.8 | 1.0 | sn 2.11, dn 0.75 |
+
+CF and Cc join no other nets than these. The wiring adds 4.11 fF (p) and 3.38 fF (n) from out to S beside CF (about 27 fF), and 7.27 fF from D to out beside Cc (about 130 fF). sn couples 6.35 fF to tp, while sp couples 0.05 fF to tn, so the tail wiring is not symmetric between the sides.
+
+Coupling from each segment end (between segment and gate) to S, fF:
+
+| Bit, side | 4p | 4n | 3p | 3n | 2p | 2n | 1p | 1n | 0p | 0n | Sum |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Drain stub in the middle (first drawing) | 4.64 | 4.54 | 3.62 | 3.64 | 5.21 | 5.22 | 3.26 | 3.27 | 3.32 | 3.36 | 40.1 |
+| Bulk stub in the middle (as drawn) | 3.48 | 3.48 | 1.78 | 1.80 | 1.35 | 1.37 | 1.31 | 1.33 | 1.36 | 1.43 | 18.7 |
+
+Moving the bulk stub raised sp's capacitance to the supplies from 56.4 to 65.7 fF and lowered its total from 124.6 to 122.5 fF. Moving it on every device instead (a copy of the script under build/h_layout/fix) gave 18.9 fF of segment coupling but 133.4 fF on sp, so it was not kept.
+
+## Settling
+
+core_step, 1 V output step, step_err_mv (the larger difference between the normal phase end and the held end, at most 4 mV at ss and ss_cold). Extracted: `signoff sim signoff/wendel_gain.toml core_step --corner CORNER --at code=CODE --out build/h_layout/OUT`. Schematic: the same with `--schematic`, out folder cs_sch_CORNER_CODE. The other blocks are schematic in both.
+
+| Corner | Code | Extracted step_err_mv | Schematic step_err_mv | Extracted peak / held (mV) | Schematic peak / held (mV) | Extracted run |
+|---|---|---|---|---|---|---|
+| ss | 0 | 1.65 | 3.94 | 529.9 / 530.9 | 528.5 / 532.3 | fixb_ss_0 |
+| ss | 16 | 4.38 | 2.14 | 519.1 / 494.2 | 497.9 / 495.4 | cs2_ss_16 |
+| ss | 31 | 0.83 | 1.38 | 588.2 / 467.3 | 496.9 / 468.3 | cs2_ss_31 |
+| ss_cold | 0 | 7.21 | 5.97 | 518.2 / 524.9 | 521.0 / 526.8 | fixb_ss_cold_0 |
+| ss_cold | 16 | 2.22 | 1.38 | 486.1 / 488.0 | 488.4 / 489.7 | cs2_ss_cold_16 |
+| ss_cold | 31 | 0.98 | 0.21 | 554.8 / 460.9 | 462.3 / 462.5 | cs2_ss_cold_31 |
+| tt | 16 | 3.32 | 0.11 | 561.4 / 497.5 | 516.6 / 498.9 | cs2_tt_16 |
+| ff | 16 | 1.53 | 0.11 | 619.7 / 498.2 | 548.5 / 499.8 | cs2_ff_16 |
+
+The peak is the furthest the held step's output goes in its normal phase, the held value its level 100 ns after the normal end, each for the channel with the larger overshoot. The runs at ss and ss_cold at code 0 were made on build/h_layout/fixb/wg_core.gds, a copy of the script's drawing whose extracted netlist is identical to that of build/layout/wg_core.gds.
+
+The held levels of drawn core and schematic agree within 0.4% at every point run, so the trim segments and the array extract at their schematic values.
+
+At code 0 the drawn core now ends within 2.3 mV of its schematic (1.65 against 3.94 mV at ss, 7.21 against 5.97 mV at ss_cold). At ss_cold both end over the 4 mV aimed at, the schematic too.
+
+At codes 16 and 31 the drawn core overshoots where its schematic barely does. At code 31 the 1 V step peaks at 588 mV for 467 mV held at ss (schematic 497 mV) and at 555 mV for 461 mV at ss_cold. The overshoot has decayed by the phase end, so step_err_mv stays under 1 mV there, but at ss and code 16 the phase ends 4.38 mV high, over the 4 mV aimed at. At code 16 the step overshoots by 13% at tt and 24% at ff, against 4% and 10% for the schematic, and tt ends 3.3 mV from its schematic. Codes 0 and 31 at tt and ff were not run. Copies of the extracted netlist without the capacitors on some nets (build/h_layout/mkvar.py), each named with `extracted` in a copy of signoff/wendel_gain.toml, at ss and code 31 (`signoff sim build/h_layout/wg_v3_VARIANT.toml core_step --corner ss --at code=31 --out build/h_layout/v3_VARIANT_ss_31`), show where it comes from:
+
+| Capacitors removed (ss, code 31) | Removed, fF | step_err_mv | Peak / held (mV) |
+|---|---|---|---|
+| None (as drawn) | 0 | 0.83 | 588.2 / 467.3 |
+| Every capacitor on sp and sn | 245.3 | 3.35 | 516.2 / 467.4 |
+| Every capacitor on outp, outn, dp, dn, gp and gn | 276.8 | 7.43 | 625.2 / 467.9 |
+| Schematic | | 1.38 | 496.9 / 468.3 |
+
+The wiring capacitance on S (about 122 fF a side, 66 to 69 fF of it to vdd and vss, the rest mostly to vbn, the code line c4, the tail nodes, the segment ends and the output) gives the feedback divider a lead that CF, sized on the schematic's S capacitance, does not balance. The lead grows with the code, because a higher code lowers the effective RF while RD and the S capacitance stay. Removing it brings the peak within 20 mV of the schematic's. The output and Miller nodes' wiring works the other way. sp and sn have tracks in four channels (trim gates, array, tails, followers) and a spine column, and the longest, in the trim gates' channel, runs from the fixed segment at the outer edge to the centre. Shorter S wiring, for example with the trim gates gathered nearer the centre, could cut it. CF and the other sizes were left as the schematic has them.
+
+## Earlier attempts
+
+### Reworked core, first drawing
+
+The first drawing of the reworked sizes took each leg length straight from the fit, unrounded. LVS refused it: bits 3 and 2 extracted as 106.12 and 212.76 um for 107.47 and 215.48 um, and the fixed segment as 313.26 um (`signoff extract signoff/wg_core.toml wg_core`). Single snakes generated and extracted in Magic (build/h_layout/snake) showed that the fit holds exactly on a 0.01 um leg grid and that a leg off that grid is drawn differently, so the script now rounds the leg.
+
+The next drawing failed DRC twice in each deck (via2 spacing, `signoff run signoff/wg_core.toml -j 2 --out build/h_layout/full1`): two vss stubs landed 0.3 um apart on the vss track above the followers, each with its own via2. The script now leaves out a via2 within 0.48 um of another of its net on the same track, since such stubs are joined on met3.
+
+That drawing then passed (`--out build/h_layout/full2`, area 45801 um2, wiring 1674 fF, pm_local 77.6, 82.2, 85.4 and 73.8 deg at tt, ss, ss_cold and ff). It had the drain stub of each trim gate between source and bulk, and its segment ends coupled 40.1 fF to S. core_step on it (extracted, out folders cs_CORNER_CODE):
+
+| step_err_mv, first drawing | Extracted | Schematic |
+|---|---|---|
+| ss, code 0 | 8.17 | 3.94 |
+| ss, code 16 | 0.52 | 2.14 |
+| ss, code 31 | 1.49 | 1.38 |
+| ss_cold, code 0 | 12.46 | 5.97 |
+| ss_cold, code 16 | 5.73 | 1.38 |
+| ss_cold, code 31 | 0.67 | 0.21 |
+
+At code 0 the drawn core rose faster than its schematic for the first 4 ns (-468 against -438 mV 4 ns before the phase end at ss) and then crept, 7 mV short at the phase end. Capacitors were taken out of copies of the extracted netlist (build/h_layout/mkvar.py), each named with `extracted` in a copy of signoff/wendel_gain.toml, at ss and code 0 (`signoff sim build/h_layout/wg_var_VARIANT.toml core_step --corner ss --at code=0 --out build/h_layout/var_VARIANT_ss_0`):
+
+| Capacitors removed (ss, code 0) | Removed, fF | step_err_mv |
+|---|---|---|
+| None | 0 | 8.17 |
+| Every capacitor on sp and sn | 249.9 | 4.39 |
+| Only those from the ten segment ends to sp and sn | 40.1 | 3.69 (ends 3.7 mV above the held value) |
+
+The segment ends' coupling to S accounts for the whole difference. With a gate open, the segment's end reaches the output only through the segment (54 to 955 kOhm), so its coupling to S is a path across RF with time constants of about 1 to 3 ns. That path is absent from the schematic and longest at code 0, where every gate is open. Putting the bulk stub between the source and drain stubs of the trim gates (a copy of the script under build/h_layout/fixb) cut the coupling to 18.7 fF, and core_step read 1.65 mV at ss and 7.21 mV at ss_cold at code 0 (`signoff sim build/h_layout/wg_fixb.toml core_step --corner CORNER --at code=0 --out build/h_layout/fixb_CORNER_0`). The script took that change, and its extracted netlist is identical to the copy's, so those two runs stand for the present drawing.
+
+### Strap-joined array, former core sizes
+
+The drawing below had the former core sizes (I1 40/2, I2 80/2 with a 50/1 cascode, Cc 9 x 9 um, no CF, no fixed segment, trim segments of 48.8 to 795 um on the generic res_high_po).
+
+#### Run
 
 ```
 make layout
@@ -54,7 +181,7 @@ signoff run signoff/wg_core.toml
 | Tools | Netgen 1.5.321, KLayout 0.30.8, ngspice-45 on one thread, kit models through signoff |
 | Run time | about 1 s for the script, 20 s for the whole sign-off |
 
-## Results
+#### Results
 
 The sign-off of signoff/wg_core.toml passes: zero errors in the kit's KLayout deck and in Magic's full rules, the circuits match, and the planted fault (the n side's trim segments on outp) is refused by LVS.
 
@@ -70,7 +197,7 @@ The sign-off of signoff/wg_core.toml passes: zero errors in the kit's KLayout de
 | Local loop gain at 1 kHz (dB) | 47.9 | 45.5 | 45.9 | 49.2 |
 | pm_cm (deg) | 105.0 | 93.8 | 78.5 | 127.2 |
 
-## Capacitance on the array's nodes
+#### Capacitance on the array's nodes
 
 From build/extracted/wg_core.spice, written by `signoff extract signoff/wg_core.toml wg_core`, before and after the array was redrawn. The internal nodes are named by walking the resistor chain from outp, since Magic names them by position. Values are in fF. A coupling between two internal nodes appears on both.
 
@@ -119,7 +246,7 @@ From build/extracted/wg_core.spice, written by `signoff extract signoff/wg_core.
 
 Counting each capacitor once, the 29 internal nodes carry 70.3 fF against 209.0 fF before: 52.2 fF to vdd and vss (91.8 before), 11.0 fF between internal nodes (92.6 before) and 7.1 fF to other nets (24.6 before). Most internal nodes now see 2.2 to 2.6 fF. A head couples about 0.3 fF to the next head along its row, which belongs to its own chain two nodes on, except where RF meets RD or the p side meets the n side. The jump nodes see about 5 to 7 fF, most of it where the two jumps and the sp track meet in the channel. The totals on sp and sn fall by about 20 fF, mostly from the shorter channel.
 
-## Settling
+#### Settling
 
 core_step on the extracted core with Cc at 9 x 9 um, at code 16 in the bench as it stands and at code 31 through a copy of the deck with every code input on the high tie cell (build/h_layout/core_step31.sp, de907fc42198...) named by a copy of signoff/wendel_gain.toml (build/h_layout/wg31.toml). The 1 V step is the -250 mV level after +250 mV (phase ending at 509.5 ns), whose output is positive. The peak is the largest vod in that phase, and the slope is taken over its last nanosecond.
 
@@ -140,7 +267,7 @@ Against the former array, the code-31 overshoot at ss fell from 19.2 to 7.20 mV 
 
 At code 31 at tt the drawn core still overshoots by about 8% (peak 507.1 mV, ending at 470.3 mV), where its schematic does not. Removing the capacitance left on the array's internal nodes changes that little (8.47 against 9.79 mV), so what remains is no longer the array's. The earlier study by net (below) points at outp, outn, dp, dn, sp and sn. The step_drift_mv limit of well under 1 mV is met at no corner and no code.
 
-## Extracted device models
+#### Extracted device models
 
 Magic extracts the resistors as the kit's width-specific models, sky130_fd_pr__res_high_po_2p85 and sky130_fd_pr__res_high_po_0p35, with l only, and netgen matches them with the schematic's generic sky130_fd_pr__res_high_po of the same width. The two models do not give the same resistance. An operating point at tt, 27 C, gave:
 
@@ -155,11 +282,11 @@ The trim segments are therefore about 13% higher in the extracted core than in t
 
 The p-well of Min over its deep n-well is extracted as a capacitance from S to vdd (Magic's overlap rule of 0.12 fF/um2 of p-well), not as a diode. With the wiring near vdd, sp and sn see 14.2 and 16.3 fF to vdd.
 
-## Earlier attempts
+### Interleaved array
 
 The attempts below were made on the former array, whose units were interleaved across both halves and whose internal nodes each went out on a stub to a track in the channel between the rows.
 
-### Miller capacitor sized against the former array
+#### Miller capacitor sized against the former array
 
 With Cc at 8 x 8 um the drawn core overshot in core_step at ss (peak 544.7 mV for about 504.5 mV settled, step_drift_mv 20.9) where the schematic read 0.29. The cause was found by taking capacitors out of the extracted netlist by net. Each variant is a copy of build/extracted/wg_core.spice under build/layout2/, simulated through a copy of signoff/wendel_gain.toml whose wg_core cell names it with `extracted`, so that the match with the schematic is still checked (`signoff sim build/layout2/wg_VARIANT.toml core_step --corner ss --out build/layout2_VARIANT`).
 
@@ -208,7 +335,7 @@ At ss the larger Cc removes the overshoot, but the 1 V output step after a sampl
 
 The step_drift_mv of well under 1 mV is not met at any corner, and the fix that remains is in the array itself: fewer and shorter couplings between the internal nodes of RF and RD.
 
-### Settling against code, former array
+#### Settling against code, former array
 
 In the whole circuit the calibrated code at ss moved from 31 to 19 once the comparator decided right (runs/comparator_cmp.md), and the settling error at ss fell from 30.6 to 16.9 mV, but the step still ends about 4% high and relaxes over several ns (settle bench at ss, extracted core, commit 57ecfb9: the 1 V step ends at -502.3 mV, falling by about 4 mV/ns, against -485.3 mV at the end of the same phase held). core_step was run on the extracted core at ss with the code tied to other values in copies of the deck under build/ (`signoff sim CONFIG core_step --corner ss`, the configuration a copy of signoff/wendel_gain.toml that names the copy of the deck):
 
