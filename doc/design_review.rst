@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the design review of the plan, which worked concrete cases through it and kept only faults shown with a failing case. S1 comes from a second reading of the plan. L1 to L7 come from the review of the first whole circuit, whose waveforms and netlists were read at every corner after a CI run. The table keeps each finding, its severity, the fix that the design now carries, and the test or run that covers it. Rows marked *planned* have no test yet and stand in ``signoff/pending``.
+The findings R1 to R10 come from the design review of the plan, which worked concrete cases through it and kept only faults shown with a failing case. S1 comes from a second reading of the plan. L1 to L7 come from the review of the first whole circuit, whose waveforms and netlists were read at every corner after a CI run. D1 to D6 come from the review of the drawn core, the model and the flow, and M1 to M5 from the review of the plan for speed and the MDAC mode; the rows below keep those that bear on the multiply-by-two amplifier (D5, the model's settling, stands in ``signoff/pending`` as model_settling, and M2 to M4 concern the MDAC mode, which is not built). The table keeps each finding, its severity, the fix that the design now carries, and the test or run that covers it. Rows marked *planned* have no test yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,38 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - Serious
      - The design is held to a combined offset, output plus comparator referred to the residue, of at most 6 mV at 3 sigma (4 codes of 1.56 mV at 400 mV), with the untrimmed gain within 2 +-3% (8 codes) of code 16, so that each search stays inside codes 1 to 30. The comparator stores its preamplifier's offset and reads 2.85 mV sigma at tt and 3.39 mV at ss_cold (``runs/comparator_offset.md``, on the faster preamplifier that calibration at ss needs), and the core's output offset reads 4.7 to 4.9 mV sigma (``runs/core_dc.md``), so the bound is not met and stands in ``signoff/pending``. Over 20 mismatch samples at ss (``make calibration-mismatch``, ``runs/calibration_mismatch_ss.md``) every calibrated gain lands within 1.976 to 2.015, but in 3 samples one search ends at code 31.
      - The logic bench keeps the case as a listed miss; calibration over mismatch at ss shows how often a search reaches code 0 or 31.
+   * - D1
+     - The drawn core's 1 V step overshot at ss (16.9 mV of settling error at code 19), and its step depended on the code (core_step at ss: 2.35 mV at code 16, 19.2 mV at code 31), because 209 fF on the internal nodes of the RF and RD array, over half of it coupling between chains, delayed the feedback and Cc had been enlarged to cancel that delay.
+     - Serious
+     - Each chain fills its own half of the array with its units joined by met1 straps, so no internal node runs along another chain (70 fF on the internal nodes, 11 fF between them). A 3.5 x 3.5 um CF across RF balances the divider against the capacitance on S, and Cc is 8 x 8 um. The trim-gate bulk stubs sit between source and drain, which cut the segment ends' coupling to S from 40 to 19 fF. The drawn core's schematic cannot carry ideal capacitors (the drawn cell's LVS refuses them), so the drawn form's loads were added in design copies outside the product (``runs/core_load.md``).
+     - Project rows ``core_step_code0`` and ``core_step_code31`` (step error at most 4 mV at ss and ss_cold, core alone, extracted); settling at ss and ss_cold (locked row); ``runs/layout_core.md`` and ``runs/core_feedback.md`` with codes 0, 16 and 31. At ss_cold and code 0 the extracted core reads 7.21 mV and stands in ``signoff/pending``; the 113 fF of wiring on each S node still gives the drawn core more overshoot than its schematic at codes 16 and 31.
+   * - D2
+     - With 100 MHz phases the output left about 1 ns after the phase edge, slewed at 0.38 V/ns and ended the 4.4 ns pulse 140.5 mV short at tt.
+     - Serious for the 100 MHz mode
+     - The amplify phases now rise four gate stages from the pin (the top-plate switch is on 409 ps after the pin edge at ss, 988 ps before), and I1 is 100 uA, which slews Cc at about 1.2 V/ns. The closed-loop time constant, about RF times Cc, is still near 1.5 ns at the slow corners, far from the 0.45 ns the mode needs.
+     - Project rows ``settling_100mhz_corners``, ``gain_100mhz`` and ``power_100mhz`` (settle bench with 100 MHz phases), the locked stretch row ``settling_100mhz`` at tt; ``runs/clock_path.md``. The settling and gain rows stand in ``signoff/pending``.
+   * - D3
+     - The whole-circuit gain spanned about +9.7% to -4.9% about 2 from code 0 to 31 at ss, so searches ran off the low end.
+     - Moderate
+     - A fixed res_high_po_0p35 segment of 312 um in parallel with RF and trim segments on the width-specific model (the one Magic extracts) put code 16 at 2.014, 2.003, 1.981 and 2.018 (tt, ss, ss_cold, ff, untrim nominal on the schematic) with +7.3% to -5.4% of range and steps of 0.37 to 0.42% about code 16 (``runs/core_feedback.md``).
+     - Calibration over 20 mismatch samples at ss (``make calibration-mismatch``, ``runs/calibration_mismatch_ss.md``); the model's searches at code 0 or 31 per 1000 draws (``make model-records``, ``runs/model_yield.md``).
+   * - D4
+     - The combined output and comparator offset was about 17 mV at 3 sigma against 6 mV.
+     - Moderate
+     - Not fixed. The core's output offset reads 7.9 mV sigma at ss and 8.3 mV at ss_cold with the doubled I1 (10 fixed-seed samples), shared about equally by Min, I1 and the tail (``runs/core_load.md``, by sensitivity); larger I1 and tail devices cut it to 8.5 from 11.6 mV in a copy but were not taken untested on the step.
+     - ``runs/core_load.md``, ``runs/comparator_offset.md``; the pending rows ``offset_budget`` and ``comparator_offset``.
+   * - D6
+     - The one-sample memory read 14.0 to 15.7 mV, more than the 12.4 fF that an ac probe finds on each amplifier input explains.
+     - Moderate
+     - Not fixed. The breakdown finds 14.2 fF of real capacitance on each input of the extracted core at tt (Min's gate to its drain 3.7 fF, both amplify switches' junctions 2.2 fF, wiring 6.9 fF) and 3.8 to 4.7 fF of signal-dependent channel charge that the amplify switch releases when it opens (``runs/memory_breakdown.md``).
+     - The project row ``memory`` at every corner (in ``signoff/pending``), with the breakdown in ``runs/memory_breakdown.md``.
+   * - M1
+     - clkc fired 4.3 to 4.7 ns after ph1 rose at the slow corners, after ph1 had ended with 100 MHz phases, so the searches acted on stale decisions.
+     - Serious
+     - clkc now fires about 2.1 ns after ph1 rises at ss, after the preamplifier short ends, which leaves at least three resolve times before the next ph2 at both rates. The residue short's n-well is on cmp_p, so it conducts at ss_cold.
+     - Project rows ``comparator_decisions_100mhz`` and ``comparator_resolve_100mhz`` (cmp bench with 100 MHz phases, every corner); the settle bench prints code_a and code_b of the 100 MHz calibration.
+   * - M5
+     - The comparator alone reads 8.6 to 10.2 mV at 3 sigma, above the combined 6 mV, so cutting I1's term cannot close the budget.
+     - Moderate
+     - Not fixed. The comparator reads 3.50 mV sigma at tt and 4.27 mV at ss_cold on the present timing (``runs/comparator_offset.md``); more gain ahead of its offset storage is not built.
+     - ``runs/comparator_offset.md``; the pending row ``comparator_offset``.

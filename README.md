@@ -18,44 +18,40 @@ The amplifier is open loop towards the sampling capacitors and closes only a loc
 
 The datasheet, doc/datasheet.md, gives the ports, the operating conditions, the calibration sequence and every row at every corner with the run that made it.
 
-The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is 218 by 234 um. RD and RF units sit in one common-centroid array with a dummy at each end of both rows, the halves of the amplifier are mirrored about the centre with the tail and I1 devices in ABBA order, and every whole-circuit bench simulates the core as extracted from this layout (capacitance only).
+The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is 218 by 220 um. Each side's RD and RF units fill their own half of a two-row array, joined unit to unit by met1 straps, with a dummy at each end of both rows, the halves of the amplifier are mirrored about the centre with the tail and I1 devices in ABBA order, and every whole-circuit bench simulates the core as extracted from this layout (capacitance only).
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 306f288 beside the shared lock folder, with an empty HOME (earlier runs on commits 8542829, f710cbb and f3f358d gave the same figures for every row they measured); its verdicts were SIGNOFF OPEN for wendel_gain (every miss is in `signoff/pending`, which CI prints with every part not yet built) and SIGNOFF PASS for the drawn core, wg_core. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. The logic rows come from the RTL (Verilator, Icarus) and from the stock OpenROAD flow's own reports.
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 7bc5395 beside the shared lock folder, with an empty HOME, unless a row names another run. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. The 100 MHz figures at ss and ss_cold come from `signoff sim signoff/wendel_gain.toml settle --corner C` on commit efe7605, whose circuits, benches and layout are those of 7bc5395 (its 50 MHz figures there are identical to the CI run's). Every miss stands in `signoff/pending` with its reason and attempts, and CI prints that list.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| Gain after trim, each channel (main) | 1.97 to 2.03 | 1.995 | 1.999 | 1.999 | 2.013 | met |
-| Residue error over the staircase, mV (main) | at most 20 | 6.11 | 2.98 | 8.58 | 13.6 | met |
-| Output common mode, V (main) | 0.85 to 0.95 | 0.900 to 0.919 | 0.897 to 0.930 | 0.898 to 0.922 | 0.901 to 0.908 | met |
-| Power, mW (main) | at most 8 | 2.79 | | | | met |
-| Start-up, ns (main) | at most 1000 | 59 | 109 | 169 | 19 | met |
-| THD, dB (thd) | at most -40 | -53.4 | -57.1 | -57.6 | -60.2 | met |
-| Settling error, mV (settle, 50 MHz) | at most 8 | | 16.9 | 1.13 | | missed at ss |
-| Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 140.5 | | | | missed, gates nothing |
-| Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.987 to 2.009 | 1.940 to 1.988 | | met |
-| Local loop phase margin, deg (stab, whole circuit) | at least 45 | 90.6 | 95.4 | 99.7 | 86.6 | met |
-| Local loop phase margin, deg (core alone, extracted) | at least 45 | 88.2 | 92.2 | 95.9 | 85.0 | met |
-| CM loop phase margin, deg (stab) | at least 45 | 104 | 92.7 | 77.4 | 126 | met |
-| Model against transistors, calibrated gain, pp (model) | at most 0.6 | 0.044 | 0.166 | 0.080 | 0.037 | met |
-| Logic bench failures / checks (logic) | 0 / at least 200 | 0 / 949 | | | | met |
-| Unknown output bits after reset (reset, Icarus) | 0 | 0 | | | | met |
-| Setup / hold slack, ns (flow, slow and fast libraries, 5% derate) | at least 0 | 0.450 / 0.155 | | | | met |
-| Detailed-route violations (flow) | 0 | 0 | | | | met |
+| Gain after trim, each channel (main) | 1.97 to 2.03 | 2.015 | 2.005 | 2.012 | 2.001 | met |
+| Residue error over the staircase, mV (main) | at most 20 | 13.5 | 7.22 | 10.5 | 9.67 | met |
+| Output common mode, V (main) | 0.85 to 0.95 | 0.893 to 0.900 | 0.889 to 0.906 | 0.893 to 0.904 | 0.884 to 0.896 | met |
+| Power, mW (main) | at most 8 | 2.98 | | | | met |
+| Start-up, ns (main) | at most 1000 | 69 | 119 | 169 | 19 | met |
+| THD, dB (thd) | at most -40 | -70.9 | -55.9 | -54.6 | | met where shown |
+| Settling error, mV (settle, 50 MHz) | at most 8 | | 3.13 | 2.52 | | met |
+| Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 150.8 | | | | missed, gates nothing |
+| Local loop phase margin, deg (stab, whole circuit) | at least 45 | 77.3 | 82.7 | 85.5 | 72.6 | met |
+| CM loop phase margin, deg (stab) | at least 45 | 109 | 101 | 81.3 | 126 | met |
 
-Rows of the project's own in the same run:
+Rows of the project's own:
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| Comparator, wrong decisions of 20 (cmp) | 0 | 0 | 0 | 0 | 0 | met |
-| Comparator resolve margin, ns (cmp) | at least 0 | 1.80 | 1.12 | 1.33 | 2.31 | met |
-| Gain drift over the main record, % | at most 0.2 | 0.035 | 0.031 | 0.018 | 0.016 | met |
-| Gain drift over the thd record, % | at most 0.2 | 0.000 | 0.005 | 0.000 | 0.000 | met |
-| Gain drift over the settle record, % | at most 0.2 | 0.017 | 0.007 | 0.017 | 0.001 | met |
-| One-sample memory, mV for a 1 V step (settle) | at most 10 | 14.5 | 14.0 | 14.4 | 15.7 | missed |
+| Core step at code 0, mV (core_step, extracted core) | at most 4 | | 1.65 | 7.21 | | missed at ss_cold |
+| Core step at code 31, mV (core_step, extracted core) | at most 4 | | 0.83 | 0.98 | | met |
+| Settling error with 100 MHz phases, mV (settle) | at most 8 | | 121.8 | 15.6 | | missed |
+| Gain of the pairs, calibrated with 100 MHz phases (settle) | 1.97 to 2.03 | 2.185 | 2.143 | 1.981 | | missed at tt and ss |
+| Power with 100 MHz phases, mW (settle) | at most 8 | 3.37 | | | | met |
+| Comparator, wrong decisions of 20, 50 and 100 MHz (cmp) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| Comparator resolve margin, ns, 50 and 100 MHz (cmp) | at least 0 | 2.41, 0.72 | 1.87, 0.20 | 2.12, 0.41 | 2.70, 1.03 | met |
+| Gain drift over the main record, % | at most 0.2 | 0.014 | 0.002 | 0.022 | 0.021 | met |
+| One-sample memory, mV for a 1 V step (settle) | at most 10 | | 15.4 | 15.4 | | missed |
 
-Other figures of the same run that are not rows: calibrated code 18 (tt), 19 (ss), 14 (ss_cold), 15 (ff); gain at bin 29 of the thd record 1.967 (tt), 1.986 (ss), 1.952 (ss_cold), 1.962 (ff) against 1.995, 1.999, 1.999 and 2.013 at the calibration level; CM loop DC gain -12.0 (tt), -13.0 (ss), -15.1 (ss_cold), -9.97 (ff), negative being negative feedback; the drawn core passes DRC in both decks and LVS, and is 48,965 um2. The three planted faults of the models configuration (a compare level wired uncrossed in the comparator, a calibration switch wired straight in the sampler, which also halves the model's fitted calibration transfer, and the rounding of the average dropped in the logic) and the layout fault of wg_core were caught. The whole sign-off took 22 min 11 s of wall time on 8 cores and 120.5 minutes of ngspice run time, one thread a run (main 19.7, thd 22.5, settle 22.9, untrim 21.5, model 22.5, stab 6.6, cmp 4.7, the core alone 0.1; the sampler fault's rerun of main at tt is outside these), plus about 2 minutes for the flow.
+The core_step and cmp figures above are those of the runs recorded in runs/layout_core.md and runs/comparator_cmp.md on the same circuits. With 100 MHz phases the core's closed-loop time constant (about RF times Cc, 1.5 ns at the slow corners) is far from the 0.45 ns that the mode needs, so the searches run to code 31 or stop early on an output that has not settled. Calibrated codes at 50 MHz: 14 (tt), 15 (ss), 11 (ss_cold), 17 (ff), with code_a equal to code_b at every corner, since these runs carry no mismatch. The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md).
 
 ## Use
 
