@@ -64,7 +64,7 @@ In polarity 0 the sampler takes cal_p on the p side (vid = +200 mV, ideal vod = 
 
 ## Performance
 
-Every figure below comes from the sign-off run of `.ci/run` on commit 306f288 (the run on f3f358d gave the same figures) (`signoff run signoff/wendel_gain.toml` and `signoff run signoff/wg_core.toml`) unless the Run column names another. In the whole-circuit benches wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic. The source column says extracted where the drawn core's extraction carries the figure.
+The core has since been reworked (CF across RF, I1 at 100 uA, Cc 8 x 8 um, the strap-joined array, the faster clock path), and its figures from the CI run on commit 7bc5395 are in the README's results. The tables, model figures and curves of this datasheet are not yet redrawn and still describe the former core: every figure below comes from the sign-off run of `.ci/run` on commit 306f288 (the run on f3f358d gave the same figures) (`signoff run signoff/wendel_gain.toml` and `signoff run signoff/wg_core.toml`) unless the Run column names another. In the whole-circuit benches wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic. The source column says extracted where the drawn core's extraction carries the figure.
 
 | Row | Limit | tt | ss | ss_cold | ff | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -124,7 +124,7 @@ Noise is a .noise estimate, because ngspice has no periodic noise analysis and i
 
 ## Power and area
 
-The whole circuit draws 2.79 mW at tt (1.8 V, 27 C), calibrated and amplifying. The drawn core, wg_core, is 218 by 234 um (48,965 um2), drawn by layout/wg_core.tcl from the kit's generators, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match.
+The whole circuit draws 2.98 mW at tt (1.8 V, 27 C) with 50 MHz phases and 3.37 mW with 100 MHz phases, calibrated and amplifying (CI run on commit 7bc5395). The drawn core, wg_core, is 218 by 220 um (45,801 um2), drawn by layout/wg_core.tcl from the kit's generators, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match.
 
 ![Layout of wg_core](layout.png)
 
