@@ -31,7 +31,7 @@ The figures below come from `.ci/run` (which calls `make test`) on a clean clone
 | Output common mode, V (main) | 0.85 to 0.95 | 0.893 to 0.900 | 0.889 to 0.906 | 0.893 to 0.904 | 0.884 to 0.896 | met |
 | Power, mW (main) | at most 8 | 2.98 | | | | met |
 | Start-up, ns (main) | at most 1000 | 69 | 119 | 169 | 19 | met |
-| THD, dB (thd) | at most -40 | -70.9 | -55.9 | -54.6 | | met where shown |
+| THD, dB (thd) | at most -40 | -70.9 | -55.9 | -54.6 | timed out | ff unmeasured |
 | Settling error, mV (settle, 50 MHz) | at most 8 | | 3.13 | 2.52 | | met |
 | Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 150.8 | | | | missed, gates nothing |
 | Local loop phase margin, deg (stab, whole circuit) | at least 45 | 77.3 | 82.7 | 85.5 | 72.6 | met |
@@ -41,7 +41,7 @@ Rows of the project's own:
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| Core step at code 0, mV (core_step, extracted core) | at most 4 | | 1.65 | 7.21 | | missed at ss_cold |
+| Core step at code 0, mV (core_step, extracted core) | at most 4 | | 1.74 | 5.99 | | missed at ss_cold |
 | Core step at code 31, mV (core_step, extracted core) | at most 4 | | 0.83 | 0.98 | | met |
 | Settling error with 100 MHz phases, mV (settle) | at most 8 | | 121.8 | 15.6 | | missed |
 | Gain of the pairs, calibrated with 100 MHz phases (settle) | 1.97 to 2.03 | 2.185 | 2.143 | 1.981 | | missed at tt and ss |
@@ -49,9 +49,9 @@ Rows of the project's own:
 | Comparator, wrong decisions of 20, 50 and 100 MHz (cmp) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | Comparator resolve margin, ns, 50 and 100 MHz (cmp) | at least 0 | 2.41, 0.72 | 1.87, 0.20 | 2.12, 0.41 | 2.70, 1.03 | met |
 | Gain drift over the main record, % | at most 0.2 | 0.014 | 0.002 | 0.022 | 0.021 | met |
-| One-sample memory, mV for a 1 V step (settle) | at most 10 | | 15.4 | 15.4 | | missed |
+| One-sample memory, mV for a 1 V step (settle) | at most 10 | 15.5 | 15.4 | 15.4 | 17.1 | missed |
 
-The core_step and cmp figures above are those of the runs recorded in runs/layout_core.md and runs/comparator_cmp.md on the same circuits. With 100 MHz phases the core's closed-loop time constant (about RF times Cc, 1.5 ns at the slow corners) is far from the 0.45 ns that the mode needs, so the searches run to code 31 or stop early on an output that has not settled. Calibrated codes at 50 MHz: 14 (tt), 15 (ss), 11 (ss_cold), 17 (ff), with code_a equal to code_b at every corner, since these runs carry no mismatch. The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md).
+The thd run at ff did not finish within its 20 minutes in that CI run, which shared the machine's 8 cores with two record runs (load about 12); the bench's time-out is now 40 minutes. The model bench stopped at ss and ss_cold (see model_agreement in `signoff/pending`) and read 0.483 pp at tt and 0.084 pp at ff. The cmp figures above are those of the runs recorded in runs/layout_core.md and runs/comparator_cmp.md on the same circuits. With 100 MHz phases the core's closed-loop time constant (about RF times Cc, 1.5 ns at the slow corners) is far from the 0.45 ns that the mode needs, so the searches run to code 31 or stop early on an output that has not settled. Calibrated codes at 50 MHz: 14 (tt), 15 (ss), 11 (ss_cold), 17 (ff), with code_a equal to code_b at every corner, since these runs carry no mismatch. The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md).
 
 ## Use
 

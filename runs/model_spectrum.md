@@ -6,7 +6,7 @@ The settling model is fitted to the end of steps of at most 0.5 V, weighted towa
 
 | Corner | Code | THD (dB) | SNDR (dB) | Interleaving image (dBc) | Gain at the bin |
 |---|---|---|---|---|---|
-| tt | 19 | -70.8 | 51.4 | -79.5 | 1.9776 |
-| ss | 19 | -23.9 | 23.8 | -66.2 | 1.8267 |
-| ss_cold | 15 | -47.4 | 46.1 | -64.3 | 1.9632 |
-| ff | 15 | -70.6 | 51.9 | -70.7 | 1.9764 |
+| tt | 15 | -57.4 | 48.9 | -69.0 | 1.9733 |
+| ss | failed: build/records/model/ss/spec/model/ss/model.json: missing | | | | |
+| ss_cold | failed: build/records/model/ss_cold/spec/model/ss_cold/model.json: missing | | | | |
+| ff | 17 | -54.4 | 48.6 | -68.3 | 1.9704 |
