@@ -31,7 +31,7 @@ The figures below come from `.ci/run` (which calls `make test`) on a clean clone
 | Output common mode, V (main) | 0.85 to 0.95 | 0.893 to 0.900 | 0.889 to 0.906 | 0.893 to 0.904 | 0.884 to 0.896 | met |
 | Power, mW (main) | at most 8 | 2.98 | | | | met |
 | Start-up, ns (main) | at most 1000 | 69 | 119 | 169 | 19 | met |
-| THD, dB (thd) | at most -40 | -70.9 | -55.9 | -54.6 | timed out | ff unmeasured |
+| THD, dB (thd) | at most -40 | -70.9 | -55.9 | -54.6 | timed out | ff unmeasured in that run |
 | Settling error, mV (settle, 50 MHz) | at most 8 | | 3.13 | 2.52 | | met |
 | Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 150.8 | | | | missed, gates nothing |
 | Local loop phase margin, deg (stab, whole circuit) | at least 45 | 77.3 | 82.7 | 85.5 | 72.6 | met |
