@@ -254,7 +254,7 @@ let clkc_after_ph1_ns = fire_worst/1n
 print decisions wrong_decisions resolve_ns resolve_window_ns resolve_margin_ns
 print clkc_after_ph1_ns release_lead_ps kick_release_mv kick_off_mv preamp_out_v
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

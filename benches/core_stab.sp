@@ -135,7 +135,7 @@ meas ac ph_cm find tc_ph when tc_db=0 fall=1
 let pm_cm_deg = 180 + ph_cm
 print pm_cm_deg
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

@@ -129,7 +129,7 @@ let code_b = 16*(t4 gt 0.9) + 8*(t3 gt 0.9) + 4*(t2 gt 0.9) + 2*(t1 gt 0.9) + (t
 print code_a
 print code_b
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

@@ -85,6 +85,13 @@ echo "settle 1 $&tnorm1 $&theld1" > schedule.txt
 echo "settle 2 $&tnorm2 $&theld2" >> schedule.txt
 echo "memory 1 $&theld1 $&tsame1" >> schedule.txt
 
+* Each step from the level before its phase to the end of the phase held
+let tprev1 = tnorm1 - tp/2
+let tstart1 = hone*tp + tp/2
+let tstart2 = htwo*tp + thold
+echo "step 1 $&tprev1 $&tstart1 $&theld1" >> schedule.txt
+echo "step 2 $&theld1 $&tstart2 $&theld2" >> schedule.txt
+
 * Gain pairs on channel 1, with the input of the sample before each
 let k = 0
 while k < 4
@@ -142,7 +149,7 @@ meas tran vsup avg v(vdd) from=$&tpower0 to=$&tpower1
 let power_mw = -isup*vsup*1e3
 print power_mw
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

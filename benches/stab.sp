@@ -150,7 +150,7 @@ meas tran vocm_after avg vocm from=1.3u to=1.4u
 let vocm_step_mv = (vocm_after - vocm_before)*1000
 print vocm_step_mv
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

@@ -81,7 +81,7 @@ meas tran done_at when v(done)=0.9 rise=1
 let done_ns = done_at*1e9
 print done_ns
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

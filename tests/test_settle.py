@@ -22,13 +22,17 @@ SETTLE = {1: (100e-9, 190e-9), 2: (110e-9, 290e-9)}
 SAME = 300e-9
 # Channel 1 gain pairs at the start and end of the record
 PAIRS = ((40e-9, 0.2), (60e-9, -0.2), (340e-9, 0.2), (360e-9, -0.2))
+# Each channel's 1 V step: previous level, phase start, peak, held level until the held end
+STEPS = {1: (130e-9, 140e-9, 150e-9, 160e-9, 170e-9), 2: (210e-9, 220e-9, 230e-9, 240e-9, 250e-9)}
+STEP_SIGNS = {1: -1, 2: 1}
 
 
 def run_module(directory):
     return runfiles.run_module("wgain.settle", directory)
 
 
-def make_run(directory, levels, same=0.512, gains=(2.0, 2.0), columns=("time", "vod", "vocm")):
+def make_run(directory, levels, same=0.512, gains=(2.0, 2.0), columns=("time", "vod", "vocm"),
+             overshoots=(0.03, 0.012)):
     # Put each level on a row of its own, zero elsewhere
     count = round(END / STEP) + 1
     time = [index * STEP for index in range(count)]
@@ -37,6 +41,13 @@ def make_run(directory, levels, same=0.512, gains=(2.0, 2.0), columns=("time", "
         for instant, level in zip(instants, levels[channel]):
             vod[round(instant / STEP)] = level
     vod[round(SAME / STEP)] = same
+    for (channel, instants), overshoot in zip(STEPS.items(), overshoots):
+        sign = STEP_SIGNS[channel]
+        previous, start, peak, *held = (round(instant / STEP) for instant in instants)
+        vod[previous] = vod[start] = -0.5 * sign
+        vod[peak] = (0.5 + overshoot) * sign
+        for index in held:
+            vod[index] = 0.5 * sign
     for index, (instant, value) in enumerate(PAIRS):
         vod[round(instant / STEP)] = -gains[index // 2] * value
     data = {"time": time, "vod": vod, "vocm": [0.9] * count}
@@ -45,6 +56,8 @@ def make_run(directory, levels, same=0.512, gains=(2.0, 2.0), columns=("time", "
     lines = ["settle {} {:G} {:G}".format(channel, *instants) for channel, instants in SETTLE.items()]
     lines.append(f"memory 1 {SETTLE[1][1]:G} {SAME:G}")
     lines += [f"pair {instant:G} 1 {value:G} 0" for instant, value in PAIRS]
+    lines += ["step {} {:G} {:G} {:G}".format(channel, *instants[:2], instants[-1])
+              for channel, instants in STEPS.items()]
     write_schedule(directory, lines)
     return directory
 
@@ -57,10 +70,12 @@ def good_run(directory):
 @pytest.mark.parametrize("levels, same, expected", [
     ({1: (0.503, 0.5), 2: (-0.495, -0.5)}, 0.512,
      [("err_mv", 5), ("memory_mv", 12), ("err_mv_ch1", 3), ("err_mv_ch2", 5),
-      ("memory_mv_ch1", 12), ("gain", 2), ("gain", 2), ("gain_drift_pct", 0)]),
+      ("memory_mv_ch1", 12), ("overshoot_pct", 3), ("overshoot_pct_ch1", 3), ("overshoot_pct_ch2", 1.2),
+      ("gain", 2), ("gain", 2), ("gain_drift_pct", 0)]),
     ({1: (0.509, 0.5), 2: (-0.498, -0.5)}, 0.496,
      [("err_mv", 9), ("memory_mv", 4), ("err_mv_ch1", 9), ("err_mv_ch2", 2),
-      ("memory_mv_ch1", 4), ("gain", 2), ("gain", 2), ("gain_drift_pct", 0)]),
+      ("memory_mv_ch1", 4), ("overshoot_pct", 3), ("overshoot_pct_ch1", 3), ("overshoot_pct_ch2", 1.2),
+      ("gain", 2), ("gain", 2), ("gain_drift_pct", 0)]),
 ], ids=["channel_2_worse_error", "channel_1_worse_error"])
 def test_worst_channel(tmp_path, levels, same, expected):
     figures = measure(make_run(tmp_path, levels, same))
@@ -74,6 +89,30 @@ def test_worst_channel(tmp_path, levels, same, expected):
 def test_gain_drift(tmp_path, gains, drift):
     figures = dict(measure(make_run(tmp_path, {1: (0.5, 0.5), 2: (-0.5, -0.5)}, gains=gains)))
     assert figures["gain_drift_pct"] == pytest.approx(drift, abs=1e-3)
+
+
+# Peaks as volts beyond the held level on each channel's 1 V step, falling on channel 1 and rising on 2
+@pytest.mark.parametrize("overshoots, expected", [
+    ((0.03, 0.012), (3, 3, 1.2)),
+    ((0.012, 0.03), (3, 1.2, 3)),
+    ((0.0, 0.0), (0, 0, 0)),
+    ((-0.2, 0.05), (5, 0, 5)),
+], ids=["channel_1_worse", "channel_2_worse", "none", "undershoot_is_no_overshoot"])
+def test_overshoot(tmp_path, overshoots, expected):
+    figures = dict(measure(make_run(tmp_path, {1: (0.5, 0.5), 2: (-0.5, -0.5)}, overshoots=overshoots)))
+    found = (figures["overshoot_pct"], figures["overshoot_pct_ch1"], figures["overshoot_pct_ch2"])
+    assert found == pytest.approx(expected, abs=1e-6)
+
+
+def test_overshoot_against_the_step_not_the_held_level(tmp_path):
+    # A step from -0.5 V to +0.1 V peaking at +0.13 V overshoots by 5% of its 0.6 V
+    make_run(tmp_path, {1: (0.5, 0.5), 2: (-0.5, -0.5)})
+    wave = (tmp_path / "wave.txt").read_text().splitlines()
+    rows = {round(float(line.split()[0]) / STEP): line for line in wave[1:]}
+    for index, value in ((23, 0.13), (24, 0.1), (25, 0.1)):
+        rows[index] = f" {index * STEP: .8e}  {value: .8e}  9.00000000e-01 "
+    (tmp_path / "wave.txt").write_text("\n".join([wave[0]] + [rows[index] for index in sorted(rows)]) + "\n")
+    assert dict(measure(tmp_path))["overshoot_pct_ch2"] == pytest.approx(5, abs=1e-6)
 
 
 def test_pair_gains_in_time_order(tmp_path):
@@ -90,9 +129,10 @@ def test_ngspice_case():
     # The case was written by ngspice wrdata and echo from a PWL source (case.sp beside it)
     result = run_module(ROOT / "tests" / "cases" / "settle")
     assert result.returncode == 0, result.stderr
-    assert "settle: read 120 rows" in result.stderr
+    assert "settle: read 159 rows" in result.stderr
     expected = [("err_mv", 5), ("memory_mv", 12), ("err_mv_ch1", 3), ("err_mv_ch2", 5),
-                ("memory_mv_ch1", 12), ("gain", 2), ("gain", 2.01), ("gain_drift_pct", 0.5)]
+                ("memory_mv_ch1", 12), ("overshoot_pct", 2), ("overshoot_pct_ch1", 2),
+                ("overshoot_pct_ch2", 1), ("gain", 2), ("gain", 2.01), ("gain_drift_pct", 0.5)]
     figures = parse_figures(result.stdout)
     assert [name for name, _ in figures] == [name for name, _ in expected]
     for (_, value), (_, wanted) in zip(figures, expected):
@@ -117,7 +157,7 @@ def cut_last_row(directory):
     (directory / "wave.txt").write_text(text[:-5])
 
 
-# Schedule lines: 1 and 2 settle, 3 memory, 4 to 7 pairs
+# Schedule lines: 1 and 2 settle, 3 memory, 4 to 7 pairs, 8 and 9 steps
 FAILURES = {
     **missing_files(),
     "garbled_wave_value": (wave_line(5, " 3.00000000e-08  0.0O0e+00  9.00000000e-01 "),
@@ -142,6 +182,12 @@ FAILURES = {
     "same_before_opposite": (schedule_line(3, "memory 1 3E-07 1.9E-07"), "schedule.txt:3: same-sign instant"),
     "no_pairs": (lambda directory: [schedule_line(4)(directory) for _ in range(4)], "no pair lines"),
     "one_pair": (lambda directory: [schedule_line(6)(directory) for _ in range(2)], "no channel has two pairs"),
+    "no_step": (schedule_line(9), "no step line for channel 2"),
+    "garbled_step": (schedule_line(8, "step 1 1.3E-07 1.7E-07"), "schedule.txt:8: 'step' takes 4"),
+    "step_out_of_order": (schedule_line(8, "step 1 1.7E-07 1.4E-07 1.3E-07"),
+                          "schedule.txt:8: expected the previous level, the phase start and the held end"),
+    "step_without_step": (schedule_line(8, "step 1 1.6E-07 1.65E-07 1.7E-07"),
+                          "schedule.txt:8: the output moves 0.0 mV, which is no step"),
     "instant_after_wave": (schedule_line(2, "settle 2 1.1E-07 4.5E-07"),
                            "schedule.txt:2: instant 4.5e-07 s is outside"),
     "instant_before_wave": (schedule_line(1, "settle 1 -1E-09 1.9E-07"),

@@ -75,9 +75,10 @@ print vocm_ready_ns vcmi_ready_ns
 let vocm_peak = vecmax(vocm_read)
 print vocm_peak
 
-* Run time of this run, for the CPU budget
 set wr_singlescale
 wrdata startup_wave.txt v(outp) v(outn) v(vcmi) v(vctl)
-rusage totalcputime
+
+* CPU time of this run, for the budget
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

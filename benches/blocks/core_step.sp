@@ -162,6 +162,6 @@ print step_err_mv
 print step_drift_mv
 print vocm_end_max
 print vocm_end_min
-rusage totalcputime
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

@@ -219,6 +219,6 @@ let cp_total = imag(1/v(ainp))/(2*pi*10meg)
 let cp_ainp_ff = cp_total/1f
 print cp_ainp_ff
 
-rusage totalcputime
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

@@ -254,6 +254,6 @@ echo "THD, harmonics 2 to 9 (dB): $&thd_db"
 echo "interleaving image at bin 3 (dBc): $&image_db"
 print fundamental_mv thd_db image_db
 
-rusage totalcputime
+shell PYTHONPATH=$ROOT/python python3 -m wgain.cputime
 .endc
 .end

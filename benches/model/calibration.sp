@@ -64,7 +64,7 @@ while n < 9
 end
 
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=@ROOT@/python python3 -m wgain.cputime
 .endc
 .end

@@ -74,7 +74,7 @@ set wr_vecnames
 wrdata wave.txt v(dec) v(clkc) latch vod
 
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=@ROOT@/python python3 -m wgain.cputime
 .endc
 .end

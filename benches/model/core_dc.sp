@@ -81,7 +81,7 @@ let vocm_v = (v(outp) + v(outn))/2
 print unit_ohm vcmi_v vs_v vocm_v > operating.txt
 
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=@ROOT@/python python3 -m wgain.cputime
 .endc
 .end

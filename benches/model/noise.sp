@@ -56,7 +56,7 @@ setplot noise4
 print all > sampler_noise.txt
 
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=@ROOT@/python python3 -m wgain.cputime
 .endc
 .end

@@ -18,6 +18,7 @@ SCHEDULE_FIELDS = {
     "points": ("count",),
     "settle": ("channel", "instant", "instant"),
     "memory": ("channel", "instant", "instant"),
+    "step": ("channel", "instant", "instant", "instant"),
 }
 
 
@@ -42,6 +43,13 @@ class Wave:
                 f"{origin}: instant {instant:g} s is outside {self.path}, "
                 f"which runs from {time[0]:g} to {time[-1]:g} s")
         return float(np.interp(instant, time, self.columns[name]))
+
+    def between(self, name, start, end, origin):
+        """Samples of a column from start to end, both ends interpolated."""
+        time = self.columns["time"]
+        inside = (time > start) & (time < end)
+        ends = [self.at(name, instant, origin) for instant in (start, end)]
+        return np.concatenate(([ends[0]], self.columns[name][inside], [ends[1]]))
 
 
 class Entry:
