@@ -47,8 +47,10 @@ def overshoot_percent(wave, entry):
     if abs(step) < MINIMUM_STEP:
         raise MeasurementError(
             f"{entry.origin}: the output moves {step * 1000:.1f} mV, which is no step")
-    beyond = np.sign(step) * (wave.between("vod", start, held, entry.origin) - after)
-    return 100 * max(beyond.max(), 0.0) / abs(step)
+    peak = (np.sign(step) * (wave.between("vod", start, held, entry.origin) - after)).max()
+    if peak <= 0:
+        return 0.0
+    return 100 * peak / abs(step)
 
 
 def measure(directory):
