@@ -3,7 +3,7 @@
 RECORDS := build/records
 JOBS ?= 4
 
-.PHONY: calibration-mismatch calibration-signal crossings
+.PHONY: calibration-mismatch calibration-signal crossings settle-100mhz
 
 # Whole circuit with calibration over 20 fixed-seed mismatch samples at ss
 calibration-mismatch: setup build
@@ -36,3 +36,18 @@ crossings: setup build
 	done; done
 	PYTHONPATH=python $(PYTHON) -m wgain.records logs $(RECORDS)/crossings \
 		"Block benches at the crossings" runs/crossings.md
+
+# Settling and calibrated gain with 100 MHz phases at the corners outside CI
+FAST_CORNERS := ss ss_cold ff
+FAST_RUNS := $(FAST_CORNERS:%=settle-100mhz-%)
+.PHONY: $(FAST_RUNS)
+$(FAST_RUNS): settle-100mhz-%: setup build
+	rm -rf $(RECORDS)/settle_100mhz/$*
+	mkdir -p $(RECORDS)/settle_100mhz
+	$(SIGNOFF) sim benches/records/settle_100mhz.toml settle --corner $* --at fphase=100e6 \
+		--out $(RECORDS)/settle_100mhz/$* > $(RECORDS)/settle_100mhz/settle@$*.log 2>&1 \
+		|| echo "signoff sim exited with $$? at $*" | tee -a $(RECORDS)/settle_100mhz/settle@$*.log
+
+settle-100mhz: $(FAST_RUNS)
+	PYTHONPATH=python $(PYTHON) -m wgain.records logs $(RECORDS)/settle_100mhz \
+		"Settle bench with 100 MHz phases" runs/settle_100mhz.md

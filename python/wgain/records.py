@@ -98,8 +98,8 @@ def write_logs(root, title, output):
         print(f"records: no logs under {root}", file=sys.stderr)
         return 1
     lines = [f"# {title}", "",
-             f"ngspice through `signoff sim`, runs under {root} made by `make crossings`. "
-             "Each section is one block bench at one corner, as signoff printed it. Every "
+             f"ngspice through `signoff sim`, runs under {root} made by `make` (see mk/records.mk). "
+             "Each section is one bench at one corner, as signoff printed it. Every "
              "block is simulated as its schematic except wg_core, which is extracted from "
              "its layout wherever a bench holds it.", ""]
     failed = 0
