@@ -52,9 +52,6 @@ xshort top_p reset_off top_n vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad
 * barely conducts at ss, so it added only junction. Min's gate current while
 * the amplifier settles flows through this switch, and 1.5 um left ainp still
 * moving 0.3 mV at the end of the phase with a 12/1 Min.
-* Its resistance, with Min's gate charge, also drives ainp past the top plate
-* while S catches up, which is part of the step's overshoot. A wider switch cuts
-* that part but its channel lowers the sample's gain and raises the memory.
 xapp topp amp_off top_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xapn topn amp_off top_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
@@ -106,11 +103,7 @@ xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * boot capacitor about 0.8 pF, four times the gate node
 
 * Recharge the boot capacitor while holding
-xhb bottom release vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrelease on release vdd vss wg_sampler_inv wn=1 wp=2
-* The capacitor's bottom is grounded only after on has fallen and the gate has left
-* the capacitor. Grounded with hold, it pulled the input and the bottom plate down
-* through xbi and xmain by up to 0.5 V at ff as each track phase ended.
+xhb bottom hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xht top gate vdd top sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * n-well on top, which rises above vdd while tracking
 

@@ -89,5 +89,5 @@ The settle bench reads 14.0 to 15.7 mV for a 1 V step against the project's 10 m
 ## Step overshoot from the follower's gate charge
 The 1 V step of the settle bench peaks 6.6% (ss), 8.6% (tt) and 15.5% (ff) of the step beyond its held value with 50 MHz phases, and relaxes before the phase ends. The amplifier input itself goes past its top plate (at ss ainp - ainn reaches -277 mV while the top plates hold -229 mV). The new sample reaches Min's gate within the amplify switch's time constant while S follows at the loop's speed, so Min's Vgs swings by about 0.17 V, and as the loop restores it the follower's gate charge flows back through the few-kilohm amplify switch and drives the gate past the top plate. A part remains with the input's excursion removed. It comes from the feedback divider, whose capacitance on S (about 122 fF of drawn wiring beside the devices) stands against a 27 fF CF, so the closed-loop gain rises above 1 + RF/RD at a few hundred megahertz. A 10 um amplify switch cut the overshoot to 1.41% at ss but left 4.8% at tt and 9.4% at ff, and its channel took 2.2% off the gain at code 16 and raised the memory from 15 to 25 mV, so it was not taken. The row stays open, with the attempts in runs/step_overshoot.md.
 
-## Bootstrapped switch grounded its capacitor before the gate fell
-At the end of each track phase hold grounded the boot capacitor's bottom while the gate was still tied to its top, so xbi and xmain pulled the input and the floating bottom plate down, by 0.5 V at ff, before the vcm switch closed. The top plate was already floating, so the sampled charge did not change, but the input line and both top plates took the dip. The capacitor's bottom is now grounded from the complement of on, after the gate has left the capacitor (runs/step_overshoot.md).
+## Bootstrapped switch grounds its capacitor before the gate falls
+At the end of each track phase hold grounds the boot capacitor's bottom while the gate is still tied to its top, so xbi and xmain pull the input and the floating bottom plate down, by about 0.5 V at ff, before the vcm switch closes. The top plate already floats, so the sampled charge does not change, but the input line and both top plates take the dip. Grounding the bottom from the complement of on, after the gate has left the capacitor, removed the dip but took the sampler's own THD at ss_cold from -78.8 to -68.7 dB (-70.1 dB with a NOR of on and the complement of hold), and it left the step's overshoot as it was, so it was not taken. The dip stands in signoff/pending (runs/step_overshoot.md).

@@ -39,4 +39,4 @@ The core is the same in every attempt, so the core's offset sigma is that of run
 
 ## Outcome
 
-Only the boot capacitor's sequencing (attempt 3) is taken, because it mends a separate fault (the input and the bottom plate pulled down at the end of each track phase) and leaves the step as it was. A wider lvt amplify switch cuts the overshoot where the input's own excursion dominates (ss) but not at tt and ff, and its channel, on while the sample is amplified, adds about 29 fF to the top-plate node at 10 um. That takes 2.2% off the gain at code 16 (untrim at ss_cold: 1.9323 against 1.9746), which would put the lowest of the 20 mismatch samples of runs/core_mismatch.md at about 1.912 against the specification's 1.91, and it raises the one-sample memory from 15 to 25 mV. The regular PMOS doubled the overshoot at ff. The divider's part needs less capacitance on S in the drawn core, which was not attempted here.
+No attempt is taken. A wider lvt amplify switch cuts the overshoot where the input's own excursion dominates (ss) but not at tt and ff, and its channel, on while the sample is amplified, adds about 29 fF to the top-plate node at 10 um. That takes 2.2% off the gain at code 16 (untrim at ss_cold: 1.9323 against 1.9746), which would put the lowest of the 20 mismatch samples of runs/core_mismatch.md at about 1.912 against the specification's 1.91, and it raises the one-sample memory from 15 to 25 mV. The regular PMOS doubled the overshoot at ff. The slower bottom-plate edge changed nothing. The boot capacitor's sequencing removed a dip of the input and the bottom plate at the end of each track phase but left the step as it was, and on the sampler's own bench (`signoff sim signoff/wendel_gain.toml sampler_tb --corner C`) it moved the sampler's THD from -78.8 dB (as built, ss_cold) to -68.7 dB at ss_cold (-70.8 at tt, -75.4 at ff), or to -70.1 dB with the bottom grounded from a NOR of on and the complement of hold. The divider's part needs less capacitance on S in the drawn core, which was not attempted here.
