@@ -35,10 +35,12 @@ FAILURE_PATTERNS = (
 
 # Deck preparation
 
-def write_deck(name, directory, header, netlist):
-    folder = directory / name
+def write_deck(name, directory, header, netlist, folder_name=None, values=None):
+    folder = directory / (folder_name or name)
     folder.mkdir(parents=True, exist_ok=True)
     text = (TEMPLATES / f"{name}.sp").read_text()
+    for key, value in (values or {}).items():
+        text = text.replace(f"@{key}@", value)
 
     # Give d_cosim the project's path, which the logic wrapper leaves to the runner
     logic = folder / "wg_logic.spice"
@@ -46,6 +48,9 @@ def write_deck(name, directory, header, netlist):
         logic.write_text((ROOT / "spice" / "wg_logic.spice").read_text().replace("$ROOT", str(ROOT)))
     text = (text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist))
             .replace("@ROOT@", str(ROOT)).replace("@LOGIC@", str(logic)))
+    unfilled = re.search(r"@[A-Z_]+@", text)
+    if unfilled:
+        raise MeasurementError(f"{name}.sp: {unfilled.group(0)} is not filled in")
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     return folder
@@ -57,8 +62,8 @@ def check_log(folder, log):
             raise MeasurementError(f"{folder}/run.log: {line.strip()}")
 
 
-def simulate(name, directory, header, netlist):
-    folder = write_deck(name, directory, header, netlist)
+def simulate(name, directory, header, netlist, folder_name=None, values=None):
+    folder = write_deck(name, directory, header, netlist, folder_name, values)
     progress("model", f"running {name} in {folder}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
@@ -70,7 +75,7 @@ def simulate(name, directory, header, netlist):
         raise MeasurementError(f"{folder}/run.log: ngspice exited with {result.returncode}")
     check_log(folder, log)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    progress("model", f"{name} took {seconds:.1f} s of CPU")
+    progress("model", f"{folder.name} took {seconds:.1f} s of CPU")
     return folder, seconds
 
 
@@ -297,41 +302,133 @@ def fit_step(folder, core, supply):
     return settling, calibration_settling, sampling, compare_instant, compare_shift, figures
 
 
-# Comparator thresholds: residue of each period, expected polarity
-COMPARATOR_LEVELS = [-0.4015, -0.4005, -0.3995, -0.3985, 0.3985, 0.3995, 0.4005, 0.4015]
+# Comparator sweeps, offsets from the compare level of each polarity
+COMPARE_LEVEL = 0.4
+COARSE_OFFSETS = (-0.010, -0.005, 0.0, 0.005, 0.010)
+FINE_STEP = 0.001
+PERIOD = 20e-9
+RESIDUE_START = 10.6e-9
+RESIDUE_END = 21.0e-9
+RESIDUE_EDGE = 0.2e-9
+FIRST_READY = 30.55e-9
 
 
-def fit_comparator(folder, supply):
+def residue_levels(offsets):
+    """Residue of each period, polarity 0 then 1, from each polarity's offsets."""
+    return ([-COMPARE_LEVEL + offset for offset in offsets[0]]
+            + [COMPARE_LEVEL + offset for offset in offsets[1]])
+
+
+def comparator_values(offsets):
+    """Deck fields for one sweep: residue sources, polarity change and stop time."""
+    if len(offsets[0]) != len(offsets[1]) or not offsets[0]:
+        raise MeasurementError(f"comparator sweep {offsets} is not one list a polarity of equal length")
+    levels = residue_levels(offsets)
+    sides = {"RESIDUE_P": [(0.0, 0.9)], "RESIDUE_N": [(0.0, 0.9)]}
+    for period, level in enumerate(levels):
+        start = RESIDUE_START + period * PERIOD
+        end = RESIDUE_END + period * PERIOD
+        for key, sign in (("RESIDUE_P", 1), ("RESIDUE_N", -1)):
+            held = 0.9 + sign * level / 2
+            sides[key] += [(start, 0.9), (start + RESIDUE_EDGE, held), (end, held),
+                           (end + RESIDUE_EDGE, 0.9)]
+    values = {key: "\n+ ".join(" ".join(f"{time:.6e} {value:.6f}" for time, value in points[k:k + 4])
+                               for k in range(0, len(points), 4))
+              for key, points in sides.items()}
+    change = 10.7e-9 + len(offsets[0]) * PERIOD
+    values["POLARITY_START"] = f"{change:.6e}"
+    values["POLARITY_END"] = f"{change + 0.1e-9:.6e}"
+    values["PERIODS"] = str(len(levels))
+    values["STOP"] = f"{FIRST_READY + (len(levels) - 1) * PERIOD + 0.45e-9:.6e}"
+    return values
+
+
+def read_comparator(folder, offsets, supply):
+    """Decision and latch input of every period of one sweep, by polarity."""
     wave = read_wave(folder / "wave.txt", ("v(dec)", "v(clkc)", "latch", "vod"))
     time = wave.columns["time"]
     clock = wave.columns["v(clkc)"]
+    levels = residue_levels(offsets)
     decisions, latches = [], []
-    for period, level in enumerate(COMPARATOR_LEVELS):
-        ready = 10.55e-9 + 20e-9 * (period + 1)
-        rising = np.flatnonzero((time[:-1] > ready - 20e-9) & (time[:-1] < ready)
+    for period, level in enumerate(levels):
+        ready = FIRST_READY + PERIOD * period
+
+        # Check that the deck held the level this sweep asked for
+        held = wave.at("vod", RESIDUE_END + period * PERIOD - 0.2e-9, f"{folder}/wave.txt")
+        if abs(held - level) > 0.1e-3:
+            raise MeasurementError(
+                f"{folder}/wave.txt: period {period} holds {held * 1e3:.2f} mV, "
+                f"not the sweep's {level * 1e3:.2f} mV")
+
+        rising = np.flatnonzero((time[:-1] > ready - PERIOD) & (time[:-1] < ready)
                                 & (clock[:-1] < supply / 2) & (clock[1:] >= supply / 2))
         if not rising.size:
             raise MeasurementError(f"{folder}/wave.txt: clkc does not rise in period {period}")
         fire = time[rising[0]]
-        decisions.append(int(np.interp(ready - 0.1e-9, time, wave.columns["v(dec)"]) > supply / 2))
-        latches.append(float(np.interp(fire - 0.2e-9, time, wave.columns["latch"])))
 
-    # Threshold where the decision changes, placed on the latch input between the levels
+        # Refuse an output between the rails, which is no decision
+        output = wave.at("v(dec)", ready - 0.1e-9, f"{folder}/wave.txt")
+        if 0.2 * supply < output < 0.8 * supply:
+            raise MeasurementError(
+                f"{folder}/wave.txt: dec is {output:.3f} V in period {period}, no decision")
+        decisions.append(int(output > supply / 2))
+        latches.append(wave.at("latch", fire - 0.2e-9, f"{folder}/wave.txt"))
+    count = len(offsets[0])
+    return ((decisions[:count], decisions[count:]), (latches[:count], latches[count:]))
+
+
+def bracket(offsets, decisions, polarity):
+    """Index of the last offset that decides 0, where the decisions change once from 0 to 1."""
+    shown = f"polarity {polarity} decisions {list(decisions)} at " \
+            f"{', '.join(f'{offset * 1e3:+g}' for offset in offsets)} mV from the compare level"
+    if len(decisions) != len(offsets) or any(bit not in (0, 1) for bit in decisions):
+        raise MeasurementError(f"{shown}: not one decision of 0 or 1 a level")
+    if all(bit == decisions[0] for bit in decisions):
+        raise MeasurementError(f"{shown}: no threshold inside the bracket")
+    changes = [k for k in range(len(decisions) - 1) if decisions[k] != decisions[k + 1]]
+    if len(changes) != 1 or decisions[0] != 0:
+        raise MeasurementError(f"{shown}: they do not change once from 0 to 1")
+    return changes[0]
+
+
+def fine_offsets(coarse, index):
+    """Levels a fine step apart strictly inside the coarse bracket found."""
+    low, high = coarse[index], coarse[index + 1]
+    count = int(round((high - low) / FINE_STEP))
+    return [low + k * (high - low) / count for k in range(1, count)]
+
+
+def threshold(offsets, decisions, latches, polarity):
+    """Threshold on the residue, placed where the latch input crosses zero between
+    the two levels at which the decision changes."""
+    index = bracket(offsets, decisions, polarity)
+    low, high = latches[index], latches[index + 1]
+    if not low > 0 > high:
+        raise MeasurementError(
+            f"polarity {polarity} latch input {low:g}, {high:g} V at "
+            f"{offsets[index] * 1e3:+g} and {offsets[index + 1] * 1e3:+g} mV "
+            f"does not change sign with the decision")
+    offset = offsets[index] + (offsets[index + 1] - offsets[index]) * low / (low - high)
+    return (COMPARE_LEVEL if polarity else -COMPARE_LEVEL) + offset
+
+
+def fit_comparator(coarse, fine):
+    """Thresholds from a coarse and a fine sweep, each (offsets, decisions, latches) by polarity.
+    The fine sweep's levels lie inside the coarse bracket, whose ends close its grid."""
     thresholds = []
     for polarity in (0, 1):
-        chosen = range(4 * polarity, 4 * polarity + 4)
-        levels = [COMPARATOR_LEVELS[k] for k in chosen]
-        bits = [decisions[k] for k in chosen]
-        if bits != [0, 0, 1, 1]:
+        coarse_offsets, coarse_decisions, coarse_latches = (part[polarity] for part in coarse)
+        fine_levels, fine_decisions, fine_latches = (part[polarity] for part in fine)
+        index = bracket(coarse_offsets, coarse_decisions, polarity)
+        expected = fine_offsets(coarse_offsets, index)
+        if not np.allclose(fine_levels, expected, rtol=0, atol=1e-7):
             raise MeasurementError(
-                f"{folder}/wave.txt: polarity {polarity} decisions {bits} at {levels} V "
-                f"do not change once between -0.5 and +0.5 mV of the compare level")
-        low, high = latches[chosen[1]], latches[chosen[2]]
-        if not low > 0 > high:
-            raise MeasurementError(
-                f"{folder}/wave.txt: polarity {polarity} latch input {low:g}, {high:g} V "
-                f"does not change sign with the decision")
-        thresholds.append(levels[1] + (levels[2] - levels[1]) * low / (low - high))
+                f"polarity {polarity} fine levels {fine_levels} are not those of the "
+                f"coarse bracket {coarse_offsets[index]:+g} to {coarse_offsets[index + 1]:+g} V")
+        offsets = [coarse_offsets[index], *fine_levels, coarse_offsets[index + 1]]
+        decisions = [coarse_decisions[index], *fine_decisions, coarse_decisions[index + 1]]
+        latches = [coarse_latches[index], *fine_latches, coarse_latches[index + 1]]
+        thresholds.append(threshold(offsets, decisions, latches, polarity))
     comparator = model.Comparator(tuple(thresholds))
     figures = {
         "threshold_pol0_mv": thresholds[0] * 1e3,
@@ -339,6 +436,26 @@ def fit_comparator(folder, supply):
         "comparator_offset_mv": comparator.offset * 1e3,
     }
     return comparator, figures
+
+
+def run_comparator(directory, header, netlist, supply, cpu):
+    """Coarse sweep over the bracket, then a fine sweep inside the step where it changes."""
+    coarse_offsets = (list(COARSE_OFFSETS), list(COARSE_OFFSETS))
+    folder, cpu["comparator_coarse"] = simulate(
+        "comparator", directory, header, netlist, "comparator_coarse",
+        comparator_values(coarse_offsets))
+    decisions, latches = read_comparator(folder, coarse_offsets, supply)
+
+    # Fine sweep inside each polarity's coarse bracket
+    indices = [bracket(COARSE_OFFSETS, decisions[polarity], polarity) for polarity in (0, 1)]
+    fine = tuple(fine_offsets(COARSE_OFFSETS, index) for index in indices)
+    progress("model", "comparator brackets " + ", ".join(
+        f"{COARSE_OFFSETS[index] * 1e3:+g} to {COARSE_OFFSETS[index + 1] * 1e3:+g} mV"
+        for index in indices))
+    folder, cpu["comparator_fine"] = simulate(
+        "comparator", directory, header, netlist, "comparator_fine", comparator_values(fine))
+    fine_decisions, fine_latches = read_comparator(folder, fine, supply)
+    return fit_comparator((coarse_offsets, decisions, latches), (fine, fine_decisions, fine_latches))
 
 
 def fit_noise(folder, gain):
@@ -405,8 +522,7 @@ def run(directory, header, netlist, supply):
     noise, noise_figures = fit_noise(folder, core.gain(model.CODE_MID))
     figures.update(noise_figures)
 
-    folder, cpu["comparator"] = simulate("comparator", directory, header, netlist)
-    comparator, comparator_figures = fit_comparator(folder, supply)
+    comparator, comparator_figures = run_comparator(directory, header, netlist, supply, cpu)
     figures.update(comparator_figures)
 
     folder, cpu["step"] = simulate("step", directory, header, netlist)
@@ -447,6 +563,7 @@ def run(directory, header, netlist, supply):
     results.update(figures)
     results.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
     results["cpu_total_s"] = sum(cpu.values())
+    results["ngspice_runs"] = len(cpu)
     return results
 
 
