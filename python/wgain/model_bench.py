@@ -354,7 +354,9 @@ def read_comparator(folder, offsets, supply):
         ready = FIRST_READY + PERIOD * period
 
         # Check that the deck held the level this sweep asked for
-        held = wave.at("vod", RESIDUE_END + period * PERIOD - 0.2e-9, f"{folder}/wave.txt")
+        # The check is made 1.5 ns before the residue ends, ahead of the kick that the
+        # fall of ph2 and p2e gives the residue.
+        held = wave.at("vod", RESIDUE_END + period * PERIOD - 1.5e-9, f"{folder}/wave.txt")
         if abs(held - level) > 0.1e-3:
             raise MeasurementError(
                 f"{folder}/wave.txt: period {period} holds {held * 1e3:.2f} mV, "
