@@ -169,49 +169,127 @@ def test_pair_gain_is_the_gain_after_zero():
 
 # Damaged simulation output
 
-def write_comparator(directory, decisions, latch=None):
+def write_comparator(directory, offsets, thresholds, decisions=None, output=1.8):
+    """Wave of one comparator sweep whose latch input is 3 times the residue's
+    distance below each polarity's threshold offset."""
+    directory.mkdir(exist_ok=True)
+    levels = model_bench.residue_levels(offsets)
+    count = len(offsets[0])
     times, dec, clock, latches, vod = [], [], [], [], []
-    for period, level in enumerate(model_bench.COMPARATOR_LEVELS):
-        ready = 10.55e-9 + 20e-9 * (period + 1)
+    for period, level in enumerate(levels):
+        polarity = int(period >= count)
+        offset = offsets[polarity][period - polarity * count]
+        value = -3 * (offset - thresholds[polarity])
+        bit = int(value < 0) if decisions is None else decisions[period]
+        ready = model_bench.FIRST_READY + model_bench.PERIOD * period
         fire = ready - 7e-9
-        bit = decisions[period]
-        sign = -1 if level < 0 else 1
-        value = latch[period] if latch else -3 * sign * (abs(level) - 0.4) * 1e3 * 1e-3
         for instant, clk in ((ready - 19.4e-9, 0.0), (fire - 1e-9, 0.0), (fire, 1.8),
-                             (ready - 0.5e-9, 1.8),
-                             (ready - 0.3e-9, 0.0)):
+                             (ready - 0.5e-9, 1.8), (ready - 0.3e-9, 0.0), (ready, 0.0)):
             times.append(instant)
             clock.append(clk)
-            dec.append(1.8 * bit)
+            dec.append(output * bit)
             latches.append(value)
             vod.append(level)
     write_wave(directory, {"time": times, "v(dec)": dec, "v(clkc)": clock, "latch": latches,
                            "vod": vod})
 
 
-def test_comparator_thresholds(tmp_path):
-    write_comparator(tmp_path, [0, 0, 1, 1, 0, 0, 1, 1])
-    comparator, figures = model_bench.fit_comparator(tmp_path, 1.8)
-    assert comparator.thresholds == pytest.approx((-0.4, 0.4), abs=1e-6)
+def sweep_comparator(directory, thresholds):
+    """Coarse and fine sweeps as the bench runs them, on a comparator of known thresholds."""
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(directory / "coarse", coarse, thresholds)
+    decisions, latches = model_bench.read_comparator(directory / "coarse", coarse, 1.8)
+    fine = tuple(model_bench.fine_offsets(
+        model_bench.COARSE_OFFSETS, model_bench.bracket(coarse[polarity], decisions[polarity],
+                                                        polarity)) for polarity in (0, 1))
+    write_comparator(directory / "fine", fine, thresholds)
+    fine_decisions, fine_latches = model_bench.read_comparator(directory / "fine", fine, 1.8)
+    return model_bench.fit_comparator((coarse, decisions, latches),
+                                      (fine, fine_decisions, fine_latches))
 
 
-def test_comparator_refuses_swapped_decisions(tmp_path):
-    write_comparator(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1])
-    with pytest.raises(MeasurementError, match="polarity 0 decisions"):
-        model_bench.fit_comparator(tmp_path, 1.8)
+@pytest.mark.parametrize("offsets", [(-0.0012, 0.0007), (0.0023, -0.0041)])
+def test_comparator_thresholds(tmp_path, offsets):
+    comparator, figures = sweep_comparator(tmp_path, offsets)
+    assert comparator.thresholds == pytest.approx((-0.4 + offsets[0], 0.4 + offsets[1]),
+                                                  abs=1e-7)
+    assert figures["comparator_offset_mv"] == pytest.approx(sum(offsets) / 2 * 1e3, abs=1e-4)
+
+
+def test_comparator_threshold_at_the_ends_of_the_bracket(tmp_path):
+    comparator, _ = sweep_comparator(tmp_path, (-0.0096, 0.0098))
+    assert comparator.thresholds == pytest.approx((-0.4096, 0.4098), abs=1e-7)
+
+
+@pytest.mark.parametrize("offsets", [(-0.0105, 0.0), (0.0, 0.0102)])
+def test_comparator_threshold_outside_the_bracket_fails(tmp_path, offsets):
+    with pytest.raises(MeasurementError, match="no threshold inside the bracket"):
+        sweep_comparator(tmp_path, offsets)
+
+
+@pytest.mark.parametrize("decisions", [[0, 1, 0, 1, 1], [1, 1, 0, 0, 0], [0, 0, 1, 1], [0, 2, 1, 1, 1]])
+def test_comparator_refuses_garbled_decisions(decisions):
+    with pytest.raises(MeasurementError, match="polarity 1 decisions"):
+        model_bench.bracket(model_bench.COARSE_OFFSETS, decisions, 1)
+
+
+def test_comparator_refuses_a_swapped_sweep(tmp_path):
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(tmp_path, coarse, (0.0, 0.0), decisions=[0, 0, 1, 1, 1, 1, 1, 0, 0, 0])
+    decisions, _ = model_bench.read_comparator(tmp_path, coarse, 1.8)
+    assert decisions == ([0, 0, 1, 1, 1], [1, 1, 0, 0, 0])
+    with pytest.raises(MeasurementError, match="change once from 0 to 1"):
+        model_bench.bracket(coarse[1], decisions[1], 1)
+
+
+def test_comparator_refuses_an_output_between_the_rails(tmp_path):
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(tmp_path, coarse, (0.0, 0.0), output=0.9)
+    with pytest.raises(MeasurementError, match="no decision"):
+        model_bench.read_comparator(tmp_path, coarse, 1.8)
+
+
+def test_comparator_refuses_levels_of_another_sweep(tmp_path):
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(tmp_path, coarse, (0.0, 0.0))
+    shifted = ([offset + 0.001 for offset in model_bench.COARSE_OFFSETS],) * 2
+    with pytest.raises(MeasurementError, match="not the sweep's"):
+        model_bench.read_comparator(tmp_path, shifted, 1.8)
+
+
+def test_comparator_refuses_a_fine_sweep_outside_the_coarse_bracket(tmp_path):
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    fine = ([-0.004, -0.003, -0.002, -0.001],) * 2
+    write_comparator(tmp_path / "coarse", coarse, (0.0015, 0.0015))
+    write_comparator(tmp_path / "fine", fine, (0.0015, 0.0015), decisions=[1] * 8)
+    with pytest.raises(MeasurementError, match="fine levels"):
+        model_bench.fit_comparator(
+            (coarse, *model_bench.read_comparator(tmp_path / "coarse", coarse, 1.8)),
+            (fine, *model_bench.read_comparator(tmp_path / "fine", fine, 1.8)))
+
+
+def test_comparator_sweep_fills_the_deck():
+    values = model_bench.comparator_values(([-0.01, 0.0], [0.0, 0.01]))
+    assert values["PERIODS"] == "4"
+    assert float(values["POLARITY_START"]) == pytest.approx(50.7e-9)
+    assert "1.105000" in values["RESIDUE_N"] and "1.105000" in values["RESIDUE_P"]
+    assert "0.695000" in values["RESIDUE_P"]
+    with pytest.raises(MeasurementError, match="equal length"):
+        model_bench.comparator_values(([-0.01, 0.0], [0.0]))
 
 
 def test_comparator_refuses_a_missing_wave(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
-        model_bench.fit_comparator(tmp_path, 1.8)
+        model_bench.read_comparator(tmp_path, (list(model_bench.COARSE_OFFSETS),) * 2, 1.8)
 
 
 def test_comparator_refuses_a_cut_wave(tmp_path):
-    write_comparator(tmp_path, [0, 0, 1, 1, 0, 0, 1, 1])
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(tmp_path, coarse, (0.0, 0.0))
     path = tmp_path / "wave.txt"
     path.write_text(path.read_text()[:-9])
     with pytest.raises(MeasurementError, match="cut"):
-        model_bench.fit_comparator(tmp_path, 1.8)
+        model_bench.read_comparator(tmp_path, coarse, 1.8)
 
 
 def write_codes(directory, core, skip=None):
