@@ -3,7 +3,22 @@
 MODEL_CORNERS := tt ss ss_cold ff
 MODEL_RUNS := $(RECORDS)/model
 
-.PHONY: model-runs model-spectrum model-yield model-records
+MISMATCH_CORNERS := ss,ss_cold
+MISMATCH_SAMPLES := 20
+
+.PHONY: model-runs model-spectrum model-yield model-records model-sigmas core-mismatch
+
+# Untrimmed gain and output offset of every mismatch sample of the untrim bench
+core-mismatch: setup build
+	rm -rf $(RECORDS)/untrim
+	$(SIGNOFF) sim $(CONFIG) untrim --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+		-j $(JOBS) --out $(RECORDS)/untrim || echo "untrim bench failed"
+	PYTHONPATH=python $(PYTHON) -m wgain.records untrim $(RECORDS)/untrim \
+		"Untrimmed gain and output offset over mismatch" runs/core_mismatch.md
+
+# Sigmas of the model's mismatch draws from the records, written beside the model
+model-sigmas: setup
+	PYTHONPATH=python $(PYTHON) -m wgain.sigmas
 
 # Model bench at every corner, whose saved parameters the records read
 # A corner whose bench fails leaves no parameters, and its record row says so.
@@ -21,7 +36,7 @@ model-spectrum: model-runs
 		$(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/spec/model/$(corner))
 
 # Calibration yield over 1000 fixed-seed mismatch draws, at every corner
-model-yield: model-runs
+model-yield: model-runs model-sigmas
 	PYTHONPATH=python $(PYTHON) -m wgain.model_bench yield runs/model_yield.md \
 		$(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/spec/model/$(corner))
 

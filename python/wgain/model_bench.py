@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import model, sigmas
 from .gain import measure as measure_gain
 from .thd import bin_powers, distortion
 from .waves import MeasurementError, parse_number, progress, read_lines, read_wave
@@ -322,7 +322,8 @@ def residue_levels(offsets):
 def comparator_values(offsets):
     """Deck fields for one sweep: residue sources, polarity change and stop time."""
     if len(offsets[0]) != len(offsets[1]) or not offsets[0]:
-        raise MeasurementError(f"comparator sweep {offsets} is not one list a polarity of equal length")
+        raise MeasurementError(f"comparator sweep {offsets} needs one list of levels a polarity, "
+                               f"of equal length")
     levels = residue_levels(offsets)
     sides = {"RESIDUE_P": [(0.0, 0.9)], "RESIDUE_N": [(0.0, 0.9)]}
     for period, level in enumerate(levels):
@@ -353,9 +354,8 @@ def read_comparator(folder, offsets, supply):
     for period, level in enumerate(levels):
         ready = FIRST_READY + PERIOD * period
 
-        # Check that the deck held the level this sweep asked for
-        # The check is made 1.5 ns before the residue ends, ahead of the kick that the
-        # fall of ph2 and p2e gives the residue.
+        # Check the held level 1.5 ns before the residue ends, ahead of the kick
+        # that the fall of ph2 and p2e gives it
         held = wave.at("vod", RESIDUE_END + period * PERIOD - 1.5e-9, f"{folder}/wave.txt")
         if abs(held - level) > 0.1e-3:
             raise MeasurementError(
@@ -577,17 +577,6 @@ SPECTRUM_PEAK = 0.25
 SEED = 1
 DRAWS = 1000
 
-# Sigmas of the block mismatch records, by corner: untrim gain at code 16,
-# core output offset at zero input, comparator offset at the residue.
-# tt and ff take the nearest corner's record where none was run there.
-SIGMAS = {
-    "tt": {"gain": 0.0027, "output_offset": 4.66e-3, "comparator_offset": 2.85e-3},
-    "ss": {"gain": 0.0027, "output_offset": 4.66e-3, "comparator_offset": 2.85e-3},
-    "ss_cold": {"gain": 0.0059, "output_offset": 4.92e-3, "comparator_offset": 3.39e-3},
-    "ff": {"gain": 0.0027, "output_offset": 4.66e-3, "comparator_offset": 2.85e-3},
-}
-
-
 def load_model(folder):
     path = Path(folder) / MODEL_FILE
     try:
@@ -630,6 +619,13 @@ def spectrum(amplifier):
 
 def records(kind, folders, output):
     rows = []
+    table = None
+    if kind == "yield":
+        try:
+            table = sigmas.load()
+        except MeasurementError as error:
+            print(f"model: error: {error}", file=sys.stderr)
+            return 1
     for folder in folders:
         corner = Path(folder).name
         try:
@@ -637,13 +633,15 @@ def records(kind, folders, output):
             if kind == "spectrum":
                 rows.append((corner, spectrum(amplifier), None))
             else:
-                sigmas = SIGMAS.get(corner)
-                if sigmas is None:
-                    raise MeasurementError(f"{folder}: no mismatch sigmas for corner {corner}")
-                counts, worst, code_error = model.calibration_yield(amplifier, sigmas, DRAWS, SEED)
+                if corner not in table:
+                    raise MeasurementError(f"{folder}: no mismatch sigmas for corner {corner} "
+                                           f"in {sigmas.OUTPUT.relative_to(ROOT)}")
+                counts, worst, code_error = model.calibration_yield(amplifier, table[corner],
+                                                                    DRAWS, SEED)
                 rows.append((corner, {"end_codes": counts["end_codes"],
                                       "outside": counts["outside"], "lowest": worst[0],
-                                      "highest": worst[1], "code_error": code_error}, None))
+                                      "highest": worst[1], "code_error": code_error,
+                                      **table[corner]}, None))
         except (MeasurementError, model.ModelError) as error:
             rows.append((corner, None, str(error)))
         progress("model", f"{kind} at {corner}: {rows[-1][1] or rows[-1][2]}")
@@ -685,23 +683,29 @@ def record_text(kind, rows):
             "",
             f"The behavioural model of each corner is calibrated for {DRAWS} fixed-seed draws of "
             "mismatch: a core gain factor, an output offset and a comparator offset, each "
-            "Gaussian with the sigma of its block mismatch record (untrim gain at code 16, the "
-            "core's output offset in the core DC record, the comparator offset record). Corners "
-            "without a record of their own take the nearest one. A part fails when its "
+            "Gaussian. The sigmas are those of python/wgain/model_sigmas.json, which "
+            "`make model-sigmas` generates from the mismatch records (untrimmed gain and output "
+            "offset at zero input over the untrim bench's samples, the comparator offset "
+            "record) and which names the corner that each corner without a record borrows "
+            "from. A part fails when its "
             "calibrated gain is outside 2 +-1.5%, and the code error is the final code against "
             "the code whose gain is nearest 2 on the part's own curve. The figures are the model's.",
             "The model carries no mismatch of the trim segments, the sampling capacitors or the "
             "settling, and no trim-code edge.",
             "",
-            "| Corner | Searches at 0 or 31 | Outside 2 +-1.5% | Lowest gain | Highest gain | "
+            "| Corner | Gain sigma, % | Output offset sigma, mV | Comparator offset sigma, mV | "
+            "Searches at 0 or 31 | Outside 2 +-1.5% | Lowest gain | Highest gain | "
             "Worst code error |",
-            "|---|---|---|---|---|---|",
+            "|---|---|---|---|---|---|---|---|---|",
         ]
         for corner, values, problem in rows:
             if problem:
-                lines.append(f"| {corner} | failed: {problem} | | | | |")
+                lines.append(f"| {corner} | failed: {problem} | | | | | | | |")
             else:
-                lines.append(f"| {corner} | {values['end_codes']} | {values['outside']} | "
+                lines.append(f"| {corner} | {values['gain'] * 100:.2f} | "
+                             f"{values['output_offset'] * 1e3:.2f} | "
+                             f"{values['comparator_offset'] * 1e3:.2f} | "
+                             f"{values['end_codes']} | {values['outside']} | "
                              f"{values['lowest']:.4f} | {values['highest']:.4f} | "
                              f"{values['code_error']} |")
     return "\n".join(lines) + "\n"

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import gain
-from .waves import MeasurementError
+from .waves import CHANNELS, MeasurementError, read_schedule, read_wave
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s+=\s+(\S+)", re.MULTILINE)
 LOG_FIGURES = ("cal_code", "code_a", "code_b", "done_ns")
@@ -117,13 +117,104 @@ def write_logs(root, title, output):
     return write_record(output, lines)
 
 
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_sample_(?P<sample>\d+)$")
+
+
+def zero_offsets(folder):
+    """Each channel's output at its zero samples that follow a zero sample.
+    The first sample follows the idle record, which is zero."""
+    wave = read_wave(folder / "wave.txt", ("vod",))
+    samples = [entry for entry in read_schedule(folder / "schedule.txt", {"sample", "pair"})
+               if entry.key == "sample"]
+    offsets = {channel: [] for channel in CHANNELS}
+    previous = 0.0
+    for entry in samples:
+        instant, channel, value = entry.values
+        if value == 0 and previous == 0:
+            offsets[channel].append(wave.at("vod", instant, entry.origin))
+        previous = value
+    for channel, values in offsets.items():
+        if not values:
+            raise MeasurementError(f"{folder}/schedule.txt: channel {channel} has no zero "
+                                   f"sample after a zero sample")
+    return {channel: sum(values) / len(values) for channel, values in offsets.items()}
+
+
+def untrim_row(folder):
+    """One run's gain and output offset at zero input, each channel, or the reason it has none."""
+    try:
+        figures = dict(gain.measure(folder))
+        offsets = zero_offsets(folder)
+    except MeasurementError as error:
+        return {"problem": str(error)}
+    return {"gains": [figures[f"gain_ch{channel}"] for channel in CHANNELS],
+            "offsets": [offsets[channel] for channel in CHANNELS]}
+
+
+def write_untrim(root, title, output):
+    """Per-sample tables of the untrim bench over mismatch, one column a corner and channel."""
+    root = Path(root)
+    runs = {}
+    for log in root.glob("**/spec/untrim/*/run.log"):
+        match = SAMPLE_FOLDER.match(log.parent.name)
+        if match:
+            runs.setdefault(match["corner"], {})[int(match["sample"])] = log.parent
+    if not runs:
+        print(f"records: no untrim samples under {root}/spec", file=sys.stderr)
+        return 1
+    corners = sorted(runs, key=lambda corner: (len(corner), corner))
+    counts = {len(samples) for samples in runs.values()}
+    if len(counts) != 1:
+        print(f"records: corners hold unequal sample counts {sorted(counts)}", file=sys.stderr)
+        return 1
+    count = counts.pop()
+    rows = {corner: {sample: untrim_row(folder) for sample, folder in samples.items()}
+            for corner, samples in runs.items()}
+    failed = [(corner, sample, row["problem"]) for corner, samples in rows.items()
+              for sample, row in sorted(samples.items()) if "problem" in row]
+
+    columns = [f"{corner}, channel {channel}" for corner in corners for channel in CHANNELS]
+    header = "| Sample | " + " | ".join(columns) + " |"
+    rule = "|---" * (len(columns) + 1) + "|"
+    lines = [f"# {title}", "",
+             "The untrim bench gives each channel's gain at the reset code 16 from its +-200 mV "
+             "pairs after a zero sample, and its output at zero input from the zero samples that "
+             "follow a zero sample, without calibration. The sigma generator of the behavioural "
+             "model (`make model-sigmas`) reads the samples below.", "",
+             f"ngspice through `signoff sim`, {count} fixed-seed mismatch samples a corner, runs "
+             f"under {root} made by `make core-mismatch` (see mk/model.mk). Every block is "
+             "simulated as its schematic except wg_core, which is extracted from its layout. "
+             "Every sample is listed, failures too.", ""]
+    for heading, key, scale, digits in (("Untrimmed gain", "gains", 1, 5),
+                                        ("Output offset at zero input, mV", "offsets", 1e3, 3)):
+        lines += [f"## {heading}", "", header, rule]
+        for sample in range(1, count + 1):
+            cells = []
+            for corner in corners:
+                row = rows[corner].get(sample, {"problem": "missing"})
+                cells += (["failed"] * len(CHANNELS) if "problem" in row else
+                          [f"{value * scale:.{digits}f}" for value in row[key]])
+            lines.append(f"| {sample} | " + " | ".join(cells) + " |")
+        lines.append("")
+    if failed:
+        lines += ["## Failed samples", ""]
+        lines += [f"- {corner} sample {sample}: {problem}" for corner, sample, problem in failed]
+        lines.append("")
+    for corner, samples in rows.items():
+        print(f"records: untrim at {corner}: {len(samples)} samples, "
+              f"{sum('problem' in row for row in samples.values())} failed", flush=True)
+    return write_record(output, lines[:-1])
+
+
+WRITERS = {"calibration": write_calibration, "logs": write_logs, "untrim": write_untrim}
+
+
 def main(arguments):
-    if len(arguments) != 4 or arguments[0] not in ("calibration", "logs"):
-        print("usage: python3 -m wgain.records calibration|logs RUN_DIR TITLE OUTPUT.md",
+    if len(arguments) != 4 or arguments[0] not in WRITERS:
+        print("usage: python3 -m wgain.records calibration|logs|untrim RUN_DIR TITLE OUTPUT.md",
               file=sys.stderr)
         return 2
-    writer = write_calibration if arguments[0] == "calibration" else write_logs
-    return writer(*arguments[1:])
+    return WRITERS[arguments[0]](*arguments[1:])
 
 
 if __name__ == "__main__":
