@@ -51,7 +51,7 @@ Rows of the project's own:
 | Gain drift over the main record, % | at most 0.2 | 0.014 | 0.002 | 0.022 | 0.021 | met |
 | One-sample memory, mV for a 1 V step (settle) | at most 10 | 15.5 | 15.4 | 15.4 | 17.1 | missed |
 
-The thd run at ff did not finish within its 20 minutes in that CI run, which shared the machine's 8 cores with two record runs (load about 12); the bench's time-out is now 40 minutes. The model bench stopped at ss and ss_cold (see model_agreement in `signoff/pending`) and read 0.483 pp at tt and 0.084 pp at ff. The cmp figures above are those of the runs recorded in runs/layout_core.md and runs/comparator_cmp.md on the same circuits. With 100 MHz phases the core's closed-loop time constant (about RF times Cc, 1.5 ns at the slow corners) is far from the 0.45 ns that the mode needs, so the searches run to code 31 or stop early on an output that has not settled. Calibrated codes at 50 MHz: 14 (tt), 15 (ss), 11 (ss_cold), 17 (ff), with code_a equal to code_b at every corner, since these runs carry no mismatch. The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md).
+The thd run at ff did not finish within its 20 minutes in that CI run, which shared the machine's 8 cores with two record runs (load about 12); the bench's time-out is now 40 minutes. The model bench of that run stopped at ss and ss_cold, because its comparator deck then bracketed the threshold only within 0.5 mV of the compare level. Its deck now sweeps +-10 mV of the compare level in 5 mV steps and then in 1 mV steps inside the step where the decision changes, and `signoff sim signoff/wendel_gain.toml model --corner C` on commit 307988d reads 0.483 pp (tt), 0.336 pp (ss), 0.587 pp (ss_cold) and 0.084 pp (ff), the model against the whole circuit with the extracted core. The model's spectrum and yield records (runs/model_spectrum.md, runs/model_yield.md) are not yet remade on the reworked core. The cmp figures above are those of the runs recorded in runs/layout_core.md and runs/comparator_cmp.md on the same circuits. With 100 MHz phases the core's closed-loop time constant (about RF times Cc, 1.5 ns at the slow corners) is far from the 0.45 ns that the mode needs, so the searches run to code 31 or stop early on an output that has not settled. Calibrated codes at 50 MHz: 14 (tt), 15 (ss), 11 (ss_cold), 17 (ff), with code_a equal to code_b at every corner, since these runs carry no mismatch. The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md).
 
 ## Use
 
@@ -73,7 +73,7 @@ make core_step CORNER=ss
 
 `make layout` rebuilds `build/layout/wg_core.gds` from `layout/wg_core.tcl`, and `make layout-picture` redraws `doc/layout.png`. `make logic` runs the calibration-logic testbench, `make reset` the Icarus reset test, and `make flow` the stock OpenROAD flow of the calibration logic in build/flow (OpenROAD-flow-scripts from `$FLOW_HOME`, platform sky130hd).
 
-These records are made outside CI and written to `runs/`, failures too: `make calibration-mismatch` (main with calibration over 20 fixed-seed mismatch samples at ss), `make calibration-signal` (calibration with -250 mV held on the signal input, at every corner; `make -j4` runs the corners side by side), `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml`), and `make model-records` (the model bench at every corner, then the model's 1024-point interleaved spectrum and its calibration yield over 1000 mismatch draws). `make plots RUN=build/signoff/wendel_gain/spec` redraws the datasheet's curves from a sign-off run.
+These records are made outside CI and written to `runs/`, failures too: `make calibration-mismatch` (main with calibration over 20 fixed-seed mismatch samples at ss), `make calibration-signal` (calibration with -250 mV held on the signal input, at every corner; `make -j4` runs the corners side by side), `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml`), `make core-mismatch` (untrim over 20 fixed-seed mismatch samples at ss and ss_cold, with the gain and the output offset at zero input of every sample, runs/core_mismatch.md), `make model-sigmas` (the sigmas of the model's mismatch draws, generated from that record and the comparator offset record into python/wgain/model_sigmas.json) and `make model-records` (the model bench at every corner, then the model's 1024-point interleaved spectrum and its calibration yield over 1000 mismatch draws with those sigmas). After a change to wg_core you run `make core-mismatch` first, then `make model-records`, which regenerates the sigmas. `make plots RUN=build/signoff/wendel_gain/spec` redraws the datasheet's curves from a sign-off run.
 
 ## Ports
 
