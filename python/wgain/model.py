@@ -33,7 +33,12 @@ def code_bits(code):
 @dataclass
 class Core:
     """Local-feedback amplifier: follower onto S, RD and any conductance at S
-    against RF in parallel with the trim segments."""
+    against RF in parallel with the trim segments.
+
+    edge_share is the relative change of the settled output in the first amplify
+    phase after a code change, while the switched gates' charge and the output
+    common mode still recover.
+    """
     rd: float
     rf_fixed: float
     s_conductance: float
@@ -44,6 +49,7 @@ class Core:
     cm_gain: float = 0.0
     cm_offset: float = 0.0
     phase_segments: np.ndarray = None
+    edge_share: float = 0.0
 
     def feedback_conductance(self, code, phase=False):
         segments = self.segments
@@ -218,14 +224,8 @@ def fit_sampling(samples, core, slow_bits=SLOW_BITS):
         return sampling, replace(core, phase_segments=segments)
 
     def residual(values):
-        sampling, phased = build(values)
-        previous = 0.0
-        predicted = []
-        for channel, path, vid, code, _ in samples:
-            chosen = sampling.calibration if path == "calibration" else sampling.signal[channel - 1]
-            previous = sampling.next_input(vid, previous, chosen)
-            predicted.append(phased.output(code, previous, phase=True) + chosen.offset)
-        return (np.array(predicted) - outputs)[weighted] * 1e3
+        predicted, offsets = sampling_outputs(samples, *build(values))
+        return (predicted + offsets - outputs)[weighted] * 1e3
 
     # Keep every segment's conductance at the end of the phase at or above zero
     start = np.concatenate([[0.98, 0.98, 0.98, 0.0, 0.0, 0.01], np.zeros(len(bits))])
@@ -233,6 +233,36 @@ def fit_sampling(samples, core, slow_bits=SLOW_BITS):
     result = least_squares(residual, start, bounds=(lower, np.inf))
     sampling, phased = build(result.x)
     return sampling, phased.phase_segments, float(np.sqrt(np.mean(result.fun**2)))
+
+
+def sampling_outputs(samples, sampling, core):
+    """Settled output of each sample at its code, less its channel's offset, and that offset."""
+    previous = 0.0
+    outputs, offsets = [], []
+    for channel, path, vid, code, *_ in samples:
+        chosen = sampling.calibration if path == "calibration" else sampling.signal[channel - 1]
+        previous = sampling.next_input(vid, previous, chosen)
+        outputs.append(core.output(code, previous, phase=True))
+        offsets.append(chosen.offset)
+    return np.array(outputs), np.array(offsets)
+
+
+def fit_edge_share(settled, steady):
+    """Relative change of the settled output in the first phase after a code change.
+
+    settled holds those phases' outputs and steady the outputs that the fitted model
+    gives them at a held code, both without the channel offset.
+    """
+    settled = np.asarray(settled, dtype=float)
+    steady = np.asarray(steady, dtype=float)
+    if settled.ndim != 1 or settled.shape != steady.shape or not settled.size:
+        raise ModelError(f"the code-edge fit needs one steady output for each of at least one "
+                         f"settled output, got {settled.size} and {steady.size}")
+    if not np.all(np.isfinite(settled)) or not np.all(np.isfinite(steady)):
+        raise ModelError("the code-edge fit holds an output that is not a number")
+    if np.any(np.abs(steady) < 0.05):
+        raise ModelError("the code-edge fit needs outputs of at least 50 mV, which set a share")
+    return float(np.sum(steady * (settled - steady)) / np.sum(steady**2))
 
 
 # Noise and comparator
@@ -286,21 +316,27 @@ class Model:
     calibration_settling: Settling = None
 
     def phase(self, state, code, vid, channel, common_mode=0.0):
-        """One amplify phase: new input, settled value, and the output at both instants."""
-        previous_input, previous_end = state
+        """One amplify phase: new input, settled value, and the output at both instants.
+
+        state is the previous phase's input, output and code, with no code at the start.
+        """
+        previous_input, previous_end, previous_code = state
         x = self.sampling.next_input(vid, previous_input, channel)
-        final = self.core.output(code, x, common_mode, phase=True) + channel.offset
+        final = self.core.output(code, x, common_mode, phase=True)
+        if previous_code is not None and code != previous_code:
+            final *= 1 + self.core.edge_share
+        final += channel.offset
         settling = self.settling
         if channel is self.sampling.calibration and self.calibration_settling is not None:
             settling = self.calibration_settling
         end = float(settling.value(previous_end, final, self.timing.end))
         compared = end + self.timing.compare_shift * (end - channel.offset)
-        return (x, end), compared, end
+        return (x, end, code), compared, end
 
     def calibrate(self, calibration_input=CALIBRATION_INPUT):
         """Run both searches and the average exactly as the calibration logic does."""
         zero_channel = self.sampling.signal[1]
-        state = (0.0, zero_channel.offset)
+        state = (0.0, zero_channel.offset, None)
         code = previous_code = CODE_MID
         searches = []
         trace = []
@@ -351,7 +387,7 @@ class Model:
 
         noise is a generator for the input-referred noise, or None for none.
         """
-        state = (0.0, self.sampling.signal[1].offset)
+        state = (0.0, self.sampling.signal[1].offset, None)
         outputs = []
         for index, vid in enumerate(inputs):
             if noise is not None:
@@ -376,7 +412,7 @@ def to_dict(amplifier):
                  "segments": [float(value) for value in core.segments],
                  "follower": core.follower, "second_order": core.second_order,
                  "third_order": core.third_order, "cm_gain": core.cm_gain,
-                 "cm_offset": core.cm_offset,
+                 "cm_offset": core.cm_offset, "edge_share": core.edge_share,
                  "phase_segments": [float(value) for value in core.phase_segments]},
         "sampling": {"signal": [[channel.transfer, channel.offset]
                                 for channel in amplifier.sampling.signal],

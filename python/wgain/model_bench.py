@@ -194,8 +194,8 @@ CALIBRATION_SAMPLES = range(14, 21)
 # Samples after one of the other sign, a 1 V step that slews for most of the phase.
 # They carry the state but set no fitted parameter.
 FULL_SCALE_STEPS = (11, 12)
-# First samples after a code change, which settle from the trim-code edge as well.
-# The gain pairs after calibration hold their code, so these set no parameter either.
+# First samples after a code change, which the switched gates' charge and the output
+# common mode still move at the end of the phase. They set only the code-edge share.
 CODE_EDGES = (22, 26, 30, 34, 38)
 
 
@@ -272,6 +272,13 @@ def fit_step(folder, core, supply):
                for (n, channel, path, vid, code), final in zip(step_samples(), finals)]
     sampling, phase_segments, sampling_rms = model.fit_sampling(samples, core)
     core.phase_segments = phase_segments
+
+    # Fit the code-edge share against the model at a held code
+    steady, offsets = model.sampling_outputs(samples, sampling, core)
+    edges = list(CODE_EDGES)
+    settled = np.array([finals[n] for n in edges]) - offsets[edges]
+    core.edge_share = model.fit_edge_share(settled, steady[edges])
+
     figures = {
         "slew_v_per_ns": settling.slew * 1e-9,
         "tau_ns": settling.tau * 1e9,
@@ -297,6 +304,7 @@ def fit_step(folder, core, supply):
         "memory_pct": sampling.memory * 100,
         "memory_step_pct": memory_step * 100,
         "sampling_fit_rms_mv": sampling_rms,
+        "edge_share_pct": core.edge_share * 100,
         **{f"phase_segment{bit}_us": phase_segments[bit] * 1e6 for bit in model.SLOW_BITS},
     }
     return settling, calibration_settling, sampling, compare_instant, compare_shift, figures
