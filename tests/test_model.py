@@ -23,6 +23,10 @@ def known_core(follower=0.99, s_conductance=2e-6):
                       follower)
 
 
+def replace_phase(core):
+    return model.replace(core, phase_segments=SEGMENTS * 1.05)
+
+
 def ideal_model(gain_of_code, thresholds=(-0.4, 0.4)):
     """A model whose core gain at each code is given, with an ideal sampler and settling."""
     class Table(model.Core):
@@ -120,6 +124,48 @@ def test_sampling_fit_recovers_transfer_memory_and_slow_segments():
     assert fitted.signal[1].transfer == pytest.approx(0.975, rel=1e-6)
     assert fitted.calibration.transfer == pytest.approx(0.97, rel=1e-6)
     assert segments == pytest.approx(phased.phase_segments, rel=1e-4)
+
+
+# First phase after a code change
+
+STEADY = np.array([-0.398, -0.396, -0.393, -0.387, -0.401])
+
+
+@pytest.mark.parametrize("share", [-0.003, 0.0011])
+def test_edge_share_of_the_code_edges(share):
+    assert model.fit_edge_share(STEADY * (1 + share), STEADY) == pytest.approx(share, rel=1e-9)
+
+
+def test_edge_share_is_the_least_squares_share():
+    # One edge short by 0.2% and one by 0.4%, of equal size
+    steady = np.array([-0.4, 0.4])
+    settled = steady * [0.998, 0.996]
+    assert model.fit_edge_share(settled, steady) == pytest.approx(-0.003, rel=1e-9)
+
+
+def test_edge_share_from_the_step_samples():
+    core = replace_phase(known_core())
+    sampling = model.Sampling((model.Channel(0.98, 1e-3), model.Channel(0.975, -2e-3)),
+                              model.Channel(0.97, 1e-3), 0.015)
+    samples = [(channel, path, vid, code, None)
+               for _, channel, path, vid, code in model_bench.step_samples()]
+    steady, offsets = model.sampling_outputs(samples, sampling, core)
+    edges = list(model_bench.CODE_EDGES)
+    assert np.all(offsets[edges] == 1e-3)
+    assert np.all(np.abs(steady[edges]) > 0.3)
+    assert model.fit_edge_share(steady[edges] * 0.9975, steady[edges]) == pytest.approx(-0.0025)
+
+
+@pytest.mark.parametrize("settled, steady", [
+    ([], []),
+    (STEADY[:4], STEADY),
+    ([-0.398, np.nan, -0.393], [-0.398, -0.396, -0.393]),
+    ([-0.398, 0.001], [-0.398, 0.0]),
+    ([[-0.398]], [[-0.398]]),
+])
+def test_edge_share_refuses_garbled_edges(settled, steady):
+    with pytest.raises(model.ModelError, match="code-edge fit"):
+        model.fit_edge_share(settled, steady)
 
 
 # Search as the calibration logic runs it
@@ -376,3 +422,33 @@ def test_compare_shift_moves_the_searches():
     code, searches, _ = amplifier.calibrate()
     assert searches == [8, 8]
     assert code == 8
+
+
+@pytest.mark.parametrize("share, expected", [(-0.01, [8, 8]), (0.01, [12, 12])])
+def test_edge_share_moves_the_searches(share, expected):
+    # Every trial after the first changes the code, so a 1% share reads as 1% of gain
+    # there, and the first trial at code 16 is far from the threshold.
+    curve = 2 + 0.01 * (10.5 - model.CODES)
+    amplifier = ideal_model(curve)
+    amplifier.core.edge_share = share
+    code, searches, _ = amplifier.calibrate()
+    assert searches == expected
+    assert code == expected[0]
+
+
+def test_edge_share_leaves_a_held_code():
+    amplifier = ideal_model(np.full(32, 2.0))
+    held = amplifier.pair_gains(16)
+    amplifier.core.edge_share = -0.01
+    assert amplifier.pair_gains(16) == pytest.approx(held, rel=1e-12)
+
+
+def test_saved_model_keeps_the_edge_share(tmp_path):
+    core = replace_phase(known_core())
+    core.edge_share = -0.0021
+    channel = model.Channel(0.97, 0.0)
+    settling = model.Settling(slew=0.3e9, tau=0.5e-9, delay=1e-9)
+    amplifier = model.Model(core, model.Sampling((channel, channel), channel, 0.01), settling,
+                            model.Timing(9.8e-9), model.Comparator(), model.Noise(5e-4, 8e-5),
+                            settling)
+    assert model.from_dict(model.to_dict(amplifier)).core.edge_share == -0.0021

@@ -699,7 +699,8 @@ def record_text(kind, rows):
             "calibrated gain is outside 2 +-1.5%, and the code error is the final code against "
             "the code whose gain is nearest 2 on the part's own curve. The figures are the model's.",
             "The model carries no mismatch of the trim segments, the sampling capacitors or the "
-            "settling, and no trim-code edge.",
+            "settling. Its trim-code edge is one share of the output for every code change, "
+            "fitted to the step deck's code edges.",
             "",
             "| Corner | Gain sigma, % | Output offset sigma, mV | Comparator offset sigma, mV | "
             "Searches at 0 or 31 | Outside 2 +-1.5% | Lowest gain | Highest gain | "

@@ -51,7 +51,7 @@ Rows of the project's own:
 | Gain drift over the main record, % | at most 0.2 | 0.014 | 0.002 | 0.022 | 0.021 | met |
 | One-sample memory, mV for a 1 V step (settle) | at most 10 | 15.5 | 15.4 | 15.4 | 17.1 | missed |
 
-The thd run at ff did not finish within its 20 minutes in that CI run, which shared the machine's 8 cores with two record runs (load about 12); the bench's time-out is now 40 minutes. The model bench of that run stopped at ss and ss_cold, because its comparator deck then bracketed the threshold only within 0.5 mV of the compare level. Its deck now sweeps +-10 mV of the compare level in 5 mV steps and then in 1 mV steps inside the step where the decision changes, and `signoff sim signoff/wendel_gain.toml model --corner C` on commit 307988d reads 0.483 pp (tt), 0.336 pp (ss), 0.587 pp (ss_cold) and 0.084 pp (ff), the model against the whole circuit with the extracted core. The model's spectrum and yield records (runs/model_spectrum.md, runs/model_yield.md) are not yet remade on the reworked core. The cmp figures above are those of the runs recorded in runs/layout_core.md and runs/comparator_cmp.md on the same circuits. With 100 MHz phases the core's closed-loop time constant (about RF times Cc, 1.5 ns at the slow corners) is far from the 0.45 ns that the mode needs, so the searches run to code 31 or stop early on an output that has not settled. Calibrated codes at 50 MHz: 14 (tt), 15 (ss), 11 (ss_cold), 17 (ff), with code_a equal to code_b at every corner, since these runs carry no mismatch. The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md).
+The thd run at ff did not finish within its 20 minutes in that CI run, which shared the machine's 8 cores with two record runs (load about 12); the bench's time-out is now 40 minutes. The model bench of that run stopped at ss and ss_cold, because its comparator deck then bracketed the threshold only within 0.5 mV of the compare level. Its deck now sweeps +-10 mV of the compare level in 5 mV steps and then in 1 mV steps inside the step where the decision changes, and `signoff sim signoff/wendel_gain.toml model --corner C` on commit 307988d reads 0.483 pp (tt), 0.336 pp (ss), 0.587 pp (ss_cold) and 0.084 pp (ff), the model against the whole circuit with the extracted core. With the model's code-edge share, fitted from the step deck's first samples after each code change, the same command on commit bfa133b reads 0.483 pp (tt), 0.336 pp (ss), 0.143 pp (ss_cold) and 0.084 pp (ff), and the model's code is still one above the transistors' at tt and in the first search at ss (runs/model_bench.md). The model's spectrum and yield records (runs/model_spectrum.md, runs/model_yield.md) are not yet remade on the reworked core. The cmp figures above are those of the runs recorded in runs/layout_core.md and runs/comparator_cmp.md on the same circuits. With 100 MHz phases the core's closed-loop time constant (about RF times Cc, 1.5 ns at the slow corners) is far from the 0.45 ns that the mode needs, so the searches run to code 31 or stop early on an output that has not settled. Calibrated codes at 50 MHz: 14 (tt), 15 (ss), 11 (ss_cold), 17 (ff), with code_a equal to code_b at every corner, since these runs carry no mismatch. The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md).
 
 ## Use
 

@@ -92,14 +92,14 @@ RD and RF's fixed part are their unit counts times the unit resistance at the co
 
 - The comparator's front end moves the residue during calibration. With cmp_en high the residue at code 16 was 395.95 mV at ss_cold against 394.37 mV without the comparator, which is the 395.80 mV that the whole circuit shows. The step deck therefore carries the comparator, and the calibration samples get their own settling fit and transfer.
 - The DC gain against code does not give the gain at the end of an amplify phase at other codes. At ss_cold the pair at code 14 read 399.8 mV against 394.4 mV at code 16, a ratio of 1.0137 where the DC gains give 1.0093, and the whole circuit's pairs at code 14 read the same 399.8 mV. The model therefore keeps the DC fit of the 32 codes and fits a second set of segment conductances, those at the end of the phase, to the step deck's pairs at codes 15 to 24. These are effective values. They fall to between 0% (segment 0 at ss and ss_cold) and 100% of the DC ones, and no physical cause was found in the time of this run.
-- The first sample after a code change reads 0.4 to 1.9 mV less than the same code held (ss_cold), so the trim-code edge moves each calibration decision. Those samples are left out of the fits, and the model has no code-edge term.
+- The first sample after a code change reads 0.4 to 1.9 mV less than the same code held (ss_cold), so the trim-code edge moves each calibration decision. Those samples are left out of the other fits and set the code-edge share, described under Code-edge share below.
 - At tt the steps overshoot by about 10 mV at 6 ns and are still falling by about 1.3 mV a nanosecond at 9.3 ns. The settling model has no overshoot, and its worst error at 9.3 ns is 1.3 mV at tt and 2.1 mV at ss.
 - From the end of the phase (9.3 ns) to the comparator's instant (p2e falling) the residue moves by -0.33% at tt and by less at the other corners. The model carries this as a share of the residue.
 - The fitted memory (from the zero samples after each signal sample) is 0.8 to 2.0%. Read as the settle bench reads it, at 9.3 ns from the 1 V step, it is -1.5 to +2.4%, because that step has not settled at 9.3 ns. Without the comparator in the deck the 1 V step after a sample of the other sign read -483.3 mV at ss_cold, and with it (disabled) -488.1 mV.
 
 ## Not covered
 
-The model has no trim-code edge, no settling that depends on the code, no overshoot, no sampling bandwidth of the input network, and a slew rate that is fitted to the tails of steps of at most 0.5 V, which is not that of a full-scale step. Mismatch enters only through the draws of the yield record. The common-mode terms come from the DC deck and are not used by the calibration. Noise is a .noise estimate.
+The model's trim-code edge is one share for every code change, no settling depends on the code, and the model has no overshoot, no sampling bandwidth of the input network, and a slew rate that is fitted to the tails of steps of at most 0.5 V, which is not that of a full-scale step. Mismatch enters only through the draws of the yield record. The common-mode terms come from the DC deck and are not used by the calibration. Noise is a .noise estimate.
 
 ## With a calibration switch wired straight
 
@@ -118,3 +118,27 @@ A copy of spice/wg_sampler.spice under build/ had the n side's crossed calibrati
 The transistors' gain of 2.079 is outside the gain row's 1.97 to 2.03, and the model's fit of the calibration path halves while its rms rises to 57 mV.
 
 The same patch is the planted fault tests/faults/sampler_cal_uncrossed.patch, whose row is function_tt. In a copy of the project with the patch applied (`make build`, then `signoff sim signoff/wendel_gain.toml main --corner tt --out build/fault_tt`, about 5 minutes of one thread), both searches ended at 18 and 0, the final code was 9, main.gain read 2.079 to 2.080 and main.residue_err_mv 25.8 mV against the row's 20 mV, so function_tt and gain missed while output_cm, power and start-up were met.
+
+## Code-edge share
+
+In the first amplify phase after a code change, the switched gates pull the output common mode 30 to 55 mV further down than in a phase at a held code within about 2 ns. It then overshoots and is still up to 37 mV above the held phase's level at 9.3 ns (0.1 to 8.6 mV at ff). The differential output of that phase is still moving at 9.3 ns. Against the next sample of the same pair, at the same code held, it reads 0.05 to 0.57% low at tt, ss and ss_cold and 0.07 to 0.22% high at ff, with the largest change at the edge from 24 to 15. The calibration is made of such phases, because each trial after the first changes the code.
+
+The model therefore scales the settled output of every phase whose code differs from the previous phase's by 1 + edge_share. The share is the least-squares ratio of the step deck's five code-edge samples (codes 17, 18, 20, 24 and 15 on channel 1, each the first after a change) to the fitted model's outputs at the same codes held. It is fitted at each corner from that corner's step deck, after the other fits.
+
+The runs below are `signoff sim signoff/wendel_gain.toml model --corner C --out build/sim/edge_C` on commit bfa133b, the model against the whole circuit with wg_core extracted from its layout and every other block as its schematic. CPU is the sum of the bench's ngspice runs on a machine shared with other work, so it reads high.
+
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| edge_share (%) | -0.144 | -0.300 | -0.134 | +0.110 |
+| model.gain_delta_pp | 0.483 | 0.336 | 0.143 | 0.084 |
+| model.gain_delta_pp without the share (commit 307988d) | 0.483 | 0.336 | 0.587 | 0.084 |
+| Searches and code, model | 15, 15, 15 | 16, 15, 16 | 11, 11, 11 | 17, 17, 17 |
+| Searches and code, transistors | 14, 14, 14 | 15, 15, 15 | 11, 11, 11 | 17, 17, 17 |
+| Calibrated gain, model | 2.0050 | 1.9980 | 2.0149 | 1.9997 |
+| Calibrated gain, transistors | 2.0147 | 2.0047 | 2.0120 | 2.0014 |
+| Model gain at the transistors' code | 2.0146 | 2.0099 | 2.0149 | 1.9997 |
+| CPU, whole bench (s) | 376.5 | 331.6 | 363.3 | 552.2 |
+
+The share brings the model's code to the transistors' at ss_cold and changes no code at the other corners. At tt most of the calibration's first samples after a change read 0.23 to 0.43% below the model without the share, against the step deck's 0.14%. The calibration logic changes the code 0.6 to 0.8 ns after ph2 rises at tt, where the step deck's code sources start at 0.2 ns, and it does so with the comparator's front end on the residue. Its common-mode dip comes about 1 ns later than the step deck's. At ss the model's first trial of polarity 0, at code 16 and after no code change, reads -400.94 mV against a threshold of -400.85 mV, where the transistors' residue reads about -400.2 mV at the comparator's instant, so no code-edge term can move that search.
+
+The share is a coarse description. In a trial copy of the step deck (not kept) whose calibration samples changed the code from 16 to 17 and back at tt, closing bit 0 read 0.10% low and opening it 0.28% high, while the signal-path edges read low whichever gates switch.
