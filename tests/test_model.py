@@ -23,6 +23,10 @@ def known_core(follower=0.99, s_conductance=2e-6):
                       follower)
 
 
+def replace_phase(core):
+    return model.replace(core, phase_segments=SEGMENTS * 1.05)
+
+
 def ideal_model(gain_of_code, thresholds=(-0.4, 0.4)):
     """A model whose core gain at each code is given, with an ideal sampler and settling."""
     class Table(model.Core):
@@ -122,6 +126,48 @@ def test_sampling_fit_recovers_transfer_memory_and_slow_segments():
     assert segments == pytest.approx(phased.phase_segments, rel=1e-4)
 
 
+# First phase after a code change
+
+STEADY = np.array([-0.398, -0.396, -0.393, -0.387, -0.401])
+
+
+@pytest.mark.parametrize("share", [-0.003, 0.0011])
+def test_edge_share_of_the_code_edges(share):
+    assert model.fit_edge_share(STEADY * (1 + share), STEADY) == pytest.approx(share, rel=1e-9)
+
+
+def test_edge_share_is_the_least_squares_share():
+    # One edge short by 0.2% and one by 0.4%, of equal size
+    steady = np.array([-0.4, 0.4])
+    settled = steady * [0.998, 0.996]
+    assert model.fit_edge_share(settled, steady) == pytest.approx(-0.003, rel=1e-9)
+
+
+def test_edge_share_from_the_step_samples():
+    core = replace_phase(known_core())
+    sampling = model.Sampling((model.Channel(0.98, 1e-3), model.Channel(0.975, -2e-3)),
+                              model.Channel(0.97, 1e-3), 0.015)
+    samples = [(channel, path, vid, code, None)
+               for _, channel, path, vid, code in model_bench.step_samples()]
+    steady, offsets = model.sampling_outputs(samples, sampling, core)
+    edges = list(model_bench.CODE_EDGES)
+    assert np.all(offsets[edges] == 1e-3)
+    assert np.all(np.abs(steady[edges]) > 0.3)
+    assert model.fit_edge_share(steady[edges] * 0.9975, steady[edges]) == pytest.approx(-0.0025)
+
+
+@pytest.mark.parametrize("settled, steady", [
+    ([], []),
+    (STEADY[:4], STEADY),
+    ([-0.398, np.nan, -0.393], [-0.398, -0.396, -0.393]),
+    ([-0.398, 0.001], [-0.398, 0.0]),
+    ([[-0.398]], [[-0.398]]),
+])
+def test_edge_share_refuses_garbled_edges(settled, steady):
+    with pytest.raises(model.ModelError, match="code-edge fit"):
+        model.fit_edge_share(settled, steady)
+
+
 # Search as the calibration logic runs it
 
 def falling_curve(crossing):
@@ -169,49 +215,127 @@ def test_pair_gain_is_the_gain_after_zero():
 
 # Damaged simulation output
 
-def write_comparator(directory, decisions, latch=None):
+def write_comparator(directory, offsets, thresholds, decisions=None, output=1.8):
+    """Wave of one comparator sweep whose latch input is 3 times the residue's
+    distance below each polarity's threshold offset."""
+    directory.mkdir(exist_ok=True)
+    levels = model_bench.residue_levels(offsets)
+    count = len(offsets[0])
     times, dec, clock, latches, vod = [], [], [], [], []
-    for period, level in enumerate(model_bench.COMPARATOR_LEVELS):
-        ready = 10.55e-9 + 20e-9 * (period + 1)
+    for period, level in enumerate(levels):
+        polarity = int(period >= count)
+        offset = offsets[polarity][period - polarity * count]
+        value = -3 * (offset - thresholds[polarity])
+        bit = int(value < 0) if decisions is None else decisions[period]
+        ready = model_bench.FIRST_READY + model_bench.PERIOD * period
         fire = ready - 7e-9
-        bit = decisions[period]
-        sign = -1 if level < 0 else 1
-        value = latch[period] if latch else -3 * sign * (abs(level) - 0.4) * 1e3 * 1e-3
         for instant, clk in ((ready - 19.4e-9, 0.0), (fire - 1e-9, 0.0), (fire, 1.8),
-                             (ready - 0.5e-9, 1.8),
-                             (ready - 0.3e-9, 0.0)):
+                             (ready - 0.5e-9, 1.8), (ready - 0.3e-9, 0.0), (ready, 0.0)):
             times.append(instant)
             clock.append(clk)
-            dec.append(1.8 * bit)
+            dec.append(output * bit)
             latches.append(value)
             vod.append(level)
     write_wave(directory, {"time": times, "v(dec)": dec, "v(clkc)": clock, "latch": latches,
                            "vod": vod})
 
 
-def test_comparator_thresholds(tmp_path):
-    write_comparator(tmp_path, [0, 0, 1, 1, 0, 0, 1, 1])
-    comparator, figures = model_bench.fit_comparator(tmp_path, 1.8)
-    assert comparator.thresholds == pytest.approx((-0.4, 0.4), abs=1e-6)
+def sweep_comparator(directory, thresholds):
+    """Coarse and fine sweeps as the bench runs them, on a comparator of known thresholds."""
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(directory / "coarse", coarse, thresholds)
+    decisions, latches = model_bench.read_comparator(directory / "coarse", coarse, 1.8)
+    fine = tuple(model_bench.fine_offsets(
+        model_bench.COARSE_OFFSETS, model_bench.bracket(coarse[polarity], decisions[polarity],
+                                                        polarity)) for polarity in (0, 1))
+    write_comparator(directory / "fine", fine, thresholds)
+    fine_decisions, fine_latches = model_bench.read_comparator(directory / "fine", fine, 1.8)
+    return model_bench.fit_comparator((coarse, decisions, latches),
+                                      (fine, fine_decisions, fine_latches))
 
 
-def test_comparator_refuses_swapped_decisions(tmp_path):
-    write_comparator(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1])
-    with pytest.raises(MeasurementError, match="polarity 0 decisions"):
-        model_bench.fit_comparator(tmp_path, 1.8)
+@pytest.mark.parametrize("offsets", [(-0.0012, 0.0007), (0.0023, -0.0041)])
+def test_comparator_thresholds(tmp_path, offsets):
+    comparator, figures = sweep_comparator(tmp_path, offsets)
+    assert comparator.thresholds == pytest.approx((-0.4 + offsets[0], 0.4 + offsets[1]),
+                                                  abs=1e-7)
+    assert figures["comparator_offset_mv"] == pytest.approx(sum(offsets) / 2 * 1e3, abs=1e-4)
+
+
+def test_comparator_threshold_at_the_ends_of_the_bracket(tmp_path):
+    comparator, _ = sweep_comparator(tmp_path, (-0.0096, 0.0098))
+    assert comparator.thresholds == pytest.approx((-0.4096, 0.4098), abs=1e-7)
+
+
+@pytest.mark.parametrize("offsets", [(-0.0105, 0.0), (0.0, 0.0102)])
+def test_comparator_threshold_outside_the_bracket_fails(tmp_path, offsets):
+    with pytest.raises(MeasurementError, match="no threshold inside the bracket"):
+        sweep_comparator(tmp_path, offsets)
+
+
+@pytest.mark.parametrize("decisions", [[0, 1, 0, 1, 1], [1, 1, 0, 0, 0], [0, 0, 1, 1], [0, 2, 1, 1, 1]])
+def test_comparator_refuses_garbled_decisions(decisions):
+    with pytest.raises(MeasurementError, match="polarity 1 decisions"):
+        model_bench.bracket(model_bench.COARSE_OFFSETS, decisions, 1)
+
+
+def test_comparator_refuses_a_swapped_sweep(tmp_path):
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(tmp_path, coarse, (0.0, 0.0), decisions=[0, 0, 1, 1, 1, 1, 1, 0, 0, 0])
+    decisions, _ = model_bench.read_comparator(tmp_path, coarse, 1.8)
+    assert decisions == ([0, 0, 1, 1, 1], [1, 1, 0, 0, 0])
+    with pytest.raises(MeasurementError, match="change once from 0 to 1"):
+        model_bench.bracket(coarse[1], decisions[1], 1)
+
+
+def test_comparator_refuses_an_output_between_the_rails(tmp_path):
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(tmp_path, coarse, (0.0, 0.0), output=0.9)
+    with pytest.raises(MeasurementError, match="no decision"):
+        model_bench.read_comparator(tmp_path, coarse, 1.8)
+
+
+def test_comparator_refuses_levels_of_another_sweep(tmp_path):
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(tmp_path, coarse, (0.0, 0.0))
+    shifted = ([offset + 0.001 for offset in model_bench.COARSE_OFFSETS],) * 2
+    with pytest.raises(MeasurementError, match="not the sweep's"):
+        model_bench.read_comparator(tmp_path, shifted, 1.8)
+
+
+def test_comparator_refuses_a_fine_sweep_outside_the_coarse_bracket(tmp_path):
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    fine = ([-0.004, -0.003, -0.002, -0.001],) * 2
+    write_comparator(tmp_path / "coarse", coarse, (0.0015, 0.0015))
+    write_comparator(tmp_path / "fine", fine, (0.0015, 0.0015), decisions=[1] * 8)
+    with pytest.raises(MeasurementError, match="fine levels"):
+        model_bench.fit_comparator(
+            (coarse, *model_bench.read_comparator(tmp_path / "coarse", coarse, 1.8)),
+            (fine, *model_bench.read_comparator(tmp_path / "fine", fine, 1.8)))
+
+
+def test_comparator_sweep_fills_the_deck():
+    values = model_bench.comparator_values(([-0.01, 0.0], [0.0, 0.01]))
+    assert values["PERIODS"] == "4"
+    assert float(values["POLARITY_START"]) == pytest.approx(50.7e-9)
+    assert "1.105000" in values["RESIDUE_N"] and "1.105000" in values["RESIDUE_P"]
+    assert "0.695000" in values["RESIDUE_P"]
+    with pytest.raises(MeasurementError, match="equal length"):
+        model_bench.comparator_values(([-0.01, 0.0], [0.0]))
 
 
 def test_comparator_refuses_a_missing_wave(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
-        model_bench.fit_comparator(tmp_path, 1.8)
+        model_bench.read_comparator(tmp_path, (list(model_bench.COARSE_OFFSETS),) * 2, 1.8)
 
 
 def test_comparator_refuses_a_cut_wave(tmp_path):
-    write_comparator(tmp_path, [0, 0, 1, 1, 0, 0, 1, 1])
+    coarse = (list(model_bench.COARSE_OFFSETS),) * 2
+    write_comparator(tmp_path, coarse, (0.0, 0.0))
     path = tmp_path / "wave.txt"
     path.write_text(path.read_text()[:-9])
     with pytest.raises(MeasurementError, match="cut"):
-        model_bench.fit_comparator(tmp_path, 1.8)
+        model_bench.read_comparator(tmp_path, coarse, 1.8)
 
 
 def write_codes(directory, core, skip=None):
@@ -298,3 +422,33 @@ def test_compare_shift_moves_the_searches():
     code, searches, _ = amplifier.calibrate()
     assert searches == [8, 8]
     assert code == 8
+
+
+@pytest.mark.parametrize("share, expected", [(-0.01, [8, 8]), (0.01, [12, 12])])
+def test_edge_share_moves_the_searches(share, expected):
+    # Every trial after the first changes the code, so a 1% share reads as 1% of gain
+    # there, and the first trial at code 16 is far from the threshold.
+    curve = 2 + 0.01 * (10.5 - model.CODES)
+    amplifier = ideal_model(curve)
+    amplifier.core.edge_share = share
+    code, searches, _ = amplifier.calibrate()
+    assert searches == expected
+    assert code == expected[0]
+
+
+def test_edge_share_leaves_a_held_code():
+    amplifier = ideal_model(np.full(32, 2.0))
+    held = amplifier.pair_gains(16)
+    amplifier.core.edge_share = -0.01
+    assert amplifier.pair_gains(16) == pytest.approx(held, rel=1e-12)
+
+
+def test_saved_model_keeps_the_edge_share(tmp_path):
+    core = replace_phase(known_core())
+    core.edge_share = -0.0021
+    channel = model.Channel(0.97, 0.0)
+    settling = model.Settling(slew=0.3e9, tau=0.5e-9, delay=1e-9)
+    amplifier = model.Model(core, model.Sampling((channel, channel), channel, 0.01), settling,
+                            model.Timing(9.8e-9), model.Comparator(), model.Noise(5e-4, 8e-5),
+                            settling)
+    assert model.from_dict(model.to_dict(amplifier)).core.edge_share == -0.0021
