@@ -1,8 +1,8 @@
 untrim: gain at the reset code 16, reduced deck without comparator and logic
 * Supply is up from the start and the CM control node starts near its settled
-* level (0.66 V), so twenty periods settle the output common mode before the record.
+* level (0.66 V), so ten periods settle the output common mode before the record.
 
-.param tp=20n th=10n tnov=0.5n tedge=100p tin=400n tch=200p
+.param tp=20n th=10n tnov=0.5n tedge=100p tin=200n tch=200p
 
 * Supply and references
 vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ rph1 ph1s ph1 50
 vph2 ph2s 0 pulse(0 {vdd} {tp/2} {tedge} {tedge} {tp/2-tnov-tedge} {tp})
 rph2 ph2s ph2 50
 
-* Input: zero for twenty periods while the CM loop settles, then one phase each of
+* Input: zero for ten periods while the CM loop settles, then one phase each of
 * 0, +200, 0, -200, 0, 0, +200, 0, -200 mV, so that channel 2 and then channel 1
 * take +-200 mV right after a zero sample on the shared amplifier input
 vinp inps 0 pwl(0 0.9 {tin+1*th+tch} 0.9 {tin+1*th+tch+2*tedge} 1.0
@@ -54,7 +54,7 @@ cl2 outn vss 500f
 .control
 set num_threads=1
 save outp outn
-tran 0.1n 500n
+tran 0.1n 300n
 
 * Waveform for the measurement
 let vod = v(outp) - v(outn)
@@ -68,7 +68,7 @@ echo "" > schedule.txt
 compose levels values 0 0.2 0 (-0.2) 0 0 0.2 0 (-0.2)
 let n = 0
 while n < 9
-  let tout = 400e-9 + n*10e-9 + 19.3e-9
+  let tout = 200e-9 + n*10e-9 + 19.3e-9
   let channel = 1 + n - 2*floor(n/2)
   let vin = levels[n]
   echo "sample $&tout $&channel $&vin" >> schedule.txt
