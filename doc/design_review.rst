@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings R1 to R10 come from the design review of the plan, which worked concrete cases through it and kept only faults shown with a failing case. S1 comes from a second reading of the plan. L1 to L7 come from the review of the first whole circuit, whose waveforms and netlists were read at every corner after a CI run. D1 to D6 come from the review of the drawn core, the model and the flow, and M1 to M5 from the review of the plan for speed and the MDAC mode; the rows below keep those that bear on the multiply-by-two amplifier (D5, the model's settling, stands in ``signoff/pending`` as model_settling, and M2 to M4 concern the MDAC mode, which is not built). The table keeps each finding, its severity, the fix that the design now carries, and the test or run that covers it. Rows marked *planned* have no test yet and stand in ``signoff/pending``.
+The findings R1 to R10 come from the design review of the plan, which worked concrete cases through it and kept only faults shown with a failing case. S1 comes from a second reading of the plan. L1 to L7 come from the review of the first whole circuit, whose waveforms and netlists were read at every corner after a CI run. D1 to D6 come from the review of the drawn core, the model and the flow, and M1 to M5 from the review of the plan for speed and the MDAC mode; the rows below keep those that bear on the multiply-by-two amplifier (D5, the model's settling, stands in ``signoff/pending`` as model_settling, and M2 to M4 concern the MDAC mode, which is not built). E1 to E6 come from the review of the reworked core, which read its settle waveforms at every corner and ran the whole circuit at crossings, and N1 to N5 from the review of the orders that followed it. The table keeps each finding, its severity, the fix that the design now carries, and the test or run that covers it. Rows marked *planned* have no test yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,58 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - Moderate
      - Not fixed. The comparator reads 3.50 mV sigma at tt and 4.27 mV at ss_cold on the present timing (``runs/comparator_offset.md``); more gain ahead of its offset storage is not built.
      - ``runs/comparator_offset.md``; the pending row ``comparator_offset``.
+   * - E1
+     - The model bench's comparator deck accepted only the decisions 0, 0, 1, 1 at -401.5 to -398.5 mV, and at ss and ss_cold the threshold lay between the first two, so model_agreement gave no value there.
+     - Serious
+     - The deck sweeps the residue over +-10 mV of the compare level in 5 mV steps, then in 1 mV steps inside the step where the decision changes, and fails with its reason beyond that range or on a non-monotonic decision list. The model also carries the first sample after a code change, fitted from its step deck.
+     - The locked row ``model_agreement`` at every corner in CI; the comparator bracket's tests in ``tests/test_model.py``; ``runs/model_bench.md``.
+   * - E2
+     - The 1 V step peaked 6.7% (ss), 8.6% (tt) and 15.8% (ff) of the step beyond its held value with 50 MHz phases, starting at the amplifier's input.
+     - Serious
+     - Not fixed. The input's part is Min's gate charge moving with its Vgs while S catches up, driven through the amplify switch's resistance; the rest is the feedback divider, whose drawn capacitance on S outweighs CF. A wider amplify switch halved the overshoot at tt but cost 2.2% of gain at code 16 and 10 mV of memory, and was not taken (``runs/step_overshoot.md``, ``doc/failures.md``).
+     - The project row ``overshoot`` (settle bench, every corner, in ``signoff/pending``) and its measurement's tests in ``tests/test_settle.py``.
+   * - E3
+     - At ff, 1.62 V and 85 C with low passives the whole circuit read the output common mode at 0.839 V, the residue error at 21.4 mV and the start-up at 1309 ns, one excursion of the common mode after full-scale steps.
+     - Serious
+     - @E3FIX@
+     - Project rows ``output_cm_ff_hot_low``, ``function_ff_hot_low`` and ``startup_ff_hot_low`` (main bench at ff with vdd 1.62 V and 85 C); the crossings record with the main bench (``make crossings``, ``runs/crossings.md``).
+   * - E4
+     - The model drew the core's output offset and the comparator's offset with the sigmas of the former core.
+     - Moderate
+     - The sigmas come from the untrim record over 20 mismatch samples at ss and ss_cold and from the comparator's offset record, through ``python -m wgain.sigmas``, which writes ``python/wgain/model_sigmas.json``; a corner without a record takes the larger recorded sigma.
+     - ``runs/core_mismatch.md``, ``runs/model_yield.md`` (searches at code 0 or 31 per 1000 draws) and the generator's tests in ``tests/test_sigmas.py``.
+   * - E5
+     - README figures, the CPU row and the mismatch and crossings records described earlier circuits.
+     - Moderate
+     - Every README figure names the CI run or the record that made it; the mismatch calibration, the crossings, the model records and the 100 MHz record are remade on the final circuits.
+     - ``runs/calibration_mismatch_ss.md``, ``runs/crossings.md``, ``runs/model_spectrum.md``, ``runs/model_yield.md``, ``runs/settle_100mhz.md``.
+   * - E6
+     - The drawn core's schematic was to carry its layout's loads, which its LVS refuses.
+     - Minor
+     - The drawn core's schematic carries no wire loads and its extracted netlist stands for it in every whole-circuit run; design copies with loads stay outside the product.
+     - The extracted core in every whole-circuit bench.
+   * - N1
+     - The overshoot aim read a factor of 2 apart against the held value or against the step.
+     - Serious
+     - The figure is the peak beyond the held value divided by the step (held value less the previous level), at most 2% with 50 MHz phases.
+     - ``settle.overshoot_pct`` and its known-answer tests (both step signs, a step unlike its held value, a garbled record).
+   * - N2
+     - The start-up figure at the crossing was the common-mode excursion after a full-scale step, and a common mode that settles late could pass start-up while the searches run on it.
+     - Serious
+     - A project row holds the output common mode and vcmi at the first calibration trial within 5 mV of their settled values.
+     - @N2ROWS@
+   * - N3
+     - The run-time table summed ngspice's elapsed time, and the sign-off would not fit 150 CPU-minutes.
+     - Serious
+     - Each deck prints ngspice's own user and system time (``python -m wgain.cputime`` from the deck), which ``make test`` sums; the 100 MHz settle rows at ss, ss_cold and ff run outside CI (``make settle-100mhz``), and the untrim bench settles for ten periods instead of twenty.
+     - The run-time table of ``make test``; the pending row ``whole_circuit_cpu`` where it is over.
+   * - N4
+     - The fallback dropped the met cmp rows at 100 MHz, the only check on M1.
+     - Moderate
+     - The cmp rows with 100 MHz phases stay in CI.
+     - ``comparator_decisions_100mhz`` and ``comparator_resolve_100mhz`` at every corner.
+   * - N5
+     - The model's sigmas would be taken before the step's fix changed the devices behind them.
+     - Moderate
+     - The sigma generator, the untrim mismatch record and the model records are run after the last change to the circuits.
+     - The commit order of ``runs/core_mismatch.md``, ``python/wgain/model_sigmas.json`` and the model records.

@@ -57,7 +57,7 @@ The thd run at ff did not finish within its 20 minutes in that CI run, which sha
 
 You need the sign-off command `signoff` on the PATH: the project runs its benches and judges every limit through it, and only its last line SIGNOFF PASS is signed off. You also need ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with pip, and make.
 
-Pass the tests (build the cosim library and the core's GDS, run pytest, run `signoff run` on `signoff/wendel_gain.toml` and `signoff/wg_core.toml`, print the ngspice run time of every bench and the pending list):
+Pass the tests (build the cosim library and the core's GDS, run pytest, run `signoff run` on `signoff/wendel_gain.toml` and `signoff/wg_core.toml`, print the CPU time, user and system, of every ngspice run and the pending list):
 
 ```
 make test
@@ -73,7 +73,19 @@ make core_step CORNER=ss
 
 `make layout` rebuilds `build/layout/wg_core.gds` from `layout/wg_core.tcl`, and `make layout-picture` redraws `doc/layout.png`. `make logic` runs the calibration-logic testbench, `make reset` the Icarus reset test, and `make flow` the stock OpenROAD flow of the calibration logic in build/flow (OpenROAD-flow-scripts from `$FLOW_HOME`, platform sky130hd).
 
-These records are made outside CI and written to `runs/`, failures too: `make calibration-mismatch` (main with calibration over 20 fixed-seed mismatch samples at ss), `make calibration-signal` (calibration with -250 mV held on the signal input, at every corner; `make -j4` runs the corners side by side), `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml`), `make core-mismatch` (untrim over 20 fixed-seed mismatch samples at ss and ss_cold, with the gain and the output offset at zero input of every sample, runs/core_mismatch.md), `make model-sigmas` (the sigmas of the model's mismatch draws, generated from that record and the comparator offset record into python/wgain/model_sigmas.json) and `make model-records` (the model bench at every corner, then the model's 1024-point interleaved spectrum and its calibration yield over 1000 mismatch draws with those sigmas). After a change to wg_core you run `make core-mismatch` first, then `make model-records`, which regenerates the sigmas. `make plots RUN=build/signoff/wendel_gain/spec` redraws the datasheet's curves from a sign-off run.
+These records are made outside CI and written to `runs/`, failures too. `make -j4` runs the corners of a record side by side where the record is split by corner.
+
+| Target | Record |
+|---|---|
+| `make calibration-mismatch` | main with calibration over 20 fixed-seed mismatch samples at ss (runs/calibration_mismatch_ss.md) |
+| `make calibration-signal` | calibration with -250 mV held on the signal input, at every corner (runs/calibration_signal_input.md) |
+| `make crossings` | each block's shortest bench and the whole circuit at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml` (runs/crossings.md) |
+| `make settle-100mhz` | the settle bench with 100 MHz phases at ss, ss_cold and ff, from `benches/records/settle_100mhz.toml` (runs/settle_100mhz.md) |
+| `make core-mismatch` | untrim over 20 fixed-seed mismatch samples at ss and ss_cold, with the gain and the output offset at zero input of every sample (runs/core_mismatch.md) |
+| `make model-sigmas` | the sigmas of the model's mismatch draws, generated from that record and the comparator offset record into python/wgain/model_sigmas.json |
+| `make model-records` | the model bench at every corner, then the model's 1024-point interleaved spectrum and its calibration yield over 1000 mismatch draws with those sigmas (runs/model_spectrum.md, runs/model_yield.md) |
+
+After a change to the circuits you run `make core-mismatch` first, then `make model-records`, which regenerates the sigmas. `make plots RUN=build/signoff/wendel_gain/spec` redraws the datasheet's curves from a sign-off run.
 
 ## Ports
 
