@@ -47,16 +47,17 @@ rinn inns inn 200
 
 .control
 set num_threads=1
-save outp outn code4 code3 code2 code1 code0 done vdd vdd#branch inps inns xdut.pol xdut.dec
+save outp outn code4 code3 code2 code1 code0 done vdd vdd#branch inps inns xdut.pol xdut.dec xdut.sel xdut.vcmi
 run
 
 * Waveform for the measurements
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let vid = v(inps) - v(inns)
+let vcmi = v(xdut.vcmi)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt vod vocm
+wrdata wave.txt vod vocm vcmi
 
 * Sample instants 100 ps before each amplify phase ends, inputs at the end of the track phase
 * The input is read from the source, so the levels are written once, above.
@@ -84,6 +85,17 @@ echo "ramp_end 200e-9" > startup.txt
 echo "first 209.3e-9" >> startup.txt
 echo "half_period 10e-9" >> startup.txt
 echo "last $&last" >> startup.txt
+
+* First trial of search A and its settled reference
+* The select rises on a ph2 edge, and channel 1 amplifies code 16 on the cal input
+* in the ph2 one period later. The reference is the last +200 mV pair sample of
+* channel 1, which also follows a zero sample on the shared amplifier input.
+meas tran sel_at when v(xdut.sel)=0.9 rise=1
+let tp = 2*th
+let ttrial = (floor((sel_at - th)/tp) + 1)*tp + th + 9.3n
+let tsettled = tseq + 43*th + 9.3n
+echo "trial $&ttrial" > trial.txt
+echo "settled $&tsettled" >> trial.txt
 
 * Power over the sequence, calibrated and amplifying
 let tend = tseq + 45*th

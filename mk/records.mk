@@ -24,15 +24,20 @@ calibration-signal: $(SIGNAL_RUNS)
 	PYTHONPATH=python $(PYTHON) -m wgain.records calibration $(RECORDS)/signal \
 		"Calibration with -250 mV on the signal input" runs/calibration_signal_input.md
 
-# Each block's shortest bench at the crossings of supply, temperature and passives
-CROSSING_BENCHES := cmp core_dc sampler_tb core_startup
+# Each block's shortest bench and the whole circuit at the crossings
+# Each bench and corner is a target of its own, so make -j3 runs three side by side.
+# A run that fails still leaves its log, which the writer records as failed.
+CROSSING_BENCHES := main cmp core_dc sampler_tb core_startup
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
-crossings: setup build
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=crossing-$(bench)@%))
+.PHONY: $(CROSSING_RUNS)
+$(CROSSING_RUNS): crossing-%: setup build
 	mkdir -p $(RECORDS)/crossings
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-		rm -rf $(RECORDS)/crossings/$$bench@$$corner; \
-		$(SIGNOFF) sim benches/crossings/crossings.toml $$bench --corner $$corner \
-			--out $(RECORDS)/crossings/$$bench@$$corner > $(RECORDS)/crossings/$$bench@$$corner.log 2>&1; \
-	done; done
+	rm -rf $(RECORDS)/crossings/$*
+	-$(SIGNOFF) sim benches/crossings/crossings.toml $(firstword $(subst @, ,$*)) \
+		--corner $(lastword $(subst @, ,$*)) --out $(RECORDS)/crossings/$* \
+		> $(RECORDS)/crossings/$*.log 2>&1
+
+crossings: $(CROSSING_RUNS)
 	PYTHONPATH=python $(PYTHON) -m wgain.records logs $(RECORDS)/crossings \
-		"Block benches at the crossings" runs/crossings.md
+		"Benches at the crossings" runs/crossings.md

@@ -99,7 +99,7 @@ def write_logs(root, title, output):
         return 1
     lines = [f"# {title}", "",
              f"ngspice through `signoff sim`, runs under {root} made by `make crossings`. "
-             "Each section is one block bench at one corner, as signoff printed it. Every "
+             "Each section is one bench at one corner, as signoff printed it. Every "
              "block is simulated as its schematic except wg_core, which is extracted from "
              "its layout wherever a bench holds it.", ""]
     failed = 0

@@ -73,7 +73,7 @@ make core_step CORNER=ss
 
 `make layout` rebuilds `build/layout/wg_core.gds` from `layout/wg_core.tcl`, and `make layout-picture` redraws `doc/layout.png`. `make logic` runs the calibration-logic testbench, `make reset` the Icarus reset test, and `make flow` the stock OpenROAD flow of the calibration logic in build/flow (OpenROAD-flow-scripts from `$FLOW_HOME`, platform sky130hd).
 
-These records are made outside CI and written to `runs/`, failures too: `make calibration-mismatch` (main with calibration over 20 fixed-seed mismatch samples at ss), `make calibration-signal` (calibration with -250 mV held on the signal input, at every corner; `make -j4` runs the corners side by side), `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml`), and `make model-records` (the model bench at every corner, then the model's 1024-point interleaved spectrum and its calibration yield over 1000 mismatch draws). `make plots RUN=build/signoff/wendel_gain/spec` redraws the datasheet's curves from a sign-off run.
+These records are made outside CI and written to `runs/`, failures too: `make calibration-mismatch` (main with calibration over 20 fixed-seed mismatch samples at ss), `make calibration-signal` (calibration with -250 mV held on the signal input, at every corner; `make -j4` runs the corners side by side), `make crossings` (each block's shortest bench and the whole circuit's main bench at the crossings of supply, temperature and passives, from `benches/crossings/crossings.toml`; `make -j3 crossings` runs three at once), and `make model-records` (the model bench at every corner, then the model's 1024-point interleaved spectrum and its calibration yield over 1000 mismatch draws). `make plots RUN=build/signoff/wendel_gain/spec` redraws the datasheet's curves from a sign-off run.
 
 ## Ports
 
