@@ -27,7 +27,7 @@ calibration-signal: $(SIGNAL_RUNS)
 # Each block's shortest bench and the whole circuit at the crossings
 # Each bench and corner is a target of its own, so make -j3 runs three side by side.
 # A run that fails still leaves its log, which the writer records as failed.
-CROSSING_BENCHES := main cmp core_dc sampler_tb core_startup
+CROSSING_BENCHES := main_record cmp core_dc sampler_tb core_startup
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=crossing-$(bench)@%))
 .PHONY: $(CROSSING_RUNS)
