@@ -91,6 +91,15 @@ def write_calibration(root, title, output):
     return write_record(output, lines)
 
 
+def post_figures(folder):
+    """Figures that the post scripts of a run folder printed, one line each."""
+    lines = []
+    for post in sorted(folder.glob("spec/*/*/post.log")):
+        text = post.read_text(errors="replace")
+        lines += [line.strip() for line in text.splitlines() if FIGURE.match(line)]
+    return lines
+
+
 def write_logs(root, title, output):
     """Every signoff sim log under root, figures and rows as printed."""
     logs = sorted(Path(root).glob("*.log"))
@@ -99,7 +108,8 @@ def write_logs(root, title, output):
         return 1
     lines = [f"# {title}", "",
              f"ngspice through `signoff sim`, runs under {root} made by `make crossings`. "
-             "Each section is one bench at one corner, as signoff printed it. Every "
+             "Each section is one bench at one corner, as signoff printed it, followed by every "
+             "figure that its post scripts printed. Every "
              "block is simulated as its schematic except wg_core, which is extracted from "
              "its layout wherever a bench holds it.", ""]
     failed = 0
@@ -110,6 +120,8 @@ def write_logs(root, title, output):
         if not printed or "SIGNOFF ERROR" in text:
             failed += 1
             printed = ["failed: " + (text.splitlines()[-1] if text else "empty log")]
+        else:
+            printed += post_figures(log.with_suffix(""))
         bench, corner = log.stem.split("@")
         lines += [f"## {bench} at {corner}", "", "```", *printed, "```", ""]
         print(f"records: {bench} at {corner}: {len(printed)} lines", flush=True)
