@@ -17,24 +17,11 @@ xmb2 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xmbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vbpc near vdd - Vth - 2.2 Vov leaves about 1.2 Vov across the mirror device
 
-* Output-stage and tail-cascode bias, its own diode so the pin net stays local
-* A full-scale step kicks vbn through the gates of the output sinks and of the
-* tail cascode on the side whose S falls. Four diode units at 20 uA each and
-* about 7 pF hold it, because one unit with 0.2 pF let it sag about 10 mV for
-* some 10 ns at ff, 1.62 V and 85 C, and both tails lost current with it.
-xmbn1a bn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn1b bn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn1c bn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn1d bn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn2a vbn vbpc bn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn2b vbn vbpc bn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn2c vbn vbpc bn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn2d vbn vbpc bn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbna vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbnc vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* each core output sink is 15 NMOS units
+* Output-stage bias, its own diode so the pin net stays local
+xmbn1 bn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbn1c vbn vbpc bn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 uA in one NMOS unit; the core output sinks are 15 units
 
 * Reference current for the core tail mirror, 42.5 uA
 * The extra 2.5 uA goes to Mcm, so Mcm runs near its replica's current and vctl
@@ -80,10 +67,7 @@ xcvc vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 * about 1.8 pF takes the top-plate precharge kicks
 
 * Decoupling of the bias lines
-xcbna vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
-xcbnb vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
-xcbnc vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
-xcbnd vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
 
 * Estimated wire loads
