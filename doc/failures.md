@@ -87,6 +87,6 @@ When the comparator's preamplifier bias started only with its enable, it had rea
 The settle bench reads 14.0 to 15.7 mV for a 1 V step against the project's 10 mV. About 14 fF of real capacitance sits on each amplifier input (Min's gate to its drain and its bootstrapped gate, both channels' amplify-switch junctions, the estimated and extracted wiring), and the amplify switch releases 3.8 to 4.7 fF more of signal-dependent channel charge when it opens, which an ac probe cannot see (runs/memory_breakdown.md). No single term is as large as the 5.6 fF the row needs removed, and the row stays in the pending list.
 
 ## Output common mode sagging after full-scale steps at ff, 1.62 V, 85 C
-At ff with low passives, 1.62 V and 85 C, the main bench read the output common mode at 0.839 V at a phase end and its start-up at 1309 ns, both right after full-scale steps of the staircase, while the idle level was 0.873 V. A full-scale level held for several periods settles back to the idle level, so the sag is a response to the step. The step pulls the shared NMOS bias vbn down by about 10 mV through the gate-drain capacitance of the output sinks and of the tail cascode whose S falls, which enters triode near 0.28 V. vbn had one 2/0.5 diode at 20 uA and 0.2 pF, so it took some 10 ns to recover. The tail devices sit at a Vds of 0.19 V at that crossing, at the edge of triode, so both lost current while vbn was low and the output common mode fell 20 to 27 mV at the phase end. Holding vbn with an ideal capacitor in a design copy removed most of it, and holding vbp and vbpc or opening the CM loop did not (runs/cm_excursion.md). The idle level was low as well, because Mcm carried 12.9 uA against its replica's 20 uA and vctl settled 28 mV below vbcm.
+At ff with low passives, 1.62 V and 85 C, the main bench read the output common mode at 0.839 V at a phase end and its start-up at 1309 ns, both right after full-scale steps of the staircase, while the idle level was 0.873 V. A full-scale level held for several periods settles back to the idle level, so the sag is a response to the step. The step pulls the shared NMOS bias vbn down by about 10 mV through the gate-drain capacitance of the output sinks and of the tail cascode whose S falls, which enters triode near 0.28 V. vbn has one 2/0.5 diode at 20 uA and 0.2 pF, so it takes some 10 ns to recover. The tail devices sit at a Vds of 0.19 V at that crossing, at the edge of triode, so both lose current while vbn is low and the output common mode falls 20 to 27 mV at the phase end. Holding vbn with an ideal capacitor in a design copy removed most of it, while holding vbp and vbpc or opening the CM loop did not (runs/cm_excursion.md). The idle level was low as well, because Mcm carried 12.9 uA against its replica's 20 uA and vctl settled 28 mV below vbcm.
 
-vbn now comes from four diode units at 20 uA each with four 30 by 30 um MIM capacitors (about 7 pF), and the tail reference is 42.5 uA, so Mcm runs near its replica's current. On the extracted core the crossing now reads 0.865 to 0.893 V, a start-up of 69 ns and a residue error of 19.6 mV, and the CM loop's DC gain reads -12.0 at ff and -7.1 at the crossing (stab).
+The tail reference is now 42.5 uA, so Mcm runs near its replica's current and the CM loop centres on 0.9 V at every corner, which also raises its DC gain at ff from -10.4 to -12.0 (stab). A stiffer vbn (four diode units and about 7 pF) removed most of the sag, but it also removed a kick that had been hiding part of the step's slow tail, and core_step at ss and code 31 rose from 2.78 to 4.05 mV against its 4 mV row. That change is therefore not in the sources until the step's own tail is gone.
