@@ -47,3 +47,5 @@ The held vbn also changes the step itself. `signoff sim benches/crossings/crossi
 | 1867316, 42.5 uA | 1.86 | 2.56 |
 
 The kick on vbn had been hiding part of the step's slow tail, so holding vbn waits for the step's own fix.
+
+On commit 1867316 the same bench reads 1.16 and 7.04 mV at tt, 6.03 and 0.75 mV at ss_cold, and 2.49 and 2.28 mV at ff (codes 0 and 31), where commit 31c327e read 5.99 and 0.70 mV at ss_cold; the rows hold at ss and ss_cold only.
