@@ -34,7 +34,7 @@ def save(figure, path):
 def samples(directory):
     wave = read_wave(directory / "wave.txt", ("vod",))
     entries = read_schedule(directory / "schedule.txt", {"sample", "pair", "settle", "memory",
-                                                         "bin", "points"})
+                                                         "step", "bin", "points"})
     return wave, entries
 
 
@@ -59,23 +59,30 @@ def residue(directory, path):
     save(figure, path)
 
 
-# The 1 V step and the same phase held, from the settle record
+# The whole 1 V step of channel 1 and the same phase held, from the settle record
 def settling(directory, path):
     wave, entries = samples(directory)
-    settles = [entry for entry in entries if entry.key == "settle"]
-    if not settles:
-        raise MeasurementError(f"{directory}: no settle lines")
-    entry = settles[0]
-    normal_end, held_end = entry.values[1], entry.values[2]
+    settles = [entry for entry in entries if entry.key == "settle" and entry.values[0] == 1]
+    steps = [entry for entry in entries if entry.key == "step" and entry.values[0] == 1]
+    if not settles or not steps:
+        raise MeasurementError(f"{directory}: no settle or step line for channel 1")
+    normal_end, held_end = settles[0].values[1], settles[0].values[2]
+    start = steps[0].values[2]
     time = wave.columns["time"]
+    window = (time > start - 1e-9) & (time <= normal_end)
+    vod = wave.columns["vod"][window]
+    held = wave.at("vod", held_end, settles[0].origin)
+
+    # Mark the peak beyond the held value
+    previous = wave.at("vod", steps[0].values[1], steps[0].origin)
+    peak = np.argmax(np.sign(held - previous) * vod)
     figure, axis = plt.subplots(figsize=SIZE)
-    window = (time > normal_end - 10e-9) & (time <= normal_end)
-    axis.plot((time[window] - normal_end + 10e-9) * 1e9, wave.columns["vod"][window] * 1e3,
-              label="amplify phase")
-    held = wave.at("vod", held_end, entry.origin)
+    axis.plot((time[window] - start) * 1e9, vod * 1e3, label="amplify phase")
     axis.axhline(held * 1e3, color="0.5", linestyle="--", linewidth=0.8,
                  label="same phase held")
-    axis.set_xlabel("time from 10 ns before the end of the amplify phase (ns)")
+    axis.plot((time[window][peak] - start) * 1e9, vod[peak] * 1e3, "v", color="C3",
+              label=f"peak, {100 * abs(vod[peak] - held) / abs(held - previous):.1f}% of the step")
+    axis.set_xlabel("time from the amplify phase's start (ns)")
     axis.set_ylabel("vod (mV)")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
