@@ -1,11 +1,14 @@
 # Datasheet curves
 # Draws the datasheet's PNG plots from the run folders of a sign-off run
 # (build/signoff/wendel_gain/spec/BENCH/CORNER), whose model bench folders
-# hold the model's fitted parameters and its DC gain at every code.
+# hold the model's fitted parameters and its DC gain at every code, and writes
+# the performance table from the run's values.csv and the configuration's rows.
 # Run: make plots RUN=build/signoff/wendel_gain/spec
 
 import argparse
+import csv
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -135,10 +138,66 @@ def spectrum(directory, model_folder, path):
     save(figure, path)
 
 
+# Rows of a configuration and the files it includes, in their order
+def config_rows(path):
+    data = tomllib.loads(path.read_text())
+    rows = []
+    if "include" in data:
+        rows += config_rows(path.parent.parent / data["include"])
+    return rows + data.get("spec", [])
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "max" in row:
+        return f"at most {row['max']:g}"
+    return f"at least {row['min']:g}"
+
+
+def value_text(values):
+    low, high = min(values), max(values)
+    if abs(high - low) <= 1e-4 * max(abs(high), abs(low), 1e-12):
+        return f"{low:.4g}"
+    return f"{low:.4g} to {high:.4g}"
+
+
+# Performance table of every row at every corner, from the run's values.csv
+def performance(run, config, path):
+    values = {}
+    try:
+        with (run / "values.csv").open() as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].split()[0]
+                values.setdefault(record["row"], {}).setdefault(corner, []).append(
+                    (float(record["value"]), record["netlist"]))
+    except (OSError, KeyError, ValueError) as error:
+        raise MeasurementError(f"{run / 'values.csv'}: {error}") from None
+    if not values:
+        raise MeasurementError(f"{run / 'values.csv'}: no values")
+    lines = [f"Written by `make plots` (doc/plots.py) from {run}/values.csv of a sign-off run "
+             f"and the rows of {config}. Do not edit by hand.", "",
+             "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in config_rows(config):
+        found = values.get(row["name"])
+        if not found:
+            continue
+        cells = [value_text([value for value, _ in found[corner]]) if corner in found else ""
+                 for corner in CORNERS]
+        netlists = sorted({netlist for entries in found.values() for _, netlist in entries})
+        name = row["about"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {', '.join(netlists)} |")
+    path.write_text("\n".join(lines) + "\n")
+    print(f"plots: wrote {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves")
     parser.add_argument("run", type=Path, help="spec folder of a sign-off run")
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--config", type=Path, default=Path("signoff/wendel_gain.toml"))
     arguments = parser.parse_args()
     try:
         residue(arguments.run / "main" / "tt", arguments.out / "residue_tt.png")
@@ -146,6 +205,7 @@ def main():
         spectrum(arguments.run / "thd" / "tt", arguments.run / "model" / "tt",
                  arguments.out / "spectrum_tt.png")
         gain_code(arguments.run, arguments.out / "gain_code.png")
+        performance(arguments.run, arguments.config, arguments.out / "performance.md")
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
