@@ -2,7 +2,7 @@
 
 import sys
 
-from .waves import WAVE_FILE, MeasurementError, parse_number, progress, read_lines, read_wave, run
+from .waves import WAVE_FILE, MeasurementError, progress, read_keyed, read_wave, run
 
 STARTUP_FILE = "startup.txt"
 STARTUP_KEYS = ("ramp_end", "first", "half_period", "last")
@@ -11,20 +11,7 @@ VOCM_BAND = 0.05
 
 
 def read_startup(path):
-    values = {}
-    for number, line in enumerate(read_lines(path), start=1):
-        origin = f"{path}:{number}"
-        tokens = line.split()
-        if not tokens:
-            continue
-        if len(tokens) != 2 or tokens[0] not in STARTUP_KEYS:
-            raise MeasurementError(f"{origin}: expected one of {', '.join(STARTUP_KEYS)} and a value")
-        if tokens[0] in values:
-            raise MeasurementError(f"{origin}: second '{tokens[0]}' line")
-        values[tokens[0]] = parse_number(tokens[1], origin)
-    missing = [key for key in STARTUP_KEYS if key not in values]
-    if missing:
-        raise MeasurementError(f"{path}: no {', '.join(missing)} line")
+    values = read_keyed(path, STARTUP_KEYS)
     if values["half_period"] <= 0 or values["last"] <= values["first"]:
         raise MeasurementError(f"{path}: half_period must be positive and last after first")
     return values

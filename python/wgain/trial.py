@@ -2,7 +2,7 @@
 
 import sys
 
-from .waves import WAVE_FILE, MeasurementError, parse_number, progress, read_lines, read_wave, run
+from .waves import WAVE_FILE, MeasurementError, progress, read_keyed, read_wave, run
 
 TRIAL_FILE = "trial.txt"
 TRIAL_KEYS = ("trial", "settled")
@@ -10,20 +10,7 @@ SIGNALS = ("vocm", "vcmi")
 
 
 def read_trial(path):
-    instants = {}
-    for number, line in enumerate(read_lines(path), start=1):
-        origin = f"{path}:{number}"
-        tokens = line.split()
-        if not tokens:
-            continue
-        if len(tokens) != 2 or tokens[0] not in TRIAL_KEYS:
-            raise MeasurementError(f"{origin}: expected one of {', '.join(TRIAL_KEYS)} and an instant")
-        if tokens[0] in instants:
-            raise MeasurementError(f"{origin}: second '{tokens[0]}' line")
-        instants[tokens[0]] = parse_number(tokens[1], origin)
-    missing = [key for key in TRIAL_KEYS if key not in instants]
-    if missing:
-        raise MeasurementError(f"{path}: no {', '.join(missing)} line")
+    instants = read_keyed(path, TRIAL_KEYS)
     if instants["settled"] <= instants["trial"]:
         raise MeasurementError(f"{path}: the settled instant must come after the trial")
     return instants

@@ -188,6 +188,25 @@ def read_schedule(path, keys):
     return entries
 
 
+def read_keyed(path, keys):
+    """One number for each key, one key a line, every key present."""
+    values = {}
+    for number, line in enumerate(read_lines(path), start=1):
+        origin = f"{path}:{number}"
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != 2 or tokens[0] not in keys:
+            raise MeasurementError(f"{origin}: expected one of {', '.join(keys)} and a value")
+        if tokens[0] in values:
+            raise MeasurementError(f"{origin}: second '{tokens[0]}' line")
+        values[tokens[0]] = parse_number(tokens[1], origin)
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)} line")
+    return values
+
+
 def single(entries, key, path):
     found = [entry for entry in entries if entry.key == key]
     if not found:
