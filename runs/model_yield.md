@@ -1,11 +1,11 @@
 # Model calibration yield over mismatch
 
-The behavioural model of each corner is calibrated for 1000 fixed-seed draws of mismatch: a core gain factor, an output offset and a comparator offset, each Gaussian with the sigma of its block mismatch record (untrim gain at code 16, the core's output offset in the core DC record, the comparator offset record). Corners without a record of their own take the nearest one. A part fails when its calibrated gain is outside 2 +-1.5%, and the code error is the final code against the code whose gain is nearest 2 on the part's own curve. The figures are the model's.
-The model carries no mismatch of the trim segments, the sampling capacitors or the settling, and no trim-code edge.
+The behavioural model of each corner is calibrated for 1000 fixed-seed draws of mismatch: a core gain factor, an output offset and a comparator offset, each Gaussian. The sigmas are those of python/wgain/model_sigmas.json, which `make model-sigmas` generates from the mismatch records (untrimmed gain and output offset at zero input over the untrim bench's samples, the comparator offset record) and which names the corner that each corner without a record borrows from. A part fails when its calibrated gain is outside 2 +-1.5%, and the code error is the final code against the code whose gain is nearest 2 on the part's own curve. The figures are the model's.
+The model carries no mismatch of the trim segments, the sampling capacitors or the settling. Its trim-code edge is one share of the output for every code change, fitted to the step deck's code edges.
 
-| Corner | Searches at 0 or 31 | Outside 2 +-1.5% | Lowest gain | Highest gain | Worst code error |
-|---|---|---|---|---|---|
-| tt | 3 | 0 | 1.9837 | 2.0072 | 2 |
-| ss | 82 | 1 | 1.9691 | 2.0023 | 7 |
-| ss_cold | 1 | 1 | 1.9698 | 2.0205 | 4 |
-| ff | 0 | 0 | 1.9900 | 2.0131 | 1 |
+| Corner | Gain sigma, % | Output offset sigma, mV | Comparator offset sigma, mV | Searches at 0 or 31 | Outside 2 +-1.5% | Lowest gain | Highest gain | Worst code error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.54 | 9.03 | 3.50 | 17 | 0 | 1.9841 | 2.0116 | 2 |
+| ss | 0.44 | 8.38 | 4.27 | 13 | 0 | 1.9871 | 2.0140 | 2 |
+| ss_cold | 0.54 | 9.03 | 4.27 | 56 | 2 | 1.9655 | 2.0156 | 4 |
+| ff | 0.54 | 9.03 | 4.27 | 68 | 0 | 1.9853 | 2.0188 | 3 |
