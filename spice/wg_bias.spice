@@ -23,11 +23,9 @@ xmbn1c vbn vbpc bn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 20 uA in one NMOS unit; the core output sinks are 15 units
 
-* Reference current for the core tail mirror, 42.5 uA
-* The extra 2.5 uA goes to Mcm, so Mcm runs near its replica's current and vctl
-* near vbcm. With 40 uA the CM loop settled 27 mV low at ff, 1.62 V and 85 C.
-xmir1 ir1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
-xmir1c iref vbpc ir1 vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+* Reference current for the core tail mirror, 40 uA
+xmir1 ir1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmir1c iref vbpc ir1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * CM control reference: replica of Mcm at its nominal 20 uA
 xmcr1 cr1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

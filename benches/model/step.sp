@@ -65,12 +65,8 @@ xbufpol pols vss vss vdd vdd pol sky130_fd_sc_hd__buf_2
 * Code 16, then 17, 18, 20, 24 and 15 from the ph2 rises of phases 23, 27, 31, 35 and
 * 39, through kit buffers as the logic drives it, so each segment is measured on
 * its own against code 16
-* Each change comes 0.7 ns after the ph2 rise, as the logic's outputs change in the
-* whole circuit. At 0.2 ns the first sample after a change read about half the
-* loss that the calibration's own first samples show at tt.
-.param tcode=0.7n
-.param t17={tseq+23*th+tcode} t18={tseq+27*th+tcode} t20={tseq+31*th+tcode}
-.param t24={tseq+35*th+tcode} t15={tseq+39*th+tcode}
+.param t17={tseq+23*th+2*tedge} t18={tseq+27*th+2*tedge} t20={tseq+31*th+2*tedge}
+.param t24={tseq+35*th+2*tedge} t15={tseq+39*th+2*tedge}
 vc4 c4s 0 pwl(0 {vdd} {t15} {vdd} {t15+tedge} 0)
 vc3 c3s 0 pwl(0 0 {t24} 0 {t24+tedge} {vdd})
 vc2 c2s 0 pwl(0 0 {t20} 0 {t20+tedge} {vdd} {t24} {vdd} {t24+tedge} 0 {t15} 0 {t15+tedge} {vdd})
@@ -111,7 +107,7 @@ set wr_vecnames
 wrdata wave.txt vod vocm vid v(p2e) v(vctl)
 
 
-* CPU time of this run, for the budget
-shell PYTHONPATH=@ROOT@/python python3 -m wgain.cputime
+* Run time of this run, for the CPU budget
+rusage totalcputime
 .endc
 .end

@@ -1,6 +1,6 @@
 # Benches at the crossings
 
-ngspice through `signoff sim`, runs under build/records/crossings made by `make` (see mk/records.mk). Each section is one bench at one corner, as signoff printed it, followed by every figure that its post scripts printed. Every block is simulated as its schematic except wg_core, which is extracted from its layout wherever a bench holds it.
+ngspice through `signoff sim`, runs under build/records/crossings made by `make crossings`. Each section is one bench at one corner, as signoff printed it, followed by every figure that its post scripts printed. Every block is simulated as its schematic except wg_core, which is extracted from its layout wherever a bench holds it.
 
 ## cmp at ff_hot_low
 
@@ -49,122 +49,122 @@ row comparator_resolve_100mhz, met on the schematic: 0.1650733 ns (at least 0) a
 ## core_dc at ff_hot_low
 
 ```
-core_dc ff_hot_low: gain=2.2025, offset_mv=9.1793e-10, gain_cm_pct=-8.5582, gain_code0=2.3347, gain_code31=2.1045, step_below_pct=0.30353, step_above_pct=0.32983, cin_ff=7.5192, vocm=0.88278, vcmi_v=1.0455, vs_v=0.37097, vd_v=1.2149, vctl_v=0.56239, iref_v=0.68087
+core_dc ff_hot_low: gain=2.1964, offset_mv=7.9936e-10, gain_cm_pct=-8.3164, gain_code0=2.3296, gain_code31=2.0974, step_below_pct=0.30719, step_above_pct=0.33352, cin_ff=7.518, vocm=0.87317, vcmi_v=1.0455, vs_v=0.37103, vd_v=1.2166, vctl_v=0.55285, iref_v=0.67981
 ```
 
 ## core_dc at ff_rc_high
 
 ```
-core_dc ff_rc_high: gain=2.0777, offset_mv=8.0802e-10, gain_cm_pct=-0.067852, gain_code0=2.2282, gain_code31=1.9659, step_below_pct=0.3677, step_above_pct=0.39831, cin_ff=6.5996, vocm=0.90512, vcmi_v=1.2379, vs_v=0.53835, vd_v=1.4286, vctl_v=0.66706, iref_v=0.71458
+core_dc ff_rc_high: gain=2.0777, offset_mv=-7.0344e-10, gain_cm_pct=-0.067205, gain_code0=2.2282, gain_code31=1.9659, step_below_pct=0.36789, step_above_pct=0.39818, cin_ff=6.5973, vocm=0.89988, vcmi_v=1.2379, vs_v=0.53836, vd_v=1.4292, vctl_v=0.66187, iref_v=0.71424
 ```
 
 ## core_dc at ss_cold
 
 ```
-core_dc ss_cold: gain=2.0484, offset_mv=-4.2476e-09, gain_cm_pct=-0.75225, gain_code0=2.2038, gain_code31=1.9343, step_below_pct=0.38019, step_above_pct=0.41516, cin_ff=7.8824, vocm=0.90025, vcmi_v=1.2009, vs_v=0.44833, vd_v=0.84005, vctl_v=0.69184, iref_v=0.75194
+core_dc ss_cold: gain=2.0485, offset_mv=1.137e-09, gain_cm_pct=-0.74271, gain_code0=2.2039, gain_code31=1.9344, step_below_pct=0.38008, step_above_pct=0.41539, cin_ff=7.8684, vocm=0.89423, vcmi_v=1.2009, vs_v=0.44834, vd_v=0.84082, vctl_v=0.68587, iref_v=0.75156
 ```
 
 ## core_dc at ss_rc_low
 
 ```
-core_dc ss_rc_low: gain=2.4604, offset_mv=1.3234e-10, gain_cm_pct=-16.169, gain_code0=2.6066, gain_code31=2.3513, step_below_pct=0.29889, step_above_pct=0.32727, cin_ff=7.1929, vocm=0.87741, vcmi_v=1.0719, vs_v=0.33729, vd_v=1.0078, vctl_v=0.59053, iref_v=0.72143
+core_dc ss_rc_low: gain=2.4487, offset_mv=1.08e-09, gain_cm_pct=-15.789, gain_code0=2.5968, gain_code31=2.3373, step_below_pct=0.30534, step_above_pct=0.33449, cin_ff=7.1781, vocm=0.86658, vcmi_v=1.0719, vs_v=0.33731, vd_v=1.0096, vctl_v=0.57979, iref_v=0.72019
 ```
 
 ## core_startup at ff_hot_low
 
 ```
-core_startup ff_hot_low: level_cm=0.85269..1.0531, level_cmi=1.0549..1.1079, vocm_final=0.88269, vcmi_final=1.0549, vocm_ready_ns=119.9, vcmi_ready_ns=39.9, vocm_peak=1.0531
+core_startup ff_hot_low: level_cm=0.84274..0.97461, level_cmi=1.0549..1.1104, vocm_final=0.86948, vcmi_final=1.0549, vocm_ready_ns=129.9, vcmi_ready_ns=49.9, vocm_peak=0.97461
 ```
 
 ## core_startup at ff_rc_high
 
 ```
-core_startup ff_rc_high: level_cm=0.074741..1.0532, level_cmi=1.245..1.2912, vocm_final=0.91413, vcmi_final=1.245, vocm_ready_ns=149.9, vcmi_ready_ns=39.9, vocm_peak=1.0532
+core_startup ff_rc_high: level_cm=0.052653..1.0584, level_cmi=1.245..1.2891, vocm_final=0.907, vcmi_final=1.245, vocm_ready_ns=149.9, vcmi_ready_ns=39.9, vocm_peak=1.0584
 ```
 
 ## core_startup at ss_cold
 
 ```
-core_startup ss_cold: level_cm=0.00032064..1.5619, level_cmi=0.70758..1.2198, vocm_final=0.90388, vcmi_final=1.2019, vocm_ready_ns=249.9, vcmi_ready_ns=89.9, vocm_peak=1.5619
+core_startup ss_cold: level_cm=0.00032156..1.5594, level_cmi=0.71968..1.2198, vocm_final=0.89595, vcmi_final=1.2019, vocm_ready_ns=249.9, vcmi_ready_ns=89.9, vocm_peak=1.5594
 ```
 
 ## core_startup at ss_rc_low
 
 ```
-core_startup ss_rc_low: level_cm=0.0079163..1.4722, level_cmi=0.98182..1.1073, vocm_final=0.87571, vcmi_final=1.0737, vocm_ready_ns=219.9, vcmi_ready_ns=59.9, vocm_peak=1.4722
+core_startup ss_rc_low: level_cm=0.0082369..1.4349, level_cmi=0.98526..1.1082, vocm_final=0.86098, vcmi_final=1.0737, vocm_ready_ns=219.9, vcmi_ready_ns=59.9, vocm_peak=1.4349
 ```
 
 ## main_record at ff_hot_low
 
 ```
-main_record ff_hot_low: vin=-0.25..0.25, vprev=-0.25..0.25, sel_at=8.7052e-07, isup=-0.0016122, vsup=1.62, power_mw=2.6118, done_at=1.1106e-06, b4=1.6211, b3=0.00025961, b2=0.00011233, b1=1.6204, b0=0.00014567, cal_code=18, done_ns=1110.6, done_margin_ns=29.389, pol_at=9.9052e-07, a4=1.6198, a3=-3.0771e-05, a2=-2.3333e-05, a1=1.62, a0=7.8233e-06, t4=1.62, t3=-8.9494e-06, t2=-1.0049e-05, t1=1.62, t0=1.62, last_dec=4.3298e-05, code_a=18, code_b=18, gain=2.004..2.0052 and 8 more
-gain = 2.0049
-gain = 2.00524
-gain = 2.00503
-gain = 2.004
-gain_ch1 = 2.0049
-gain_ch2 = 2.00503
-gain_drift_pct = 0.0514017
-residue_err_mv = 20.7196
-vocm = 0.851719
-vocm = 0.90783
-ready_ns = 729.3
-trial_vocm_mv = -7.95102
-trial_vcmi_mv = 0.860281
+main_record ff_hot_low: vin=-0.25..0.25, vprev=-0.25..0.25, sel_at=8.7052e-07, isup=-0.0016041, vsup=1.62, power_mw=2.5986, done_at=1.1106e-06, b4=1.6211, b3=0.00026091, b2=0.00011328, b1=1.6204, b0=0.00014613, cal_code=18, done_ns=1110.6, done_margin_ns=29.39, pol_at=9.9052e-07, a4=1.6198, a3=-3.0316e-05, a2=-2.2968e-05, a1=1.62, a0=7.6691e-06, t4=1.62, t3=-8.8112e-06, t2=-9.9672e-06, t1=1.62, t0=1.62, last_dec=4.3109e-05, code_a=18, code_b=18, gain=1.9988..2 and 8 more
+gain = 1.99971
+gain = 2.00003
+gain = 1.99985
+gain = 1.99883
+gain_ch1 = 1.99971
+gain_ch2 = 1.99985
+gain_drift_pct = 0.0512746
+residue_err_mv = 21.3686
+vocm = 0.838647
+vocm = 0.89505
+ready_ns = 1309.3
+trial_vocm_mv = -7.51748
+trial_vcmi_mv = 0.858179
 ```
 
 ## main_record at ff_rc_high
 
 ```
-main_record ff_rc_high: vin=-0.25..0.25, vprev=-0.25..0.25, sel_at=8.7046e-07, isup=-0.0017002, vsup=1.98, power_mw=3.3663, done_at=1.1105e-06, b4=1.9833, b3=0.00024515, b2=0.00010153, b1=1.981, b0=0.00013558, cal_code=18, done_ns=1110.5, done_margin_ns=29.485, pol_at=9.9046e-07, a4=1.98, a3=-6.232e-06, a2=-4.5242e-06, a1=1.98, a0=4.2178e-06, t4=1.9801, t3=8.737e-06, t2=7.9682e-06, t1=1.0953e-05, t0=1.9801, last_dec=1.98, code_a=18, code_b=17, gain=1.9978..1.9984 and 8 more
-gain = 1.99782
-gain = 1.99783
-gain = 1.9979
-gain = 1.99836
-gain_ch1 = 1.99782
-gain_ch2 = 1.9979
-gain_drift_pct = 0.0233148
-residue_err_mv = 7.99763
-vocm = 0.912214
-vocm = 0.923035
+main_record ff_rc_high: vin=-0.25..0.25, vprev=-0.25..0.25, sel_at=8.7046e-07, isup=-0.0016943, vsup=1.98, power_mw=3.3548, done_at=1.1105e-06, b4=1.9833, b3=0.00023571, b2=9.812e-05, b1=0.00018401, b0=1.9807, cal_code=17, done_ns=1110.5, done_margin_ns=29.483, pol_at=9.9046e-07, a4=1.98, a3=-3.7743e-06, a2=-2.736e-06, a1=1.4634e-06, a0=1.98, t4=1.9801, t3=8.4755e-06, t2=7.6708e-06, t1=1.1951e-05, t0=1.9801, last_dec=1.98, code_a=17, code_b=17, gain=2.006..2.0066 and 8 more
+gain = 2.00597
+gain = 2.00597
+gain = 2.00607
+gain = 2.00657
+gain_ch1 = 2.00597
+gain_ch2 = 2.00607
+gain_drift_pct = 0.0246698
+residue_err_mv = 8.66599
+vocm = 0.90613
+vocm = 0.914975
 ready_ns = 79.3
-trial_vocm_mv = -1.21844
-trial_vcmi_mv = 0.159727
+trial_vocm_mv = -1.4575
+trial_vcmi_mv = 0.158655
 ```
 
 ## main_record at ss_cold
 
 ```
-main_record ss_cold: vin=-0.25..0.25, vprev=-0.25..0.25, sel_at=8.7061e-07, isup=-0.0015774, vsup=1.62, power_mw=2.5553, done_at=1.1108e-06, b4=-6.54e-05, b3=1.6199, b2=-2.1743e-05, b1=1.6199, b0=1.62, cal_code=11, done_ns=1110.8, done_margin_ns=29.205, pol_at=9.9062e-07, a4=2.6816e-06, a3=1.62, a2=-6.724e-07, a1=1.62, a0=1.62, t4=5.462e-05, t3=1.6201, t2=1.1539e-05, t1=1.6201, t0=1.62, last_dec=1.62, code_a=11, code_b=11, gain=2.0115..2.0122 and 8 more
-gain = 2.01154
-gain = 2.01154
-gain = 2.01176
-gain = 2.01222
-gain_ch1 = 2.01154
-gain_ch2 = 2.01176
-gain_drift_pct = 0.0225958
-residue_err_mv = 10.465
-vocm = 0.900359
-vocm = 0.913407
+main_record ss_cold: vin=-0.25..0.25, vprev=-0.25..0.25, sel_at=8.7062e-07, isup=-0.0015721, vsup=1.62, power_mw=2.5468, done_at=1.1108e-06, b4=-6.4406e-05, b3=1.6199, b2=-2.163e-05, b1=1.62, b0=1.62, cal_code=11, done_ns=1110.8, done_margin_ns=29.201, pol_at=9.9061e-07, a4=3.3785e-06, a3=1.62, a2=-6.3256e-07, a1=1.62, a0=1.62, t4=5.3186e-05, t3=1.6201, t2=1.1168e-05, t1=1.6201, t0=1.62, last_dec=1.62, code_a=11, code_b=11, gain=2.0119..2.0126 and 8 more
+gain = 2.0119
+gain = 2.0119
+gain = 2.0121
+gain = 2.01255
+gain_ch1 = 2.0119
+gain_ch2 = 2.0121
+gain_drift_pct = 0.022427
+residue_err_mv = 10.495
+vocm = 0.893439
+vocm = 0.904095
 ready_ns = 169.3
-trial_vocm_mv = -5.97229
-trial_vcmi_mv = 0.43228
+trial_vocm_mv = -5.68269
+trial_vcmi_mv = 0.435542
 ```
 
 ## main_record at ss_rc_low
 
 ```
 main_record ss_rc_low: the post of bench main_record exited with 1: startup: error: the output common mode never settles inside 0.9 V +-50 mV; see build/records/crossings/main_record@ss_rc_low/spec/main_record/ss_rc_low/post.log
-gain = 2.02376
-gain = 2.02499
-gain = 2.02365
-gain = 2.02534
-gain_ch1 = 2.02376
-gain_ch2 = 2.02365
-gain_drift_pct = 0.0832298
-residue_err_mv = 47.2558
-vocm = 0.817492
-vocm = 0.898862
+gain = 2.02604
+gain = 2.02715
+gain = 2.02611
+gain = 2.0277
+gain_ch1 = 2.02604
+gain_ch2 = 2.02611
+gain_drift_pct = 0.0783185
+residue_err_mv = 45.4448
+vocm = 0.802738
+vocm = 0.883779
 ```
 
 ## sampler_tb at ff_hot_low
