@@ -150,7 +150,7 @@ The findings R1 to R10 come from the design review of the plan, which worked con
    * - E3
      - At ff, 1.62 V and 85 C with low passives the whole circuit read the output common mode at 0.839 V, the residue error at 21.4 mV and the start-up at 1309 ns, one excursion of the common mode after full-scale steps.
      - Serious
-     - @E3FIX@
+     - Not fixed. Each full-scale step pulls vbn down through the output sinks' and the tail cascode's gates, and the tail devices, at 0.19 V of Vds there, lose current until vbn recovers some 10 ns later (``runs/cm_excursion.md``). A stiffer vbn broke the core_step row at ss, and a tail reference of 42.5 uA moved the model's search at tt two codes off, so neither is taken (``doc/failures.md``).
      - Project rows ``output_cm_ff_hot_low``, ``function_ff_hot_low`` and ``startup_ff_hot_low`` (main bench at ff with vdd 1.62 V and 85 C); the crossings record with the main bench (``make crossings``, ``runs/crossings.md``).
    * - E4
      - The model drew the core's output offset and the comparator's offset with the sigmas of the former core.
@@ -176,7 +176,7 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - The start-up figure at the crossing was the common-mode excursion after a full-scale step, and a common mode that settles late could pass start-up while the searches run on it.
      - Serious
      - A project row holds the output common mode and vcmi at the first calibration trial within 5 mV of their settled values.
-     - @N2ROWS@
+     - Project rows ``first_trial_vocm`` and ``first_trial_vcmi`` at every corner and ``first_trial_vocm_ff_hot_low`` and ``first_trial_vcmi_ff_hot_low`` at the crossing (main bench, ``python -m wgain.trial``); the vocm rows stand in ``signoff/pending``.
    * - N3
      - The run-time table summed ngspice's elapsed time, and the sign-off would not fit 150 CPU-minutes.
      - Serious
