@@ -6,7 +6,7 @@ The settling model is fitted to the end of steps of at most 0.5 V, weighted towa
 
 | Corner | Code | THD (dB) | SNDR (dB) | Interleaving image (dBc) | Gain at the bin |
 |---|---|---|---|---|---|
-| tt | 16 | -57.2 | 48.8 | -68.8 | 1.9674 |
-| ss | 16 | -55.4 | 48.4 | -75.2 | 1.9767 |
-| ss_cold | 11 | -60.8 | 49.8 | -65.6 | 1.9834 |
-| ff | 17 | -56.8 | 49.1 | -69.5 | 1.9679 |
+| tt | 15 | -57.4 | 48.9 | -69.0 | 1.9733 |
+| ss | 16 | -55.6 | 48.4 | -76.8 | 1.9767 |
+| ss_cold | 11 | -60.9 | 49.9 | -66.2 | 1.9837 |
+| ff | 17 | -54.4 | 48.6 | -68.3 | 1.9704 |

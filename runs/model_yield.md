@@ -5,7 +5,7 @@ The model carries no mismatch of the trim segments, the sampling capacitors or t
 
 | Corner | Gain sigma, % | Output offset sigma, mV | Comparator offset sigma, mV | Searches at 0 or 31 | Outside 2 +-1.5% | Lowest gain | Highest gain | Worst code error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.54 | 9.03 | 3.50 | 17 | 0 | 1.9841 | 2.0116 | 2 |
-| ss | 0.44 | 8.38 | 4.27 | 13 | 0 | 1.9871 | 2.0140 | 2 |
-| ss_cold | 0.54 | 9.03 | 4.27 | 56 | 2 | 1.9655 | 2.0156 | 4 |
-| ff | 0.54 | 9.03 | 4.27 | 68 | 0 | 1.9853 | 2.0188 | 3 |
+| tt | 0.53 | 9.00 | 3.50 | 16 | 0 | 1.9839 | 2.0112 | 2 |
+| ss | 0.43 | 8.37 | 4.27 | 13 | 0 | 1.9867 | 2.0137 | 2 |
+| ss_cold | 0.53 | 9.00 | 4.27 | 53 | 2 | 1.9660 | 2.0154 | 4 |
+| ff | 0.53 | 9.00 | 4.27 | 69 | 0 | 1.9851 | 2.0184 | 3 |
