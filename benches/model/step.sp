@@ -107,7 +107,7 @@ set wr_vecnames
 wrdata wave.txt vod vocm vid v(p2e) v(vctl)
 
 
-* Run time of this run, for the CPU budget
-rusage totalcputime
+* CPU time of this run, for the budget
+shell PYTHONPATH=@ROOT@/python python3 -m wgain.cputime
 .endc
 .end

@@ -85,7 +85,7 @@ These records are made outside CI and written to `runs/`, failures too. `make -j
 | `make model-sigmas` | the sigmas of the model's mismatch draws, generated from that record and the comparator offset record into python/wgain/model_sigmas.json |
 | `make model-records` | the model bench at every corner, then the model's 1024-point interleaved spectrum and its calibration yield over 1000 mismatch draws with those sigmas (runs/model_spectrum.md, runs/model_yield.md) |
 
-After a change to the circuits you run `make core-mismatch` first, then `make model-records`, which regenerates the sigmas. `make plots RUN=build/signoff/wendel_gain/spec` redraws the datasheet's curves from a sign-off run.
+After a change to the circuits you run `make core-mismatch` first, then `make model-records`, which regenerates the sigmas. `make plots RUN=build/signoff/wendel_gain/spec` redraws the datasheet's curves and writes doc/performance.md, the table of every row at every corner, from a sign-off run.
 
 ## Ports
 
