@@ -156,10 +156,8 @@ def limit_text(row):
 
 
 def value_text(values):
-    low, high = min(values), max(values)
-    if abs(high - low) <= 1e-4 * max(abs(high), abs(low), 1e-12):
-        return f"{low:.4g}"
-    return f"{low:.4g} to {high:.4g}"
+    low, high = f"{min(values):.4g}", f"{max(values):.4g}"
+    return low if low == high else f"{low} to {high}"
 
 
 # Performance table of every row at every corner, from the run's values.csv
@@ -170,25 +168,28 @@ def performance(run, config, path):
             for record in csv.DictReader(handle):
                 corner = record["where"].split()[0]
                 values.setdefault(record["row"], {}).setdefault(corner, []).append(
-                    (float(record["value"]), record["netlist"]))
+                    float(record["value"]))
     except (OSError, KeyError, ValueError) as error:
         raise MeasurementError(f"{run / 'values.csv'}: {error}") from None
     if not values:
         raise MeasurementError(f"{run / 'values.csv'}: no values")
     lines = [f"Written by `make plots` (doc/plots.py) from {run}/values.csv of a sign-off run "
-             f"and the rows of {config}. Do not edit by hand.", "",
-             "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+             f"and the rows of {config}. Do not edit by hand. In every bench that holds it, "
+             "wg_core is the netlist extracted from its layout and every other block is its "
+             "schematic. A row at ff with vdd 1.62 V and 85 C is the crossing of that corner.", "",
+             "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
     for row in config_rows(config):
         found = values.get(row["name"])
         if not found:
             continue
-        cells = [value_text([value for value, _ in found[corner]]) if corner in found else ""
+        cells = [value_text(found[corner]) if corner in found else ""
                  for corner in CORNERS]
-        netlists = sorted({netlist for entries in found.values() for _, netlist in entries})
         name = row["about"] + (" (stretch)" if row.get("stretch") else "")
+        if "vdd" in row.get("at", {}):
+            name += f" ({row['at']['vdd']:g} V, {row['at']['temp']:g} C)"
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {', '.join(netlists)} |")
+                     + " | ".join(cells) + " |")
     path.write_text("\n".join(lines) + "\n")
     print(f"plots: wrote {path}")
 

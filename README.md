@@ -22,36 +22,43 @@ The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 7bc5395 beside the shared lock folder, with an empty HOME, unless a row names another run. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. The 100 MHz figures at ss and ss_cold come from `signoff sim signoff/wendel_gain.toml settle --corner C` on commit efe7605, whose circuits, benches and layout are those of 7bc5395 (its 50 MHz figures there are identical to the CI run's). Every miss stands in `signoff/pending` with its reason and attempts, and CI prints that list.
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit d373312 beside the shared lock folder, with an empty HOME. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. doc/performance.md, written by `make plots` from that run, holds every row at every corner. Both configurations end SIGNOFF OPEN or PASS: wg_core signs off, and every row of wendel_gain that is missed stands in `signoff/pending` with its reason and attempts, which CI prints.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| Gain after trim, each channel (main) | 1.97 to 2.03 | 2.015 | 2.005 | 2.012 | 2.001 | met |
-| Residue error over the staircase, mV (main) | at most 20 | 13.5 | 7.22 | 10.5 | 9.67 | met |
-| Output common mode, V (main) | 0.85 to 0.95 | 0.893 to 0.900 | 0.889 to 0.906 | 0.893 to 0.904 | 0.884 to 0.896 | met |
+| Gain after trim, each channel (main) | 1.97 to 2.03 | 2.015 | 2.005 | 2.012 to 2.013 | 2.001 to 2.002 | met |
+| Residue error over the staircase, mV (main) | at most 20 | 13.45 | 7.22 | 10.49 | 9.67 | met |
+| Output common mode, V (main) | 0.85 to 0.95 | 0.893 to 0.901 | 0.889 to 0.906 | 0.893 to 0.904 | 0.884 to 0.896 | met |
 | Power, mW (main) | at most 8 | 2.98 | | | | met |
 | Start-up, ns (main) | at most 1000 | 69 | 119 | 169 | 19 | met |
-| THD, dB (thd) | at most -40 | -70.9 | -55.9 | -54.6 | timed out | ff unmeasured in that run |
+| THD, dB (thd) | at most -40 | -70.9 | -55.9 | -54.6 | -70.8 | met |
 | Settling error, mV (settle, 50 MHz) | at most 8 | | 3.13 | 2.52 | | met |
-| Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 150.8 | | | | missed, gates nothing |
+| Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.989 to 2.023 | 1.955 to 1.990 | | met |
 | Local loop phase margin, deg (stab, whole circuit) | at least 45 | 77.3 | 82.7 | 85.5 | 72.6 | met |
-| CM loop phase margin, deg (stab) | at least 45 | 109 | 101 | 81.3 | 126 | met |
+| CM loop phase margin, deg (stab) | at least 45 | 108.5 | 100.5 | 81.3 | 125.6 | met |
+| Model against transistors, calibrated gain, pp (model) | at most 0.6 | 0.483 | 0.336 | 0.143 | 0.084 | met |
+| Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 150.8 | | | | missed, gates nothing |
 
-Rows of the project's own:
+Rows of the project's own that are missed:
 
-| Row | Limit | tt | ss | ss_cold | ff | Status |
+| Row | Limit | tt | ss | ss_cold | ff | ff, 1.62 V, 85 C |
 |---|---|---|---|---|---|---|
-| Core step at code 0, mV (core_step, extracted core) | at most 4 | | 1.74 | 5.99 | | missed at ss_cold |
-| Core step at code 31, mV (core_step, extracted core) | at most 4 | | 0.83 | 0.98 | | met |
-| Settling error with 100 MHz phases, mV (settle) | at most 8 | | 121.8 | 15.6 | | missed |
-| Gain of the pairs, calibrated with 100 MHz phases (settle) | 1.97 to 2.03 | 2.185 | 2.143 | 1.981 | | missed at tt and ss |
-| Power with 100 MHz phases, mW (settle) | at most 8 | 3.37 | | | | met |
-| Comparator, wrong decisions of 20, 50 and 100 MHz (cmp) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| Comparator resolve margin, ns, 50 and 100 MHz (cmp) | at least 0 | 2.41, 0.72 | 1.87, 0.20 | 2.12, 0.41 | 2.70, 1.03 | met |
-| Gain drift over the main record, % | at most 0.2 | 0.014 | 0.002 | 0.022 | 0.021 | met |
-| One-sample memory, mV for a 1 V step (settle) | at most 10 | 15.5 | 15.4 | 15.4 | 17.1 | missed |
+| Peak overshoot of the 1 V step, % of the step (settle) | at most 2 | 8.50 | 6.62 | 0.74 | 15.46 | |
+| One-sample memory, mV for a 1 V step (settle) | at most 10 | 15.85 | 15.42 | 15.42 | 17.10 | |
+| Output common mode at the first trial, mV from settled (main) | -5 to 5 | -3.7 | -6.8 | -5.7 | 1.9 | -7.5 |
+| Output common mode, V (main) | 0.85 to 0.95 | | | | | 0.839 to 0.895 |
+| Residue error, mV (main) | at most 20 | | | | | 21.4 |
+| Start-up, ns (main) | at most 1000 | | | | | 1309 |
+| Core step at code 0, mV (core_step) | at most 4 | | 1.74 | 5.99 | | |
+| Gain of the pairs, calibrated with 100 MHz phases (settle) | 1.97 to 2.03 | 2.185 | | | | |
 
-The thd run at ff did not finish within its 20 minutes in that CI run, which shared the machine's 8 cores with two record runs (load about 12); the bench's time-out is now 40 minutes. The model bench of that run stopped at ss and ss_cold, because its comparator deck then bracketed the threshold only within 0.5 mV of the compare level. Its deck now sweeps +-10 mV of the compare level in 5 mV steps and then in 1 mV steps inside the step where the decision changes, and `signoff sim signoff/wendel_gain.toml model --corner C` on commit 307988d reads 0.483 pp (tt), 0.336 pp (ss), 0.587 pp (ss_cold) and 0.084 pp (ff), the model against the whole circuit with the extracted core. With the model's code-edge share, fitted from the step deck's first samples after each code change, the same command on commit bfa133b reads 0.483 pp (tt), 0.336 pp (ss), 0.143 pp (ss_cold) and 0.084 pp (ff), and the model's code is still one above the transistors' at tt and in the first search at ss (runs/model_bench.md). The model's spectrum and yield records (runs/model_spectrum.md, runs/model_yield.md) are not yet remade on the reworked core. The cmp figures above are those of the runs recorded in runs/layout_core.md and runs/comparator_cmp.md on the same circuits. With 100 MHz phases the core's closed-loop time constant (about RF times Cc, 1.5 ns at the slow corners) is far from the 0.45 ns that the mode needs, so the searches run to code 31 or stop early on an output that has not settled. Calibrated codes at 50 MHz: 14 (tt), 15 (ss), 11 (ss_cold), 17 (ff), with code_a equal to code_b at every corner, since these runs carry no mismatch. The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md).
+vcmi at the first trial reads within 1 mV of its settled value everywhere. The cmp rows read no wrong decision at 50 and 100 MHz at every corner, with a resolve margin of at least 0.20 ns (ss, 100 MHz). The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md). Calibrated codes at 50 MHz are 14 (tt), 15 (ss), 11 (ss_cold) and 17 (ff), with code_a equal to code_b, since these runs carry no mismatch.
+
+The 1 V step overshoots because the amplifier input goes past its own top plate: Min's gate charge returns through the amplify switch while S catches up, and the divider's drawn capacitance on S stands against CF. The attempts are in runs/step_overshoot.md, and none is taken. At the fast, hot, low-supply crossing the common mode sags after full-scale steps, because each step pulls vbn down while the tail devices sit at the edge of triode (runs/cm_excursion.md).
+
+Records made outside CI on the same circuits: calibration over 20 mismatch samples at ss keeps both searches of every sample inside codes 2 to 28 and every calibrated gain within 1.999 to 2.012 (runs/calibration_mismatch_ss.md); the model's yield over 1000 draws at each corner puts 0 (tt, ss, ff) and 2 (ss_cold) parts outside 2 +-1.5%, with 16, 13, 53 and 69 searches at code 0 or 31 (runs/model_yield.md); with 100 MHz phases the step ends 121.8 mV (ss), 15.6 mV (ss_cold) and 78.4 mV (ff) short of its held value (runs/settle_100mhz.md).
+
+The run-time table of that run sums about 174 CPU-minutes of ngspice user and system time (main 34.9, settle 33.4, thd 31.8, model 28.4 without its step decks, which printed no CPU line on that commit, core_step 13.7, untrim 13.0, stab 7.7, cmp 7.0), above the 150 aimed for, and the run took 32.4 minutes of wall time on 8 cores, sharing the machine with record runs for its first 4 minutes.
 
 ## Use
 

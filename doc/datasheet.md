@@ -64,44 +64,18 @@ In polarity 0 the sampler takes cal_p on the p side (vid = +200 mV, ideal vod = 
 
 ## Performance
 
-The core has since been reworked (CF across RF, I1 at 100 uA, Cc 8 x 8 um, the strap-joined array, the faster clock path), and its figures from the CI run on commit 7bc5395 are in the README's results. The tables, model figures and curves of this datasheet are not yet redrawn and still describe the former core: every figure below comes from the sign-off run of `.ci/run` on commit 306f288 (the run on f3f358d gave the same figures) (`signoff run signoff/wendel_gain.toml` and `signoff run signoff/wg_core.toml`) unless the Run column names another. In the whole-circuit benches wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic. The source column says extracted where the drawn core's extraction carries the figure.
+Every row at every corner is in doc/performance.md, which `make plots` writes from the sign-off run's values. The figures there and in this datasheet come from the CI run on commit d373312 (`.ci/run` on a clean clone), in which wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic, unless a sentence names a record. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made: the step's overshoot (8.5% at tt, 6.6% at ss, 0.7% at ss_cold and 15.5% at ff against 2%), the one-sample memory (15.4 to 17.1 mV against 10 mV), the output common mode at the first calibration trial at ss and ss_cold, the core step at ss_cold and code 0, the 100 MHz mode, and the output common mode, residue error and start-up at ff with 1.62 V and 85 C.
 
-| Row | Limit | tt | ss | ss_cold | ff | Bench | Source |
-|---|---|---|---|---|---|---|---|
-| Gain after trim, each channel | 1.97 to 2.03 | 1.995 | 1.999 | 1.999 | 2.013 | main | extracted core |
-| Residue error against -2 vid over a full-scale staircase, mV | at most 20 | 6.11 | 2.98 | 8.58 | 13.6 | main | extracted core |
-| Output common mode, V | 0.85 to 0.95 | 0.900 to 0.919 | 0.897 to 0.930 | 0.898 to 0.922 | 0.901 to 0.908 | main | extracted core |
-| Power, calibrated and amplifying, mW | at most 8 | 2.79 | 2.37 | 2.39 | 3.28 | main | extracted core |
-| Start-up to output common mode within 50 mV, ns | at most 1000 | 59 | 109 | 169 | 19 | main | extracted core |
-| THD at bin 29 of a 64-point interleaved record, 250 mV peak input, dB | at most -40 | -53.4 | -57.1 | -57.6 | -60.2 | thd | extracted core |
-| Settling error after a 1 V step, 50 MHz phases, mV | at most 8 | | 16.9 (missed) | 1.13 | | settle | extracted core |
-| Settling error, 100 MHz phases, mV (stretch) | at most 8 | 140.5 (missed) | | | | settle | extracted core |
-| Untrimmed gain at code 16, 20 mismatch samples | 1.91 to 2.09 | | 1.987 to 2.009 | 1.940 to 1.988 | | untrim | schematic |
-| Local loop phase margin, deg | at least 45 | 90.6 | 95.4 | 99.7 | 86.6 | stab | extracted core |
-| CM loop phase margin, deg | at least 45 | 104 | 92.7 | 77.4 | 126 | stab | extracted core |
-| Local loop phase margin of the core alone, deg | at least 45 | 88.2 | 92.2 | 95.9 | 85.0 | stab (wg_core) | extracted |
-| Model against transistors, calibrated gain, pp | at most 0.6 | 0.044 | 0.166 | 0.080 | 0.037 | model | model against extracted core |
-| Logic bench, failed checks / checks | 0 / at least 200 | 0 / 949 | | | | logic | RTL |
-| Unknown output bits after reset | 0 | 0 | | | | reset | RTL, Icarus |
-| Setup / hold slack, slow and fast libraries, 5% derate, ns | at least 0 | 0.450 / 0.155 | | | | flow | gate netlist |
-| Detailed-route violations | 0 | 0 | | | | flow | gate netlist |
-| Comparator, wrong decisions of 20 at 1 mV either side of both levels | 0 | 0 | 0 | 0 | 0 | cmp | schematic |
-| Comparator resolve margin, ns | at least 0 | 1.80 | 1.12 | 1.33 | 2.31 | cmp | schematic |
-| Gain drift over the main record, % | at most 0.2 | 0.035 | 0.031 | 0.018 | 0.016 | main | extracted core |
-| One-sample memory for a 1 V step, mV | at most 10 | 14.5 (missed) | 14.0 (missed) | 14.4 (missed) | 15.7 (missed) | settle | extracted core |
-
-The power at ss, ss_cold and ff is printed by the same main runs but is judged at tt only. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made. Over 20 fixed-seed mismatch samples at ss with calibration (`make calibration-mismatch`, runs/calibration_mismatch_ss.md, outside CI) every calibrated gain lies within 1.976 to 2.015, but in 3 samples one of the two searches ends at code 31, so the combined offset is not yet inside the trim range's margin.
-
-The gain at bin 29 of the thd record, where each sample follows an unrelated one, reads 1.967 (tt), 1.986 (ss), 1.952 (ss_cold) and 1.962 (ff) against the calibration-level gains above. The difference is mostly the one-sample memory.
+Over 20 fixed-seed mismatch samples at ss with calibration (`make calibration-mismatch`, runs/calibration_mismatch_ss.md, outside CI) every calibrated gain lies within 1.999 to 2.012 and both searches of every sample end inside codes 2 to 28.
 
 ## Stability at the slow corner
 
 | Loop | ss | ss_cold | Bench |
 |---|---|---|---|
-| Local loop, whole circuit, deg | 95.4 | 99.7 | stab |
-| Local loop, core alone, deg | 92.2 | 95.9 | stab of signoff/wg_core.toml |
-| CM loop, deg | 92.7 | 77.4 | stab |
-| CM loop DC gain | -13.0 | -15.1 | stab |
+| Local loop, whole circuit, deg | 82.7 | 85.5 | stab |
+| Local loop, core alone, deg | 82.4 | 85.6 | stab of signoff/wg_core.toml |
+| CM loop, deg | 100.5 | 81.3 | stab |
+| CM loop DC gain | -12.6 | -15.8 | stab |
 
 ## Model
 
@@ -109,28 +83,28 @@ python/wgain/model.py describes the amplifier by its equations: the gain against
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Calibrated gain, model / transistors | 1.9963 / 1.9954 | 1.9956 / 1.9989 | 2.0005 / 1.9989 | 2.0139 / 2.0131 |
-| Final code, model / transistors | 19 / 18 | 19 / 19 | 15 / 14 | 15 / 15 |
+| Calibrated gain, model / transistors | 2.0050 / 2.0147 | 1.9980 / 2.0047 | 2.0149 / 2.0120 | 1.9998 / 2.0014 |
+| Final code, model / transistors | 15 / 14 | 16 / 15 | 11 / 11 | 17 / 17 |
 | RD and RF fixed part (kohm) | 6.17, 7.93 | 7.19, 9.24 | 6.81, 8.76 | 5.17, 6.64 |
-| DC gain at codes 0, 16 and 31 | 2.258, 2.084, 1.960 | 2.246, 2.071, 1.946 | 2.236, 2.060, 1.934 | 2.262, 2.091, 1.968 |
-| One-sample memory, fitted (%) | 1.00 | 0.77 | 1.37 | 2.01 |
-| Gain change for +50 mV of input common mode (%) | -0.13 | -0.32 | -0.61 | -0.14 |
+| DC gain at codes 0, 16 and 31 | 2.238, 2.085, 1.972 | 2.230, 2.076, 1.963 | 2.204, 2.048, 1.934 | 2.241, 2.090, 1.979 |
+| One-sample memory, fitted (%) | 1.75 | 1.20 | 1.63 | 1.62 |
+| Gain change for +50 mV of input common mode (%) | -0.94 | -1.58 | -0.74 | -0.88 |
 
-Over 1000 fixed-seed model draws of mismatch (core gain, output offset and comparator offset, with the sigmas of the block mismatch records), no part at tt or ff and one part in 1000 at ss and at ss_cold ends outside 2 +-1.5%, while 82 of 1000 searches at ss reach code 0 or 31 (runs/model_yield.md, figures of the model). The model's 1024-point spectrum (runs/model_spectrum.md) reads -70.8 dB of THD at tt and -70.6 dB at ff. At ss its fitted slew rate cannot settle a full-scale step, so its -23.9 dB there describes the model and not the circuit, whose thd bench reads -57.1 dB.
+These figures come from the model bench of the CI run on commit d373312 (`.ci/run` on a clean clone). Over 1000 fixed-seed model draws of mismatch (core gain, output offset and comparator offset, with the sigmas that `make model-sigmas` takes from runs/core_mismatch.md and runs/comparator_offset.md), 0 parts at tt, ss and ff and 2 at ss_cold end outside 2 +-1.5%, and 16, 13, 53 and 69 searches of 1000 reach code 0 or 31 (runs/model_yield.md, model records on the same circuits). The model's 1024-point spectra read -57.4 (tt), -55.6 (ss), -60.9 (ss_cold) and -54.4 dB (ff) of THD (runs/model_spectrum.md).
 
 ## Noise
 
-Noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise on the core at code 16 and on a sampling channel while it tracks. Referred to the amplifier input, the core gives 446 uV rms at tt, 462 uV at ss, 407 uV at ss_cold and 423 uV at ff, and the sampler's tracking noise is 77, 79, 62 and 72 uV rms (about kT/C of 1.2 pF a side). The resistors make about 6% of the core's output noise. At the output the core's noise is about 0.9 mV rms, against the 15.6 mV step of a 6-bit converter at 1 V full scale.
+Noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise on the core at code 16 and on a sampling channel while it tracks. Referred to the amplifier input, the core gives 562 uV rms at tt, 580 uV at ss, 520 uV at ss_cold and 535 uV at ff, and the sampler's tracking noise is 77, 79, 62 and 72 uV rms (about kT/C of 1.2 pF a side), from the model bench of the CI run on commit d373312. The resistors make about 5% of the core's noise. At the output the core's noise is about 1.1 mV rms, against the 15.6 mV step of a 6-bit converter at 1 V full scale.
 
 ## Power and area
 
-The whole circuit draws 2.98 mW at tt (1.8 V, 27 C) with 50 MHz phases and 3.37 mW with 100 MHz phases, calibrated and amplifying (CI run on commit 7bc5395). The drawn core, wg_core, is 218 by 220 um (45,801 um2), drawn by layout/wg_core.tcl from the kit's generators, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match.
+The whole circuit draws 2.98 mW at tt (1.8 V, 27 C) with 50 MHz phases and 3.37 mW with 100 MHz phases, calibrated and amplifying (CI run on commit d373312). The drawn core, wg_core, is 218 by 220 um (45,801 um2), drawn by layout/wg_core.tcl from the kit's generators, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match.
 
 ![Layout of wg_core](layout.png)
 
 ## Curves
 
-The curves are drawn by doc/plots.py (`make plots RUN=FOLDER`) from the run folders of the sign-off run on commit 8542829 (main, thd and settle, whose figures the runs on commits f3f358d and 306f288 repeat) and of the model bench runs recorded in runs/model_bench.md (model, whose figures the same sign-off run repeats). The PNG files are generated and are kept beside their generator.
+The curves are drawn by doc/plots.py (`make plots RUN=FOLDER`) from the run folders of the CI run on commit d373312, its model bench folders included. The PNG files and doc/performance.md are generated and are kept beside their generator.
 
 DC gain at +-200 mV against code at every corner, transistors (the model bench's DC run on the extracted core) and the fitted model. The band is 2 +-1.5%.
 
@@ -140,7 +114,7 @@ Residue error after calibration over the main staircase at tt (extracted core). 
 
 ![Residue error against input at tt](residue_tt.png)
 
-The 1 V step after a full-scale sample of the other sign at ss, against the end of the same phase held (settle bench, extracted core).
+The whole 1 V step after a full-scale sample of the other sign at ss, from 1 ns before the amplify phase starts to its end, against the end of the same phase held, with its peak marked (settle bench, extracted core).
 
 ![Settling of the 1 V step at ss](settling_ss.png)
 
