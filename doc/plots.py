@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from wgain.model_bench import code_gains, load_model, spectrum_record  # noqa: E402
+from wgain.settle import overshoot_percent  # noqa: E402
 from wgain.thd import bin_powers  # noqa: E402
 from wgain.waves import MeasurementError, read_schedule, read_wave  # noqa: E402
 
@@ -84,7 +85,7 @@ def settling(directory, path):
     axis.axhline(held * 1e3, color="0.5", linestyle="--", linewidth=0.8,
                  label="same phase held")
     axis.plot((time[window][peak] - start) * 1e9, vod[peak] * 1e3, "v", color="C3",
-              label=f"peak, {100 * abs(vod[peak] - held) / abs(held - previous):.1f}% of the step")
+              label=f"peak, {overshoot_percent(wave, steps[0]):.1f}% of the step")
     axis.set_xlabel("time from the amplify phase's start (ns)")
     axis.set_ylabel("vod (mV)")
     axis.legend(fontsize=8)
