@@ -1,4 +1,4 @@
-main: power-up, calibration, gain pairs, a staircase with sign changes, gain pairs again
+main: power-up, calibration, gain pairs, a staircase with sign changes, gain pairs again, a held input
 .include $ROOT/spice/wendel_gain.spice
 .include $ROOT/spice/wg_logic.spice
 .include $ROOT/benches/wendel_gain_bench.inc
@@ -25,13 +25,16 @@ rph2 ph2s ph2 50
 * Gain pairs (n 0 to 8): each channel takes +200 mV and -200 mV right after a zero sample.
 * Staircase (n 9 to 35): each level after the opposite full-scale level, then after itself.
 * Gain pairs again (n 36 to 44), for the drift over the record.
+* Held input (n 45 to 60): +200 mV and then -200 mV, each on both channels for four
+* samples a channel, so the shared amplifier input carries the same level throughout.
 * ngspice cannot call a function inside a branch of a conditional, so the
 * sections are selected by products of comparisons.
 .func pairs(n) = abs(n-1) < 0.5 ? 0.2 : abs(n-6) < 0.5 ? 0.2 : abs(n-3) < 0.5 ? -0.2 : abs(n-8) < 0.5 ? -0.2 : 0
+.func hold(j) = j < 7.5 ? 0.2 : -0.2
 .func opposite(k) = 0.25 - 0.5*(level(k) >= 0)
 .func stair(j) = (j - 3*floor(j/3) < 0.5)*opposite(floor(j/3)) + (j - 3*floor(j/3) > 0.5)*level(floor(j/3))
 .func sequence(n) = (n > -0.5)*(n < 8.5)*pairs(n) + (n > 8.5)*(n < 35.5)*stair(n-9)
-+ + (n > 35.5)*(n < 44.5)*pairs(n-36)
++ + (n > 35.5)*(n < 44.5)*pairs(n-36) + (n > 44.5)*(n < 60.5)*hold(n-45)
 
 * Differential input with 200 ps edges, changed just after each phase edge
 .func phase(t) = floor((t - tseq - tchange)/th)
@@ -43,7 +46,7 @@ rinp inps inp 200
 binn inns 0 v = 0.9 - (vin(time) + held(time))/2
 rinn inns inn 200
 
-.tran 0.1n {tseq+45*th+20n}
+.tran 0.1n {tseq+61*th+20n}
 
 .control
 set num_threads=1
@@ -65,7 +68,7 @@ let tseq = 1.14u
 let th = 10n
 echo "" > schedule.txt
 let n = 0
-while n < 45
+while n < 61
   let tin = tseq + n*th + 9.3n
   let tout = tin + th
   let tprev = tin - th
@@ -73,14 +76,17 @@ while n < 45
   meas tran vin find vid at=$&tin
   meas tran vprev find vid at=$&tprev
   echo "sample $&tout $&channel $&vin" >> schedule.txt
-  if (n < 9 | n > 35) & abs(vin) > 0.1
+  if (n < 9 | (n > 35 & n < 45)) & abs(vin) > 0.1
     echo "pair $&tout $&channel $&vin $&vprev" >> schedule.txt
+  end
+  if n > 44 & n - 45 - 8*floor((n - 45)/8) > 5
+    echo "held $&tout $&channel $&vin $&vprev" >> schedule.txt
   end
   let n = n + 1
 end
 
 * Start-up: end-of-phase samples from the end of the ramp
-let last = tseq + 45*th + 9.3n
+let last = tseq + 61*th + 9.3n
 echo "ramp_end 200e-9" > startup.txt
 echo "first 209.3e-9" >> startup.txt
 echo "half_period 10e-9" >> startup.txt

@@ -37,7 +37,7 @@ def save(figure, path):
 
 def samples(directory):
     wave = read_wave(directory / "wave.txt", ("vod",))
-    entries = read_schedule(directory / "schedule.txt", {"sample", "pair", "settle", "memory",
+    entries = read_schedule(directory / "schedule.txt", {"sample", "pair", "held", "settle", "memory",
                                                          "step", "bin", "points"})
     return wave, entries
 

@@ -18,6 +18,8 @@ from wgain.waves import run  # noqa: E402
 LEVELS = (-0.25, -0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2, 0.25)
 # Gain pairs as in the main bench: each channel at +-200 mV right after a zero sample
 PAIRS = (0.0, 0.2, 0.0, -0.2, 0.0, 0.0, 0.2, 0.0, -0.2)
+# Held input as in the main bench: each level on both channels for four samples a channel
+HELD = (0.2,) * 8 + (-0.2,) * 8
 PHASE = 10e-9
 
 
@@ -26,7 +28,7 @@ def run_module(directory):
 
 
 def make_run(directory, gains=(2.0, 2.0), end_gains=None, offsets=(0.0, 0.0), errors=None,
-             common_modes=None, inputs=None, columns=("time", "vod", "vocm")):
+             common_modes=None, inputs=None, columns=("time", "vod", "vocm"), held_gains=None):
     errors = errors or {}
     common_modes = common_modes or {}
     inputs = inputs or {}
@@ -37,6 +39,8 @@ def make_run(directory, gains=(2.0, 2.0), end_gains=None, offsets=(0.0, 0.0), er
     for level in LEVELS:
         sequence += [("stair", -0.25 if level >= 0 else 0.25), ("stair", level), ("stair", level)]
     sequence += [("end", value) for value in PAIRS]
+    if held_gains:
+        sequence += [("held", value) for value in HELD]
 
     time, vod, vocm, schedule = [], [], [], []
     previous = 0.0
@@ -45,15 +49,17 @@ def make_run(directory, gains=(2.0, 2.0), end_gains=None, offsets=(0.0, 0.0), er
         key = (phase, channel)
         input_value = inputs.get(key, level)
         end = (phase + 1) * PHASE - 0.5e-9
-        gain = (end_gains if part == "end" else gains)[channel - 1]
+        gain = {"end": end_gains, "held": held_gains}.get(part, gains)[channel - 1]
 
         # Start each phase at the wrong sign and common mode, to expose a wrong instant
         time += [phase * PHASE + 0.5e-9, end]
         vod += [2 * input_value, -gain * input_value + offsets[channel - 1] + errors.get(key, 0.0)]
         vocm += [0.8, 0.9 + common_modes.get(key, 0.0)]
         schedule.append(f"sample {end:G} {channel} {input_value:G}")
-        if part != "stair" and input_value != 0:
+        if part in ("start", "end") and input_value != 0:
             schedule.append(f"pair {end:G} {channel} {input_value:G} {previous:G}")
+        if part == "held" and input_value == previous:
+            schedule.append(f"held {end:G} {channel} {input_value:G} {previous:G}")
         previous = input_value
 
     data = {"time": time, "vod": vod, "vocm": vocm}
@@ -134,6 +140,70 @@ def test_as_module(tmp_path):
           [("gain", 1.98), ("gain", 1.98), ("gain", 2.03), ("gain", 2.03),
            ("gain_ch1", 1.98), ("gain_ch2", 2.03), ("gain_drift_pct", 0.0),
            ("residue_err_mv", 7.5), ("vocm", 0.9), ("vocm", 0.9)])
+
+
+@pytest.mark.parametrize("held_gains", [(2.04, 2.02), (2.02, 2.04)],
+                         ids=["channel_1_higher", "channel_2_higher"])
+def test_held_gain_per_channel(tmp_path, held_gains):
+    figures = measure(make_run(tmp_path, held_gains=held_gains))
+    assert [value for name, value in figures if name == "gain_held"] == pytest.approx(
+        held_gains, abs=1e-6)
+    assert dict(figures)["gain"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_held_gain_takes_last_sample(tmp_path):
+    # An error on an early held sample, where the input is still settling, moves nothing
+    make_run(tmp_path, held_gains=(2.0, 2.0), errors={(47, 2): 0.01, (60, 1): 0.004})
+    figures = measure(tmp_path)
+    assert [value for name, value in figures if name == "gain_held"] == pytest.approx(
+        [2.0 + 0.004 / 0.4, 2.0], abs=1e-6)
+
+
+def test_no_held_section(tmp_path):
+    assert "gain_held" not in dict(measure(make_run(tmp_path)))
+
+
+def held_line(number, text):
+    def breaker(directory):
+        make_run(directory, held_gains=(2.0, 2.0))
+        path = directory / "schedule.txt"
+        lines = [line for line in path.read_text().splitlines()]
+        index = [i for i, line in enumerate(lines) if line.startswith("held")][number]
+        if text is None:
+            del lines[index]
+        else:
+            lines[index] = text
+        path.write_text("\n".join(lines) + "\n")
+    return breaker
+
+
+def drop_held(channel, level):
+    def breaker(directory):
+        make_run(directory, held_gains=(2.0, 2.0))
+        path = directory / "schedule.txt"
+        lines = [line for line in path.read_text().splitlines()
+                 if not (line.startswith("held") and line.split()[2] == str(channel)
+                         and float(line.split()[3]) == level)]
+        path.write_text("\n".join(lines) + "\n")
+    return breaker
+
+
+HELD_FAILURES = {
+    "held_after_other_level": (held_line(0, "held 5.95E-07 2 0.2 0"),
+                               "the sample before this held sample is +0 V, not +0.2 V"),
+    "held_off_level": (held_line(0, "held 5.95E-07 2 0.25 0.25"), "held input +0.25 V is not"),
+    "garbled_held": (held_line(0, "held 5.95E-07 2 0.2"), "'held' takes 4"),
+    "no_held_low_channel_1": (drop_held(1, -0.2), "channel 1 has no held sample at -0.2 V"),
+    "no_held_high_channel_2": (drop_held(2, 0.2), "channel 2 has no held sample at +0.2 V"),
+}
+
+
+@pytest.mark.parametrize("name", HELD_FAILURES)
+def test_held_refused(tmp_path, capsys, name):
+    breaker, message = HELD_FAILURES[name]
+    breaker(tmp_path)
+    code = run("gain", measure, [str(tmp_path)])
+    assert_refused(code, capsys.readouterr(), message)
 
 
 def without(column):

@@ -14,6 +14,7 @@ CHANNELS = (1, 2)
 SCHEDULE_FIELDS = {
     "sample": ("instant", "channel", "value"),
     "pair": ("instant", "channel", "value", "value"),
+    "held": ("instant", "channel", "value", "value"),
     "bin": ("count",),
     "points": ("count",),
     "settle": ("channel", "instant", "instant"),

@@ -96,3 +96,7 @@ At the end of each track phase hold grounds the boot capacitor's bottom while th
 At ff with low passives, 1.62 V and 85 C, the main bench read the output common mode at 0.839 V at a phase end and its start-up at 1309 ns, both right after full-scale steps of the staircase, while the idle level was 0.873 V. A full-scale level held for several periods settles back to the idle level, so the sag is a response to the step. The step pulls the shared NMOS bias vbn down by about 10 mV through the gate-drain capacitance of the output sinks and of the tail cascode whose S falls, which enters triode near 0.28 V. vbn has one 2/0.5 diode at 20 uA and 0.2 pF, so it takes some 10 ns to recover. The tail devices sit at a Vds of 0.19 V at that crossing, at the edge of triode, so both lose current while vbn is low and the output common mode falls 20 to 27 mV at the phase end. Holding vbn with an ideal capacitor in a design copy removed most of it, while holding vbp and vbpc or opening the CM loop did not (runs/cm_excursion.md). The idle level was low as well, because Mcm carried 12.9 uA against its replica's 20 uA and vctl settled 28 mV below vbcm.
 
 Two fixes were tried and neither is in the sources. A stiffer vbn (four diode units and about 7 pF) removed most of the sag, but it also removed a kick that had been hiding part of the step's slow tail, and core_step at ss and code 31 rose from 2.78 to 4.05 mV against its 4 mV row. A tail reference of 42.5 uA instead of 40 uA centred the CM loop (0.852 to 0.908 V and 729 ns at the crossing, and a DC gain of -12.0 instead of -10.4 at ff), but the model's search at tt then ended at code 16 against the transistors' 14, because the first calibration residue after the idle wait reads about 0.17% below the later ones and the model's first decision sits within 0.1 mV of the threshold, so the locked model row read 0.804 pp. The crossing's rows stand in the pending list.
+
+## Gain for a held input
+
+The gain after trim read 2.053 at tt for +-200 mV held on both channels, against 2.015 after a zero sample, which the search trims. The cause is the one-sample memory of the shared amplifier inputs, about 18 fF a side that keeps the previous level. A cross-coupled switched-capacitor cancellation in the sampler took the memory to -0.04% (tt), -0.23% (ss_cold) and +0.20% (ff) in sampler_channel and the held gain at tt to 2.0145, but it lowers the calibrated codes by four, so the trim must be recentred in the drawn core before it is taken.
