@@ -28,7 +28,7 @@ set sizes {
 # RD and RF: unit width and length (res_high_po), and units a side
 set unit_w 2.85
 set unit_l 6.48
-set array_units {rf 9 rd 7}
+set array_units {rf 11 rd 7}
 
 # Trim segments and the fixed segment: schematic length, legs of the
 # snake, gate width (none for the fixed segment)
@@ -38,7 +38,7 @@ set trims {
     2 {215.48 8  2}
     1 {431.5  16 2}
     0 {863.5  32 2}
-    x {312.2  12 0}
+    x {46     2  0}
 }
 
 # Magic extracts a snake as legs times leg, plus each turn, less both

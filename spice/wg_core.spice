@@ -77,7 +77,7 @@ xrdn5 rd4n rd5n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrdn6 rd5n rd6n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrdn7 rd6n rdx vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 
-* RF fixed section, nine units, so RF/RD is 9/7 with every segment off
+* RF fixed section, eleven units, so RF/RD is 11/7 with every segment off
 xrfp1 outp rf1p vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfp2 rf1p rf2p vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfp3 rf2p rf3p vss sky130_fd_pr__res_high_po w=2.85 l=6.48
@@ -86,7 +86,9 @@ xrfp5 rf4p rf5p vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfp6 rf5p rf6p vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfp7 rf6p rf7p vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfp8 rf7p rf8p vss sky130_fd_pr__res_high_po w=2.85 l=6.48
-xrfp9 rf8p sp vss sky130_fd_pr__res_high_po w=2.85 l=6.48
+xrfp9 rf8p rf9p vss sky130_fd_pr__res_high_po w=2.85 l=6.48
+xrfp10 rf9p rf10p vss sky130_fd_pr__res_high_po w=2.85 l=6.48
+xrfp11 rf10p sp vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfn1 outn rf1n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfn2 rf1n rf2n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfn3 rf2n rf3n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
@@ -95,14 +97,16 @@ xrfn5 rf4n rf5n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfn6 rf5n rf6n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfn7 rf6n rf7n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 xrfn8 rf7n rf8n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
-xrfn9 rf8n sn vss sky130_fd_pr__res_high_po w=2.85 l=6.48
+xrfn9 rf8n rf9n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
+xrfn10 rf9n rf10n vss sky130_fd_pr__res_high_po w=2.85 l=6.48
+xrfn11 rf10n sn vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 
 * RF trim segments, binary resistances from about 60 kOhm (bit 4) to 955 kOhm (bit 0)
 * A set bit closes its gate and adds conductance, so a higher code lowers the gain.
-* The fixed segment of about 345 kOhm trims RF/RD to 1.257 with every bit off, so
+* The fixed segment of about 51 kOhm trims RF/RD to 1.327 with every bit off, so
 * code 16 sits midway in the corners' spread about a gain of 2 after the sampler's loss.
-xrfxp outp sp vss sky130_fd_pr__res_high_po_0p35 l=312.2
-xrfxn outn sn vss sky130_fd_pr__res_high_po_0p35 l=312.2
+xrfxp outp sp vss sky130_fd_pr__res_high_po_0p35 l=46
+xrfxn outn sn vss sky130_fd_pr__res_high_po_0p35 l=46
 xsg4p outp sp c4 c4b vdd vss wg_core_trim length=53.46 gate=8
 xsg3p outp sp c3 c3b vdd vss wg_core_trim length=107.47 gate=4
 xsg2p outp sp c2 c2b vdd vss wg_core_trim length=215.48

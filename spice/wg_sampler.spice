@@ -55,6 +55,23 @@ xshort top_p reset_off top_n vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad
 xapp topp amp_off top_p vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xapn topn amp_off top_n vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
+* Cancel the one-sample memory
+* topp and topn carry about 20 fF a side that no phase resets, so each sample
+* kept about 1.6% of the one before. While this channel tracks, xa takes topp
+* and xb takes topn, which then hold the other channel's sample; while it
+* amplifies, they hand that charge over crossed. The other channel's pair does
+* the same in turn, so two capacitors of opposite charge meet that memory on
+* each input. Each is about 9.5 fF with its wire, set by the memory that the
+* sampler_channel bench reads.
+xcxa xa vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcxb xb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* Small PMOS, as for xapp: the nodes sit near vcmi, and their junctions add to
+* topp and topn.
+xxat xa amp_off topn vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xxar xa reset_off topp vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xxbt xb amp_off topp vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xxbr xb reset_off topn vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
 * Decode the input select
 xselinv sel sel_b vdd vss wg_sampler_inv wn=1 wp=2
 xpolinv pol pol_b vdd vss wg_sampler_inv wn=1 wp=2
@@ -86,11 +103,13 @@ xampon amp_off amp_on vdd vss wg_sampler_inv wn=4 wp=8
 * Estimated wire loads
 cw1 top_p vss 2f
 cw2 top_n vss 2f
-cw3 topp vss 1f
-cw4 topn vss 1f
+cw3 topp vss 1.5f
+cw4 topn vss 1.5f
 cw5 bottom_p vss 5f
 cw6 bottom_n vss 5f
 cw7 sig_on vss 3f
+cw8 xa vss 1f
+cw9 xb vss 1f
 .ends wg_sampler
 
 * Bootstrapped NMOS signal switch
