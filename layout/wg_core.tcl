@@ -38,7 +38,7 @@ set trims {
     2 {215.48 8  2}
     1 {431.5  16 2}
     0 {863.5  32 2}
-    x {46     2  0}
+    x {51.5   2  0}
 }
 
 # Magic extracts a snake as legs times leg, plus each turn, less both

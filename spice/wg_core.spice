@@ -103,10 +103,10 @@ xrfn11 rf10n sn vss sky130_fd_pr__res_high_po w=2.85 l=6.48
 
 * RF trim segments, binary resistances from about 60 kOhm (bit 4) to 955 kOhm (bit 0)
 * A set bit closes its gate and adds conductance, so a higher code lowers the gain.
-* The fixed segment of about 51 kOhm trims RF/RD to 1.327 with every bit off, so
+* The fixed segment of about 57 kOhm trims RF/RD to 1.349 with every bit off, so
 * code 16 sits midway in the corners' spread about a gain of 2 after the sampler's loss.
-xrfxp outp sp vss sky130_fd_pr__res_high_po_0p35 l=46
-xrfxn outn sn vss sky130_fd_pr__res_high_po_0p35 l=46
+xrfxp outp sp vss sky130_fd_pr__res_high_po_0p35 l=51.5
+xrfxn outn sn vss sky130_fd_pr__res_high_po_0p35 l=51.5
 xsg4p outp sp c4 c4b vdd vss wg_core_trim length=53.46 gate=8
 xsg3p outp sp c3 c3b vdd vss wg_core_trim length=107.47 gate=4
 xsg2p outp sp c2 c2b vdd vss wg_core_trim length=215.48
