@@ -192,3 +192,8 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - Moderate
      - The sigma generator, the untrim mismatch record and the model records are run after the last change to the circuits.
      - The commit order of ``runs/core_mismatch.md``, ``python/wgain/model_sigmas.json`` and the model records.
+   * - Held input
+     - A held input read 2.053 at tt: the unreset shared inputs kept 1.6% of each sample.
+     - Serious
+     - Each channel's two 9.5 fF capacitors carry both inputs' voltages over crossed.
+     - Rows ``gain_held`` and ``memory`` at every corner (main, settle).

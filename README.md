@@ -12,7 +12,7 @@ wendel-gain is a self-calibrating multiply-by-two residue amplifier in SKY130, f
  start,reset ----------------------------------> wg_logic (wg_cal.sv in d_cosim) --> code[4:0], done
 ```
 
-The amplifier is open loop towards the sampling capacitors and closes only a local loop: an nfet_01v8_lvt follower at fixed current copies each input onto RD, and RF returns the same current from the output, so the differential gain is 1 + RF/RD. RF is a fixed res_high_po section in parallel with five binary-weighted segments, each behind a transmission gate, and a higher code lowers the gain. After reset and a rising start, the search runs once with each polarity of the 200 mV calibration input and the 400 mV compare level, and the final code (code_a + code_b + 1) >> 1 is held with done until reset.
+The amplifier is open loop towards the sampling capacitors and closes only a local loop: an nfet_01v8_lvt follower at fixed current copies each input onto RD, and RF returns the same current from the output, so the differential gain is 1 + RF/RD. The amplifier inputs are not reset between the channels; each channel carries two small capacitors that take both inputs' voltages while it tracks and hand them over crossed while it amplifies, which cancels the charge the inputs keep from the previous sample. RF is a fixed res_high_po section in parallel with five binary-weighted segments, each behind a transmission gate, and a higher code lowers the gain. After reset and a rising start, the search runs once with each polarity of the 200 mV calibration input and the 400 mV compare level, and the final code (code_a + code_b + 1) >> 1 is held with done until reset.
 
 ![Layout of wg_core, drawn by layout/wg_core.tcl](doc/layout.png)
 

@@ -14,7 +14,7 @@ wendel-gain is a multiply-by-two residue amplifier in SKY130 (sky130A, 1.8 V dev
  start,reset ----------------------------------> wg_cal (SystemVerilog) --> code[4:0], done
 ```
 
-Each channel samples its input on four 300 fF cap_mim_m3_1 units a side and hands the charge to the amplifier in the other phase, open loop, with no feedback capacitor. In the amplifier an nfet_01v8_lvt follower at fixed current copies each input onto RD, RF returns the same current from the output, and a class-A second stage drives the load, so the res_high_po ratio sets the gain. RF is a fixed section in parallel with five binary-weighted segments behind transmission gates, and a higher code lowers the gain. The comparator samples the residue at the end of the amplify phase and compares it with the DC compare level during the next phase. The calibration logic is rtl/wg_cal.sv, which the whole-circuit benches run through d_cosim with Verilator.
+Each channel samples its input on four 300 fF cap_mim_m3_1 units a side and hands the charge to the amplifier in the other phase, open loop, with no feedback capacitor. The amplifier inputs are not reset between the channels. Each channel carries two 9.5 fF capacitors that take the two inputs' voltages while it tracks and hand them to the opposite inputs while it amplifies, so the charge that the inputs' own capacitance keeps from the previous sample is cancelled. In the amplifier an nfet_01v8_lvt follower at fixed current copies each input onto RD, RF returns the same current from the output, and a class-A second stage drives the load, so the res_high_po ratio sets the gain. RF is a fixed section in parallel with five binary-weighted segments behind transmission gates, and a higher code lowers the gain. The comparator samples the residue at the end of the amplify phase and compares it with the DC compare level during the next phase. The calibration logic is rtl/wg_cal.sv, which the whole-circuit benches run through d_cosim with Verilator.
 
 ## Ports
 

@@ -99,4 +99,4 @@ Two fixes were tried and neither is in the sources. A stiffer vbn (four diode un
 
 ## Gain for a held input
 
-The gain after trim read 2.053 at tt for +-200 mV held on both channels, against 2.015 after a zero sample, which the search trims. The cause is the one-sample memory of the shared amplifier inputs, about 18 fF a side that keeps the previous level. A cross-coupled switched-capacitor cancellation in the sampler took the memory to -0.04% (tt), -0.23% (ss_cold) and +0.20% (ff) in sampler_channel and the held gain at tt to 2.0145, but it lowers the calibrated codes by four, so the trim must be recentred in the drawn core before it is taken.
+The gain after trim read 2.053 at tt for +-200 mV held on both channels, against 2.015 after a zero sample, which the search trims. The shared amplifier inputs are not reset between the channels and kept about 1.6% of each sample in the next, so a held input read the trimmed gain plus that memory, and a sample after an opposite one about as much less. Every gain pair of the benches followed a zero sample, so none saw it. Each channel now carries two 9.5 fF capacitors that take both inputs' voltages while it tracks and hand them over crossed while it amplifies, which took the memory in sampler_channel from 1.60% to -0.04% at tt. Their load lowered the gain at each code by about 2%, and the codes by four, so RF gained two units and a shorter fixed segment to bring the codes back near mid-range (runs/memory_cancel.md).
