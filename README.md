@@ -32,12 +32,12 @@ The figures below come from `.ci/run` (which calls `make test`) on a clean clone
 | Power, mW (main) | at most 8 | 2.98 | | | | met |
 | Start-up, ns (main) | at most 1000 | 69 | 119 | 169 | 19 | met |
 | THD, dB (thd) | at most -40 | -70.9 | -55.9 | -54.6 | -70.8 | met |
-| Settling error, mV (settle, 50 MHz) | at most 8 | | 3.13 | 2.52 | | met |
+| Settling error against the same phase held, mV (settle, 50 MHz) | at most 8 | | 3.13 | 2.52 | | met |
 | Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.989 to 2.023 | 1.955 to 1.990 | | met |
 | Local loop phase margin, deg (stab, whole circuit) | at least 45 | 77.3 | 82.7 | 85.5 | 72.6 | met |
 | CM loop phase margin, deg (stab) | at least 45 | 108.5 | 100.5 | 81.3 | 125.6 | met |
 | Model against transistors, calibrated gain, pp (model) | at most 0.6 | 0.483 | 0.336 | 0.143 | 0.084 | met |
-| Settling error, mV (settle, 100 MHz, stretch) | at most 8 | 150.8 | | | | missed, gates nothing |
+| Settling error against the same phase held, mV (settle, 100 MHz, stretch) | at most 8 | 150.8 | | | | missed, gates nothing |
 
 Rows of the project's own that are missed:
 
@@ -99,7 +99,7 @@ After a change to the circuits you run `make core-mismatch` first, then `make mo
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | Signal, 0.9 V common mode, 0.5 V p-p differential at the input |
+| inp, inn | input | Signal, 0.9 V common mode, 0.5 V p-p differential at the input; timing as Signal timing in the datasheet's operating conditions |
 | vcm | input | 0.9 V common-mode reference, decoupled on chip |
 | cal_p, cal_n | input | Calibration input, 1.0 V and 0.8 V |
 | cmp_p, cmp_n | input | Compare level, 1.1 V and 0.7 V |

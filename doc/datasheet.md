@@ -1,6 +1,6 @@
 # wendel-gain datasheet
 
-wendel-gain is a multiply-by-two residue amplifier in SKY130 (sky130A, 1.8 V devices) for the first stage of a 6-bit pipeline converter. Two time-interleaved sampling channels at 50 MS/s each share one local-feedback amplifier, so the residue output runs at 100 MS/s. The amplifier's gain 1 + RF/RD is trimmed once after reset to 2 within 1.5% by a 5-bit successive-approximation search against a 200 mV calibration input and a 400 mV compare level. At the end of each amplify phase the residue is vod = -2 vid around 0.9 V, with 1 V peak-to-peak differential full scale into 500 fF per side.
+wendel-gain is a multiply-by-two residue amplifier in SKY130 (sky130A, 1.8 V devices) for the first stage of a 6-bit pipeline converter. Two time-interleaved sampling channels at 50 MS/s each share one local-feedback amplifier, so the residue output runs at 100 MS/s. The amplifier's gain 1 + RF/RD is trimmed after each reset, for the supply and temperature of that search, to 2 within 1.5% by a 5-bit successive-approximation search against a 200 mV calibration input and a 400 mV compare level. At the end of each amplify phase the residue is vod = -2 vid around 0.9 V, with 1 V peak-to-peak differential full scale into 500 fF per side.
 
 ## Block diagram
 
@@ -21,7 +21,7 @@ Each channel samples its input on four 300 fF cap_mim_m3_1 units a side and hand
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | Signal, 0.9 V common mode, 0.5 V peak-to-peak differential at the input for 1 V at the output |
+| inp, inn | input | Signal, 0.9 V common mode, 0.5 V peak-to-peak differential at the input for 1 V at the output; timing as Signal timing under Operating conditions |
 | vcm | input | 0.9 V common-mode reference |
 | cal_p, cal_n | input | Calibration input, 1.0 V and 0.8 V (200 mV differential) |
 | cmp_p, cmp_n | input | Compare level, 1.1 V and 0.7 V (400 mV differential) |
@@ -41,6 +41,7 @@ Each channel samples its input on four 300 fF cap_mim_m3_1 units a side and hand
 | Temperature | -40 to 85 C |
 | Phases | 50 MHz, 100 ps edges from 50 ohm, 0.5 ns non-overlap at mid-swing |
 | Signal source | 200 ohm a side, 200 ps edges |
+| Signal timing | A channel's value starts to change 200 ps after that channel's phase rises at the pins and holds until 200 ps after the other phase rises, 0.7 ns after its own phase falls; the internal sampling edge follows the pin edge by 0.3 to 0.5 ns at ss (runs/clock_path.md), so a source stepped on the falling edge of the sampling phase can reach the sample |
 | Load | 500 fF per output |
 | References | vcm through 100 ohm, cal_p, cal_n, cmp_p and cmp_n through 200 ohm |
 
@@ -62,9 +63,11 @@ You assert reset while the supply ramps, release it, and raise start. start may 
 
 In polarity 0 the sampler takes cal_p on the p side (vid = +200 mV, ideal vod = -400 mV) and the comparator's reference is -400 mV. In polarity 1 both are swapped, and averaging the two codes cancels the comparator's and the amplifier's offset to first order. Channel 2 samples zero during calibration, so each calibration sample follows a zero sample, as an unrelated pipeline sample would. In the whole-circuit benches (start 20 ns after reset falls) done rises 790.5 to 790.8 ns after start at every corner (39.5 periods). The comparator clock is off outside calibration and its front end leaves the residue, so it adds no kickback in normal operation.
 
+The code holds for the supply and temperature at which the search ran. After either has moved, run the search again (assert and release reset, then raise start).
+
 ## Performance
 
-Every row at every corner is in doc/performance.md, which `make plots` writes from the sign-off run's values. The figures there and in this datasheet come from the CI run on commit d373312 (`.ci/run` on a clean clone), in which wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic, unless a sentence names a record. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made: the step's overshoot (8.5% at tt, 6.6% at ss, 0.7% at ss_cold and 15.5% at ff against 2%), the one-sample memory (15.4 to 17.1 mV against 10 mV), the output common mode at the first calibration trial at ss and ss_cold, the core step at ss_cold and code 0, the 100 MHz mode, and the output common mode, residue error and start-up at ff with 1.62 V and 85 C.
+Every row at every corner is in doc/performance.md, which `make plots` writes from the sign-off run's values. The figures there and in this datasheet come from the CI run on commit d373312 (`.ci/run` on a clean clone), in which wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic, unless a sentence names a record. The settling rows compare a step's end of phase with the end of the same phase held about ten times longer; a 1 V step after a sample of the other sign also carries the one-sample memory, which its own row gives apart. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made: the step's overshoot (8.5% at tt, 6.6% at ss, 0.7% at ss_cold and 15.5% at ff against 2%), the one-sample memory (15.4 to 17.1 mV against 10 mV), the output common mode at the first calibration trial at ss and ss_cold, the core step at ss_cold and code 0, the 100 MHz mode, and the output common mode, residue error and start-up at ff with 1.62 V and 85 C.
 
 Over 20 fixed-seed mismatch samples at ss with calibration (`make calibration-mismatch`, runs/calibration_mismatch_ss.md, outside CI) every calibrated gain lies within 1.999 to 2.012 and both searches of every sample end inside codes 2 to 28.
 
