@@ -100,3 +100,7 @@ Two fixes were tried and neither is in the sources. A stiffer vbn (four diode un
 ## Gain for a held input
 
 The gain after trim read 2.053 at tt for +-200 mV held on both channels, against 2.015 after a zero sample, which the search trims. The shared amplifier inputs are not reset between the channels and kept about 1.6% of each sample in the next, so a held input read the trimmed gain plus that memory, and a sample after an opposite one about as much less. Every gain pair of the benches followed a zero sample, so none saw it. Each channel now carries two 9.5 fF capacitors that take both inputs' voltages while it tracks and hand them over crossed while it amplifies, which took the memory in sampler_channel from 1.60% to -0.04% at tt. Their load lowered the gain at each code by about 2%, and the codes by four, so RF gained two units and a shorter fixed segment to bring the codes back near mid-range (runs/memory_cancel.md).
+
+## THD at the fast, hot, low-supply crossing
+
+THD read -38.34 dB at ff with 1.62 V and 85 C, nearly all third harmonic. wg_bias sets S through vcmi with 20 uA in a res_high_po resistor, and with low resistors and hot transistors S fell to 0.373 V, so the tail I2 and its cascode sat at the edge of saturation, their conductance at S added to 1/RD and moved with the signal. No bench ran thd at that crossing. The resistor is now 26 um instead of 23 um, which lifts S by about 50 mV and reads -46.0 dB there; higher S takes Vds from Min at ss_cold, where THD reads -45.6 dB against -54.6 dB in the CI run on commit d373312 (runs/tail_headroom.md).
