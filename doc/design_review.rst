@@ -200,5 +200,5 @@ The findings R1 to R10 come from the design review of the plan, which worked con
    * - Tail headroom
      - THD read -38.3 dB at ff, 1.62 V, 85 C: S at 0.37 V left the tail stack at the edge of saturation.
      - Serious
-     - The vcmi reference resistor lifts S by about 50 mV.
+     - None yet: lifting S cost the untrimmed gain at ss_cold; the row stands in ``signoff/pending``.
      - Row ``thd_ff_hot_low`` (thd at ff with 1.62 V and 85 C).

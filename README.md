@@ -56,7 +56,7 @@ vcmi at the first trial reads within 1 mV of its settled value everywhere. The c
 
 The 1 V step overshoots because the amplifier input goes past its own top plate: Min's gate charge returns through the amplify switch while S catches up, and the divider's drawn capacitance on S stands against CF. The attempts are in runs/step_overshoot.md, and none is taken. At the fast, hot, low-supply crossing the common mode sags after full-scale steps, because each step pulls vbn down while the tail devices sit at the edge of triode (runs/cm_excursion.md).
 
-Records made outside CI on the same circuits: calibration over 20 mismatch samples at ss keeps both searches of every sample inside codes 2 to 28 and every calibrated gain within 1.999 to 2.012 (runs/calibration_mismatch_ss.md); the model's yield over 1000 draws at each corner puts 0 (tt, ss, ff) and 2 (ss_cold) parts outside 2 +-1.5%, with 16, 13, 53 and 69 searches at code 0 or 31 (runs/model_yield.md); with 100 MHz phases the step ends 121.8 mV (ss), 15.6 mV (ss_cold) and 78.4 mV (ff) short of its held value (runs/settle_100mhz.md).
+Records made outside CI on the circuits of commit d373312, before the memory cancellation and the recentred trim, and not yet rerun on these (listed in `signoff/pending`): calibration over 20 mismatch samples at ss keeps both searches of every sample inside codes 2 to 28 and every calibrated gain within 1.999 to 2.012 (runs/calibration_mismatch_ss.md); the model's yield over 1000 draws at each corner puts 0 (tt, ss, ff) and 2 (ss_cold) parts outside 2 +-1.5%, with 16, 13, 53 and 69 searches at code 0 or 31 (runs/model_yield.md); with 100 MHz phases the step ends 121.8 mV (ss), 15.6 mV (ss_cold) and 78.4 mV (ff) short of its held value (runs/settle_100mhz.md).
 
 An unshared CI run on commit 0902f4e (the same circuits) was green in 23.9 minutes of wall time on 8 cores, and its run-time table sums 151.3 CPU-minutes of ngspice user and system time (model 30.3, main 29.7, thd 28.5, settle 27.5, untrim 13.4, stab 8.3, core_step 7.8, cmp 5.8), just above the 150 aimed for.
 

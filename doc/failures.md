@@ -103,4 +103,4 @@ The gain after trim read 2.053 at tt for +-200 mV held on both channels, against
 
 ## THD at the fast, hot, low-supply crossing
 
-THD read -38.34 dB at ff with 1.62 V and 85 C, nearly all third harmonic. wg_bias sets S through vcmi with 20 uA in a res_high_po resistor, and with low resistors and hot transistors S fell to 0.373 V, so the tail I2 and its cascode sat at the edge of saturation, their conductance at S added to 1/RD and moved with the signal. No bench ran thd at that crossing. The resistor is now 26 um instead of 23 um, which lifts S by about 50 mV and reads -46.0 dB there; higher S takes Vds from Min at ss_cold, where THD reads -45.6 dB against -54.6 dB in the CI run on commit d373312 (runs/tail_headroom.md).
+THD read -38.34 dB at ff with 1.62 V and 85 C, nearly all third harmonic. wg_bias sets S through vcmi with 20 uA in a res_high_po resistor, and with low resistors and hot transistors S falls to 0.373 V, so the tail I2 and its cascode sit at the edge of saturation, and their conductance at S adds to 1/RD and moves with the signal. No bench ran thd at that crossing. A 26 um resistor instead of 23 um lifted S by about 50 mV and read -46.0 dB there, but it took Vds from Min at ss_cold, where the untrimmed gain then fell to 1.889 against the locked 1.91, so it is not taken and the row stays open (runs/tail_headroom.md).

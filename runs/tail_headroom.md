@@ -21,9 +21,9 @@ core_dc, schematic core: gain change for +50 mV of input common mode (%), and S 
 
 | Resistor | tt | ss | ss_cold | ff | ff, 1.62 V, 85 C | ss, low R and C |
 |---|---|---|---|---|---|---|
-| 23 um (before) | -0.74, 0.443 | -1.30, 0.464 | -0.73, 0.458 | -0.73, 0.399 | -7.38, 0.373 | -14.06, 0.343 |
+| 23 um (kept) | -0.74, 0.443 | -1.30, 0.464 | -0.73, 0.458 | -0.73, 0.399 | -7.38, 0.373 | -14.06, 0.343 |
 | 25 um | -0.30, 0.482 | -0.81, 0.497 | -1.15, 0.494 | -0.28, 0.434 | -3.72, 0.407 | -8.38, 0.376 |
-| 26 um (taken) | -0.22, 0.502 | -0.74, 0.512 | -1.55, 0.511 | -0.19, 0.452 | -2.56, 0.424 | -6.28, 0.391 |
+| 26 um | -0.22, 0.502 | -0.74, 0.512 | -1.55, 0.511 | -0.19, 0.452 | -2.56, 0.424 | -6.28, 0.391 |
 | 29 um | -0.13, 0.561 | -0.81, 0.550 | -3.55, 0.555 | -0.09, 0.504 | -0.84, 0.473 | -2.50, 0.436 |
 | 32 um | | | | | -0.40, 0.518 | |
 
@@ -31,7 +31,7 @@ Higher S gives the tail stack its headroom at the fast, hot, low-supply crossing
 
 Whole circuit, extracted core:
 
-| Figure | 23 um (before) | 25 um | 26 um (taken) |
+| Figure | 23 um (kept) | 25 um | 26 um |
 |---|---|---|---|
 | THD at ff, 1.62 V, 85 C (thd), dB | -38.34 | -44.39 | -46.03 |
 | THD at ss_cold (thd), dB | | -48.65 | -45.61 |
@@ -44,4 +44,8 @@ Whole circuit, extracted core:
 | Output common mode at the first trial at ff, 1.62 V, 85 C (main), mV | -6.52 | | -6.52 |
 | Gain after trim, tt / ss / ss_cold / ff (main) | | | 2.0004 / 2.0059 / 2.0074 / 2.0034 |
 
-The 23 um figures are those of the circuits with the memory cancellation (runs/memory_cancel.md and `signoff sim signoff/wendel_gain.toml thd --corner ff --out build/h21/thd_ff`). 26 um is taken: it leaves the two THD figures about 6 dB inside -40 dB and also brings the crossing's output common mode and start-up inside their rows. 25 um kept more settling margin at ss_cold but left 4.4 dB at the crossing.
+| Untrimmed gain at ss_cold, 40 values (untrim, 20 mismatch samples), V/V | 1.947 to 1.986 | | 1.889 to 1.969 |
+
+The 23 um figures are those of the circuits with the memory cancellation (runs/memory_cancel.md and `signoff sim signoff/wendel_gain.toml thd --corner ff --out build/h21/thd_ff`). The 26 um untrim figure comes from the sign-off run of `.ci/run` on a clean clone of commit fb91c75, whose other benches were cut short by time-outs on a loaded machine.
+
+None is taken. 26 um left both THD figures about 6 dB inside -40 dB and brought the crossing's output common mode and start-up inside their rows, but four untrimmed gains at ss_cold fell below the locked 1.91, because the higher S takes Vds from Min there. 25 um was not run through untrim, and at 0.494 V of S at ss_cold it sits between the two. A fix has to give the tail stack headroom at the hot, fast, low-supply end without raising S at ss_cold: a reference that rises with temperature, or a tail and cascode with a lower Vdsat.
