@@ -22,41 +22,42 @@ The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit d373312 beside the shared lock folder, with an empty HOME. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. doc/performance.md, written by `make plots` from that run, holds every row at every corner. Both configurations end SIGNOFF OPEN or PASS: wg_core signs off, and every row of wendel_gain that is missed stands in `signoff/pending` with its reason and attempts, which CI prints.
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 3780879 beside the shared lock folder, with an empty HOME; the machine also ran the model records during it. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. doc/performance.md holds every row at every corner of the earlier run on commit d373312 and is not yet rewritten from this one. Both configurations end SIGNOFF OPEN or PASS: wg_core signs off, and every row of wendel_gain that is missed stands in `signoff/pending` with its reason and attempts, which CI prints.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| Gain after trim, each channel (main) | 1.97 to 2.03 | 2.015 | 2.005 | 2.012 to 2.013 | 2.001 to 2.002 | met |
-| Residue error over the staircase, mV (main) | at most 20 | 13.45 | 7.22 | 10.49 | 9.67 | met |
-| Output common mode, V (main) | 0.85 to 0.95 | 0.893 to 0.901 | 0.889 to 0.906 | 0.893 to 0.904 | 0.884 to 0.896 | met |
-| Power, mW (main) | at most 8 | 2.98 | | | | met |
+| Gain after trim, each channel, after a zero sample (main) | 1.97 to 2.03 | 2.0065 to 2.0067 | 1.9966 to 1.9970 | 2.0038 to 2.0042 | 2.0003 to 2.0005 | met |
+| Gain after trim for a held input, each channel (main) | 1.97 to 2.03 | 2.0091 to 2.0092 | 1.9889 | 2.0066 | 2.0055 | met |
+| Residue error over the staircase, mV (main) | at most 20 | 2.65 | 2.89 | 1.37 | 1.85 | met |
+| Output common mode, V (main) | 0.85 to 0.95 | 0.895 to 0.901 | 0.892 to 0.905 | 0.896 to 0.905 | 0.887 to 0.898 | met |
+| Power, mW (main) | at most 8 | 2.97 | | | | met |
 | Start-up, ns (main) | at most 1000 | 69 | 119 | 169 | 19 | met |
-| THD, dB (thd) | at most -40 | -70.9 | -55.9 | -54.6 | -70.8 | met |
-| Settling error against the same phase held, mV (settle, 50 MHz) | at most 8 | | 3.13 | 2.52 | | met |
-| Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.989 to 2.023 | 1.955 to 1.990 | | met |
-| Local loop phase margin, deg (stab, whole circuit) | at least 45 | 77.3 | 82.7 | 85.5 | 72.6 | met |
-| CM loop phase margin, deg (stab) | at least 45 | 108.5 | 100.5 | 81.3 | 125.6 | met |
-| Model against transistors, calibrated gain, pp (model) | at most 0.6 | 0.483 | 0.336 | 0.143 | 0.084 | met |
-| Settling error against the same phase held, mV (settle, 100 MHz, stretch) | at most 8 | 150.8 | | | | missed, gates nothing |
+| THD, dB (thd) | at most -40 | -69.1 | -55.7 | -55.7 | -77.5 | met |
+| Settling error against the same phase held, mV (settle, 50 MHz) | at most 8 | | 1.79 | 3.71 | | met |
+| One-sample memory, mV for a 1 V step (settle) | at most 10 | 1.06 | 2.39 | 1.92 | 1.36 | met |
+| Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.984 to 2.020 | 1.947 to 1.986 | | met |
+| Local loop phase margin, deg (stab, whole circuit) | at least 45 | 79.1 | 84.3 | 87.0 | 74.7 | met |
+| CM loop phase margin, deg (stab) | at least 45 | 101.6 | 94.5 | 75.9 | 115.8 | met |
+| Model against transistors, calibrated gain, pp (model) | at most 0.6 | 0.056 | 0.112 | 0.246 | 0.091 | met |
+| Settling error against the same phase held, mV (settle, 100 MHz, stretch) | at most 8 | 131.8 | | | | missed, gates nothing |
 
-Rows of the project's own that are missed:
+At ff with 1.62 V and 85 C the held-input gain reads 2.006 to 2.0063 and the residue error 10.7 mV, both met. Rows of the project's own that are missed:
 
 | Row | Limit | tt | ss | ss_cold | ff | ff, 1.62 V, 85 C |
 |---|---|---|---|---|---|---|
-| Peak overshoot of the 1 V step, % of the step (settle) | at most 2 | 8.50 | 6.62 | 0.74 | 15.46 | |
-| One-sample memory, mV for a 1 V step (settle) | at most 10 | 15.85 | 15.42 | 15.42 | 17.10 | |
-| Output common mode at the first trial, mV from settled (main) | -5 to 5 | -3.7 | -6.8 | -5.7 | 1.9 | -7.5 |
-| Output common mode, V (main) | 0.85 to 0.95 | | | | | 0.839 to 0.895 |
-| Residue error, mV (main) | at most 20 | | | | | 21.4 |
-| Start-up, ns (main) | at most 1000 | | | | | 1309 |
-| Core step at code 0, mV (core_step) | at most 4 | | 1.74 | 5.99 | | |
-| Gain of the pairs, calibrated with 100 MHz phases (settle) | 1.97 to 2.03 | 2.185 | | | | |
+| Peak overshoot of the 1 V step, % of the step (settle) | at most 2 | 4.62 | 1.18 | 0 | 12.13 | |
+| Output common mode at the first trial, mV from settled (main) | -5 to 5 | -3.51 | -6.65 | -5.93 | 2.28 | -6.52 |
+| Output common mode, V (main) | 0.85 to 0.95 | | | | | 0.842 to 0.896 |
+| Start-up, ns (main) | at most 1000 | | | | | 1299 |
+| THD, dB (thd) | at most -40 | | | | | -38.3 |
+| Core step at code 0, mV (core_step) | at most 4 | | 6.17 | 9.37 | | |
+| Gain of the pairs, calibrated with 100 MHz phases (settle) | 1.97 to 2.03 | 2.153 to 2.154 | | | | |
 
-vcmi at the first trial reads within 1 mV of its settled value everywhere. The cmp rows read no wrong decision at 50 and 100 MHz at every corner, with a resolve margin of at least 0.20 ns (ss, 100 MHz). The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS (runs/layout_core.md). Calibrated codes at 50 MHz are 14 (tt), 15 (ss), 11 (ss_cold) and 17 (ff), with code_a equal to code_b, since these runs carry no mismatch.
+vcmi at the first trial reads within 1 mV of its settled value everywhere. The cmp rows read no wrong decision at 50 and 100 MHz at every corner, with a resolve margin of at least 0.20 ns (ss, 100 MHz). The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS. Calibrated codes at 50 MHz are 16 (tt), 16 (ss), 12 (ss_cold), 18 (ff) and 20 at ff with 1.62 V and 85 C, with code_a equal to code_b, since these runs carry no mismatch (main runs of runs/memory_cancel.md).
 
 The 1 V step overshoots because the amplifier input goes past its own top plate: Min's gate charge returns through the amplify switch while S catches up, and the divider's drawn capacitance on S stands against CF. The attempts are in runs/step_overshoot.md, and none is taken. At the fast, hot, low-supply crossing the common mode sags after full-scale steps, because each step pulls vbn down while the tail devices sit at the edge of triode (runs/cm_excursion.md).
 
-Records made outside CI on the circuits of commit d373312, before the memory cancellation and the recentred trim, and not yet rerun on these (listed in `signoff/pending`): calibration over 20 mismatch samples at ss keeps both searches of every sample inside codes 2 to 28 and every calibrated gain within 1.999 to 2.012 (runs/calibration_mismatch_ss.md); the model's yield over 1000 draws at each corner puts 0 (tt, ss, ff) and 2 (ss_cold) parts outside 2 +-1.5%, with 16, 13, 53 and 69 searches at code 0 or 31 (runs/model_yield.md); with 100 MHz phases the step ends 121.8 mV (ss), 15.6 mV (ss_cold) and 78.4 mV (ff) short of its held value (runs/settle_100mhz.md).
+Model records on these circuits (`make core-mismatch model-records`, outside CI): the model's yield over 1000 draws puts 0 (tt, ss, ff) and 13 (ss_cold) parts of 1000 outside 2 +-1.5%, with 33, 25, 84 and 85 searches at code 0 or 31 (runs/model_yield.md); the ss_cold misses stand in `signoff/pending` under records_outside_ci. Records still of the circuits of commit d373312, before the memory cancellation and the recentred trim: calibration over 20 mismatch samples at ss within 1.999 to 2.012 (runs/calibration_mismatch_ss.md) and the 100 MHz settle record (runs/settle_100mhz.md).
 
 An unshared CI run on commit 0902f4e (the same circuits) was green in 23.9 minutes of wall time on 8 cores, and its run-time table sums 151.3 CPU-minutes of ngspice user and system time (model 30.3, main 29.7, thd 28.5, settle 27.5, untrim 13.4, stab 8.3, core_step 7.8, cmp 5.8), just above the 150 aimed for.
 

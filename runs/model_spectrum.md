@@ -6,7 +6,7 @@ The settling model is fitted to the end of steps of at most 0.5 V, weighted towa
 
 | Corner | Code | THD (dB) | SNDR (dB) | Interleaving image (dBc) | Gain at the bin |
 |---|---|---|---|---|---|
-| tt | 15 | -57.4 | 48.9 | -69.0 | 1.9733 |
-| ss | 16 | -55.6 | 48.4 | -76.8 | 1.9767 |
-| ss_cold | 11 | -60.9 | 49.9 | -66.2 | 1.9837 |
-| ff | 17 | -54.4 | 48.6 | -68.3 | 1.9704 |
+| tt | 16 | -57.7 | 49.1 | -70.4 | 2.0089 |
+| ss | 16 | -56.5 | 48.7 | -77.5 | 2.0096 |
+| ss_cold | 12 | -41.6 | 40.5 | -58.4 | 2.0409 |
+| ff | 18 | -57.3 | 49.4 | -69.3 | 1.9946 |

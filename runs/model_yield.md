@@ -5,7 +5,7 @@ The model carries no mismatch of the trim segments, the sampling capacitors or t
 
 | Corner | Gain sigma, % | Output offset sigma, mV | Comparator offset sigma, mV | Searches at 0 or 31 | Outside 2 +-1.5% | Lowest gain | Highest gain | Worst code error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.53 | 9.00 | 3.50 | 16 | 0 | 1.9839 | 2.0112 | 2 |
-| ss | 0.43 | 8.37 | 4.27 | 13 | 0 | 1.9867 | 2.0137 | 2 |
-| ss_cold | 0.53 | 9.00 | 4.27 | 53 | 2 | 1.9660 | 2.0154 | 4 |
-| ff | 0.53 | 9.00 | 4.27 | 69 | 0 | 1.9851 | 2.0184 | 3 |
+| tt | 0.55 | 10.31 | 3.50 | 33 | 0 | 1.9830 | 2.0137 | 2 |
+| ss | 0.43 | 8.80 | 4.27 | 25 | 0 | 1.9855 | 2.0144 | 2 |
+| ss_cold | 0.55 | 10.31 | 4.27 | 84 | 13 | 1.9497 | 2.0171 | 5 |
+| ff | 0.55 | 10.31 | 4.27 | 85 | 0 | 1.9860 | 2.0272 | 3 |
