@@ -67,7 +67,7 @@ The code holds for the supply and temperature at which the search ran. After eit
 
 ## Performance
 
-Every row at every corner is in doc/performance.md, which `make plots` writes from the sign-off run's values. The figures there and in this datasheet come from the CI run on commit d373312 (`.ci/run` on a clean clone), in which wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic, unless a sentence names a record. The settling rows compare a step's end of phase with the end of the same phase held about ten times longer; a 1 V step after a sample of the other sign also carries the one-sample memory, which its own row gives apart. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made: the step's overshoot (8.5% at tt, 6.6% at ss, 0.7% at ss_cold and 15.5% at ff against 2%), the one-sample memory (15.4 to 17.1 mV against 10 mV), the output common mode at the first calibration trial at ss and ss_cold, the core step at ss_cold and code 0, the 100 MHz mode, and the output common mode, residue error and start-up at ff with 1.62 V and 85 C.
+Every row at every corner is in doc/performance.md, which `make plots` writes from the sign-off run's values. The figures there and in this datasheet come from the CI run on commit d373312 (`.ci/run` on a clean clone), in which wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic, unless a sentence names a record. The settling rows compare a step's end of phase with the end of the same phase held about ten times longer; a 1 V step after a sample of the other sign also carries the one-sample memory, which its own row gives apart. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made: the step's overshoot (4.6% at tt and 12.1% at ff against 2%, CI run on commit 3780879), THD at ff with 1.62 V and 85 C (-38.3 dB), the output common mode at the first calibration trial at ss and ss_cold, the core step at ss_cold and code 0, the 100 MHz mode, and the output common mode and start-up at ff with 1.62 V and 85 C.
 
 Over 20 fixed-seed mismatch samples at ss with calibration (`make calibration-mismatch`, runs/calibration_mismatch_ss.md, outside CI, on the circuits of commit d373312 before the memory cancellation and the recentred trim, not yet rerun) every calibrated gain lies within 1.999 to 2.012 and both searches of every sample end inside codes 2 to 28.
 
@@ -93,7 +93,7 @@ python/wgain/model.py describes the amplifier by its equations: the gain against
 | One-sample memory, fitted (%) | 1.75 | 1.20 | 1.63 | 1.62 |
 | Gain change for +50 mV of input common mode (%) | -0.94 | -1.58 | -0.74 | -0.88 |
 
-These figures come from the model bench of the CI run on commit d373312 (`.ci/run` on a clean clone). Over 1000 fixed-seed model draws of mismatch (core gain, output offset and comparator offset, with the sigmas that `make model-sigmas` takes from runs/core_mismatch.md and runs/comparator_offset.md), 0 parts at tt, ss and ff and 2 at ss_cold end outside 2 +-1.5%, and 16, 13, 53 and 69 searches of 1000 reach code 0 or 31 (runs/model_yield.md, model records on the circuits of commit d373312 before the memory cancellation and the recentred trim, not yet rerun). The model's 1024-point spectra read -57.4 (tt), -55.6 (ss), -60.9 (ss_cold) and -54.4 dB (ff) of THD (runs/model_spectrum.md).
+These figures come from the model bench of the CI run on commit d373312 (`.ci/run` on a clean clone). Over 1000 fixed-seed model draws of mismatch (core gain, output offset and comparator offset, with the sigmas that `make model-sigmas` takes from runs/core_mismatch.md and runs/comparator_offset.md), 0 parts at tt, ss and ff and 13 at ss_cold end outside 2 +-1.5%, and 33, 25, 84 and 85 searches of 1000 reach code 0 or 31 (runs/model_yield.md, model records on the circuits of commit 3780879). The model's 1024-point spectra read -57.4 (tt), -55.6 (ss), -60.9 (ss_cold) and -54.4 dB (ff) of THD (runs/model_spectrum.md).
 
 ## Noise
 
