@@ -59,7 +59,7 @@ The 1 V step overshoots because the amplifier input goes past its own top plate:
 
 Model records on these circuits (`make core-mismatch model-records`, outside CI): the model's yield over 1000 draws puts 0 (tt, ss, ff) and 13 (ss_cold) parts of 1000 outside 2 +-1.5%, with 33, 25, 84 and 85 searches at code 0 or 31 (runs/model_yield.md); the ss_cold misses stand in `signoff/pending` under records_outside_ci. Records still of the circuits of commit d373312, before the memory cancellation and the recentred trim: calibration over 20 mismatch samples at ss within 1.999 to 2.012 (runs/calibration_mismatch_ss.md) and the 100 MHz settle record (runs/settle_100mhz.md).
 
-An unshared CI run on commit 0902f4e (the same circuits) was green in 23.9 minutes of wall time on 8 cores, and its run-time table sums 151.3 CPU-minutes of ngspice user and system time (model 30.3, main 29.7, thd 28.5, settle 27.5, untrim 13.4, stab 8.3, core_step 7.8, cmp 5.8), just above the 150 aimed for.
+The CI run on commit 3780879 was green in 42.8 minutes of wall time on 8 cores that it shared with the model records, and its run-time table sums 217.5 CPU-minutes of ngspice user and system time (thd 46.6, main 44.2, settle 37.8, model 36.9, untrim 21.7, core_step 10.6, stab 10.3, cmp 9.6), above the 180 allowed; the load inflates that figure, and an unshared run on these circuits is still to be made (signoff/pending, whole_circuit_cpu).
 
 ## Use
 
