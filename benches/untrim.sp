@@ -37,8 +37,11 @@ vinn inns 0 pwl(0 0.9 {tin+1*th+tch} 0.9 {tin+1*th+tch+2*tedge} 0.8
 + {tin+9*th+tch} 1.0 {tin+9*th+tch+2*tedge} 0.9)
 rinn inns inn 200
 
-* Code 16 and idle calibration controls from kit tie cells
-xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
+* Code 16 and idle calibration controls from kit buffers at the rails
+* Not from a tie cell: its 45 nm poly strap draws a mismatch of about 80% in the
+* kit's models, and a sample with a negative strap rings the whole control net.
+xbufhi vdd vss vss vdd vdd hi sky130_fd_sc_hd__buf_2
+xbuflo vss vss vss vdd vdd lo sky130_fd_sc_hd__buf_2
 
 * Blocks
 xbias vdd vss ibias vbp vbpc vbn iref vbcm vcmi wg_bias

@@ -40,9 +40,10 @@ xmvr1 vr1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xmvr1c vref vbpc vr1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmvr vref vref vsr vsr sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
 * Min's current density and length, bulk on source as in the core
-xrvs vsr vss vss sky130_fd_pr__res_high_po w=0.35 l=23
-* about 24 kOhm puts S at 0.45 to 0.54 V over the corners, high enough for the
-* tail cascode at ff and low enough to leave Min its Vds at ss_cold
+xrvs vsr vss vss sky130_fd_pr__res_generic_nd w=1 l=220
+* n-diffusion, about 26 kOhm, for its +0.14%/K and its narrower corner spread.
+* S then rises hot and with low resistors, where the tail stack needs headroom,
+* and falls cold, where Min needs its Vds (0.44 to 0.50 V over the corners).
 xcvr vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
 * small, so the reference settles within about 100 ns of power-up
 
