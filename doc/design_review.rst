@@ -150,7 +150,7 @@ The findings R1 to R10 come from the design review of the plan, which worked con
    * - E3
      - At ff, 1.62 V and 85 C with low passives the whole circuit read the output common mode at 0.839 V, the residue error at 21.4 mV and the start-up at 1309 ns, one excursion of the common mode after full-scale steps.
      - Serious
-     - Not fixed. Each full-scale step pulls vbn down through the output sinks' and the tail cascode's gates, and the tail devices, at 0.19 V of Vds there, lose current until vbn recovers some 10 ns later (``runs/cm_excursion.md``). A stiffer vbn broke the core_step row at ss, and a tail reference of 42.5 uA moved the model's search at tt two codes off, so neither is taken (``doc/failures.md``).
+     - Each full-scale step pulled vbn down, and the tail devices, at 0.19 V of Vds there, lost current until it recovered (``runs/cm_excursion.md``). The n-diffusion vcmi reference under Tail headroom gives them their headroom (``doc/failures.md``).
      - Project rows ``output_cm_ff_hot_low``, ``function_ff_hot_low`` and ``startup_ff_hot_low`` (main bench at ff with vdd 1.62 V and 85 C); the crossings record with the main bench (``make crossings``, ``runs/crossings.md``).
    * - E4
      - The model drew the core's output offset and the comparator's offset with the sigmas of the former core.
@@ -198,7 +198,7 @@ The findings R1 to R10 come from the design review of the plan, which worked con
      - Each channel's two 9.5 fF capacitors carry both inputs' voltages over crossed.
      - Rows ``gain_held`` and ``memory`` at every corner (main, settle).
    * - Tail headroom
-     - THD read -38.3 dB at ff, 1.62 V, 85 C: S at 0.37 V left the tail stack at the edge of saturation.
+     - THD read -38.3 dB at ff, 1.62 V, 85 C, with the tail stack at the edge of saturation.
      - Serious
-     - None yet: lifting S cost the untrimmed gain at ss_cold; the row stands in ``signoff/pending``.
-     - Row ``thd_ff_hot_low`` (thd at ff with 1.62 V and 85 C).
+     - An n-diffusion vcmi reference lifts S hot and lowers it cold.
+     - Row ``thd_ff_hot_low``.

@@ -95,7 +95,7 @@ At the end of each track phase hold grounds the boot capacitor's bottom while th
 ## Output common mode sagging after full-scale steps at ff, 1.62 V, 85 C
 At ff with low passives, 1.62 V and 85 C, the main bench read the output common mode at 0.839 V at a phase end and its start-up at 1309 ns, both right after full-scale steps of the staircase, while the idle level was 0.873 V. A full-scale level held for several periods settles back to the idle level, so the sag is a response to the step. The step pulls the shared NMOS bias vbn down by about 10 mV through the gate-drain capacitance of the output sinks and of the tail cascode whose S falls, which enters triode near 0.28 V. vbn has one 2/0.5 diode at 20 uA and 0.2 pF, so it takes some 10 ns to recover. The tail devices sit at a Vds of 0.19 V at that crossing, at the edge of triode, so both lose current while vbn is low and the output common mode falls 20 to 27 mV at the phase end. Holding vbn with an ideal capacitor in a design copy removed most of it, while holding vbp and vbpc or opening the CM loop did not (runs/cm_excursion.md). The idle level was low as well, because Mcm carried 12.9 uA against its replica's 20 uA and vctl settled 28 mV below vbcm.
 
-Two fixes were tried and neither is in the sources. A stiffer vbn (four diode units and about 7 pF) removed most of the sag, but it also removed a kick that had been hiding part of the step's slow tail, and core_step at ss and code 31 rose from 2.78 to 4.05 mV against its 4 mV row. A tail reference of 42.5 uA instead of 40 uA centred the CM loop (0.852 to 0.908 V and 729 ns at the crossing, and a DC gain of -12.0 instead of -10.4 at ff), but the model's search at tt then ended at code 16 against the transistors' 14, because the first calibration residue after the idle wait reads about 0.17% below the later ones and the model's first decision sits within 0.1 mV of the threshold, so the locked model row read 0.804 pp. The crossing's rows stand in the pending list.
+Two fixes were tried and neither is in the sources. A stiffer vbn (four diode units and about 7 pF) removed most of the sag, but it also removed a kick that had been hiding part of the step's slow tail, and core_step at ss and code 31 rose from 2.78 to 4.05 mV against its 4 mV row. A tail reference of 42.5 uA instead of 40 uA centred the CM loop (0.852 to 0.908 V and 729 ns at the crossing, and a DC gain of -12.0 instead of -10.4 at ff), but the model's search at tt then ended at code 16 against the transistors' 14, because the first calibration residue after the idle wait reads about 0.17% below the later ones and the model's first decision sits within 0.1 mV of the threshold, so the locked model row read 0.804 pp. The n-diffusion vcmi reference (THD at the fast, hot, low-supply crossing, below) gave the tail devices their headroom at this crossing, and its output common mode (0.880 V) and start-up (19.3 ns, main bench, extracted core) now hold.
 
 ## Gain for a held input
 
@@ -103,4 +103,8 @@ The gain after trim read 2.053 at tt for +-200 mV held on both channels, against
 
 ## THD at the fast, hot, low-supply crossing
 
-THD read -38.34 dB at ff with 1.62 V and 85 C, nearly all third harmonic. wg_bias sets S through vcmi with 20 uA in a res_high_po resistor, and with low resistors and hot transistors S falls to 0.373 V, so the tail I2 and its cascode sit at the edge of saturation, and their conductance at S adds to 1/RD and moves with the signal. No bench ran thd at that crossing. A 26 um resistor instead of 23 um lifted S by about 50 mV and read -46.0 dB there, but it took Vds from Min at ss_cold, where the untrimmed gain then fell to 1.889 against the locked 1.91, so it is not taken and the row stays open (runs/tail_headroom.md).
+THD read -38.34 dB at ff with 1.62 V and 85 C, nearly all third harmonic. wg_bias set S through vcmi with 20 uA in a res_high_po resistor, and with low resistors and hot transistors S fell to 0.373 V, so the tail I2 and its cascode sat at the edge of saturation, and their conductance at S added to 1/RD and moved with the signal. No bench ran thd at that crossing. A 26 um resistor instead of 23 um lifted S by about 50 mV and read -46.0 dB there, but it took Vds from Min at ss_cold, where the untrimmed gain then fell to 1.889 against the locked 1.91. The reference is now an n-diffusion resistor, whose larger temperature coefficient and narrower corner spread lift S to 0.463 V at the crossing and lower it to 0.442 V at ss_cold, and THD reads -52.2 dB there (thd bench, extracted core, runs/tail_headroom.md).
+
+## Untrim samples stopped by a tie cell
+
+Two of the 20 untrim samples at ss_cold stopped at a phase edge with a time step too small, in nodes of the core and the clock generator. The bench tied its constant controls to the rails through sky130_fd_sc_hd__conb_1, whose 45 nm poly strap carries a mismatch sigma of about 80% in the kit's models. Both samples drew a negative strap, and the lo net rang at the time step's rate up to 34 V and 177 V. The seeds of the earlier circuits had missed it only because every netlist change reorders the draws. The bench now drives those controls from sky130_fd_sc_hd__buf_2 cells at the rails.
