@@ -6,7 +6,7 @@ The settling model is fitted to the end of steps of at most 0.5 V, weighted towa
 
 | Corner | Code | THD (dB) | SNDR (dB) | Interleaving image (dBc) | Gain at the bin |
 |---|---|---|---|---|---|
-| tt | 16 | -57.7 | 49.1 | -70.4 | 2.0089 |
-| ss | 16 | -56.5 | 48.7 | -77.5 | 2.0096 |
-| ss_cold | 12 | -41.6 | 40.5 | -58.4 | 2.0409 |
-| ff | 18 | -57.3 | 49.4 | -69.3 | 1.9946 |
+| tt | 16 | -67.0 | 49.7 | -73.9 | 2.0038 |
+| ss | 15 | -59.7 | 49.1 | -73.4 | 2.0063 |
+| ss_cold | 13 | -42.2 | 40.9 | -59.3 | 2.0415 |
+| ff | 17 | -66.0 | 50.2 | -75.0 | 1.9982 |

@@ -5,7 +5,7 @@ The model carries no mismatch of the trim segments, the sampling capacitors or t
 
 | Corner | Gain sigma, % | Output offset sigma, mV | Comparator offset sigma, mV | Searches at 0 or 31 | Outside 2 +-1.5% | Lowest gain | Highest gain | Worst code error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.55 | 10.31 | 3.50 | 33 | 0 | 1.9830 | 2.0137 | 2 |
-| ss | 0.43 | 8.80 | 4.27 | 25 | 0 | 1.9855 | 2.0144 | 2 |
-| ss_cold | 0.55 | 10.31 | 4.27 | 84 | 13 | 1.9497 | 2.0171 | 5 |
-| ff | 0.55 | 10.31 | 4.27 | 85 | 0 | 1.9860 | 2.0272 | 3 |
+| tt | 0.41 | 5.53 | 3.50 | 0 | 0 | 1.9892 | 2.0087 | 1 |
+| ss | 0.31 | 5.08 | 4.27 | 0 | 0 | 1.9828 | 2.0137 | 1 |
+| ss_cold | 0.41 | 5.53 | 4.27 | 1 | 0 | 1.9871 | 2.0170 | 2 |
+| ff | 0.41 | 5.53 | 4.27 | 5 | 0 | 1.9861 | 2.0089 | 2 |
