@@ -24,7 +24,7 @@ settle ss fphase=100000000.0: tp_meas=1e-08, vin=-0.2..0.2, vprev=0, done_at=7.0
 row settling, missed on the schematic: 144.088 mV (at most 8) at ss fphase=100000000.0
 row settling_100mhz, missed on the schematic: 144.088 mV (at most 8) at ss fphase=100000000.0
 row gain_drift_settle, met on the schematic: 0.0844637 % (at most 0.2) at ss fphase=100000000.0
-row memory, not measured: memory_mv is 0.21731 against at most 10 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["memory_mv"]
+row memory, met on the schematic: 0.217309 mV (at most 10) at ss fphase=100000000.0
 row overshoot, met on the schematic: 0 % (at most 2) at ss fphase=100000000.0
 row gain_100mhz, missed on the schematic: 1.8264 V/V (at least 1.97, at most 2.03) at ss fphase=100000000.0; 2 values from 1.8264 to 1.8279, 2 outside
 row power_100mhz, met on the schematic: 2.804037 mW (at most 8) at ss fphase=100000000.0
