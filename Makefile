@@ -44,9 +44,10 @@ $(BENCHES): setup build
 
 # Datasheet curves from the run folders of a sign-off run
 RUN ?= build/signoff/wendel_gain/spec
+SOURCE ?= a sign-off run
 plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
-	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/plots.py $(RUN) --source '$(SOURCE)'
 
 clean:
 	rm -rf build

@@ -162,7 +162,7 @@ def value_text(values):
 
 
 # Performance table of every row at every corner, from the run's values.csv
-def performance(run, config, path):
+def performance(run, config, path, source):
     values = {}
     try:
         with (run / "values.csv").open() as handle:
@@ -174,7 +174,7 @@ def performance(run, config, path):
         raise MeasurementError(f"{run / 'values.csv'}: {error}") from None
     if not values:
         raise MeasurementError(f"{run / 'values.csv'}: no values")
-    lines = [f"Written by `make plots` (doc/plots.py) from {run}/values.csv of a sign-off run "
+    lines = [f"Written by `make plots` (doc/plots.py) from {run}/values.csv of {source} "
              f"and the rows of {config}. Do not edit by hand. In every bench that holds it, "
              "wg_core is the netlist extracted from its layout and every other block is its "
              "schematic. A row at ff with vdd 1.62 V and 85 C is the crossing of that corner.", "",
@@ -200,6 +200,7 @@ def main():
     parser.add_argument("run", type=Path, help="spec folder of a sign-off run")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--config", type=Path, default=Path("signoff/wendel_gain.toml"))
+    parser.add_argument("--source", default="a sign-off run", help="the run, as the table names it")
     arguments = parser.parse_args()
     try:
         residue(arguments.run / "main" / "tt", arguments.out / "residue_tt.png")
@@ -207,7 +208,8 @@ def main():
         spectrum(arguments.run / "thd" / "tt", arguments.run / "model" / "tt",
                  arguments.out / "spectrum_tt.png")
         gain_code(arguments.run, arguments.out / "gain_code.png")
-        performance(arguments.run, arguments.config, arguments.out / "performance.md")
+        performance(arguments.run, arguments.config, arguments.out / "performance.md",
+                    arguments.source)
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -22,44 +22,41 @@ The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 3780879 beside the shared lock folder, with an empty HOME; the machine also ran the model records during it. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. doc/performance.md holds every row at every corner of the earlier run on commit d373312 and is not yet rewritten from this one. Both configurations end SIGNOFF OPEN or PASS: wg_core signs off, and every row of wendel_gain that is missed stands in `signoff/pending` with its reason and attempts, which CI prints.
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit e484cec beside the shared lock folder, with an empty HOME, on a machine that ran nothing else. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. doc/performance.md holds every row at every corner of this run. Every row of wendel_gain that is missed stands in `signoff/pending` with its reason and attempts, which CI prints, and wg_core signs off.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| Gain after trim, each channel, after a zero sample (main) | 1.97 to 2.03 | 2.0065 to 2.0067 | 1.9966 to 1.9970 | 2.0038 to 2.0042 | 2.0003 to 2.0005 | met |
-| Gain after trim for a held input, each channel (main) | 1.97 to 2.03 | 2.0091 to 2.0092 | 1.9889 | 2.0066 | 2.0055 | met |
-| Residue error over the staircase, mV (main) | at most 20 | 2.65 | 2.89 | 1.37 | 1.85 | met |
-| Output common mode, V (main) | 0.85 to 0.95 | 0.895 to 0.901 | 0.892 to 0.905 | 0.896 to 0.905 | 0.887 to 0.898 | met |
-| Power, mW (main) | at most 8 | 2.97 | | | | met |
+| Gain after trim, each channel, after a zero sample (main) | 1.97 to 2.03 | 2.0015 to 2.0018 | 2.0011 to 2.0013 | 2.0083 to 2.0087 | 2.0046 to 2.0047 | met |
+| Gain after trim for a held input, each channel (main) | 1.97 to 2.03 | 2.0035 | 1.9940 | 2.0103 to 2.0104 | 2.0094 | met |
+| Residue error over the staircase, mV (main) | at most 20 | 0.80 | 2.63 | 2.24 | 2.43 | met |
+| Output common mode, V (main) | 0.85 to 0.95 | 0.900 to 0.905 | 0.898 to 0.908 | 0.894 to 0.904 | 0.894 to 0.901 | met |
+| Power, mW (main) | at most 8 | 2.95 | | | | met |
 | Start-up, ns (main) | at most 1000 | 69 | 119 | 169 | 19 | met |
-| THD, dB (thd) | at most -40 | -69.1 | -55.7 | -55.7 | -77.5 | met |
-| Settling error against the same phase held, mV (settle, 50 MHz) | at most 8 | | 1.79 | 3.71 | | met |
-| One-sample memory, mV for a 1 V step (settle) | at most 10 | 1.06 | 2.39 | 1.92 | 1.36 | met |
-| Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.984 to 2.020 | 1.947 to 1.986 | | met |
-| Local loop phase margin, deg (stab, whole circuit) | at least 45 | 79.1 | 84.3 | 87.0 | 74.7 | met |
-| CM loop phase margin, deg (stab) | at least 45 | 101.6 | 94.5 | 75.9 | 115.8 | met |
-| Model against transistors, calibrated gain, pp (model) | at most 0.6 | 0.056 | 0.112 | 0.246 | 0.091 | met |
-| Settling error against the same phase held, mV (settle, 100 MHz, stretch) | at most 8 | 131.8 | | | | missed, gates nothing |
+| THD, dB (thd) | at most -40 | -76.3 | -80.6 | -58.7 | -72.8 | met |
+| Settling error against the same phase held, mV (settle, 50 MHz) | at most 8 | | 1.91 | 3.58 | | met |
+| One-sample memory, mV for a 1 V step (settle) | at most 10 | 0.96 | 1.92 | 2.25 | 1.42 | met |
+| Untrimmed gain, 20 mismatch samples (untrim) | 1.91 to 2.09 | | 1.971 to 1.995 | 1.957 to 1.988 | | met |
+| Local loop phase margin, deg (stab, whole circuit) | at least 45 | 79.1 | 84.2 | 87.0 | 74.8 | met |
+| CM loop phase margin, deg (stab) | at least 45 | 97.9 | 91.5 | 76.7 | 111.3 | met |
+| Model against transistors, calibrated gain, pp (model) | at most 0.6 | 0.067 | 0.037 | 0.272 | 0.078 | met |
+| Settling error against the same phase held, mV (settle, 100 MHz, stretch) | at most 8 | 119.2 | | | | missed, gates nothing |
 
-At ff with 1.62 V and 85 C the held-input gain reads 2.006 to 2.0063 and the residue error 10.7 mV, both met. Rows of the project's own that are missed:
+At ff with 1.62 V and 85 C, THD reads -52.2 dB, the output common mode 0.880 to 0.897 V, the start-up 19.3 ns, the residue error 2.11 mV and the held-input gain 1.991, all met. Rows of the project's own that are missed:
 
 | Row | Limit | tt | ss | ss_cold | ff | ff, 1.62 V, 85 C |
 |---|---|---|---|---|---|---|
-| Peak overshoot of the 1 V step, % of the step (settle) | at most 2 | 4.62 | 1.18 | 0 | 12.13 | |
-| Output common mode at the first trial, mV from settled (main) | -5 to 5 | -3.51 | -6.65 | -5.93 | 2.28 | -6.52 |
-| Output common mode, V (main) | 0.85 to 0.95 | | | | | 0.842 to 0.896 |
-| Start-up, ns (main) | at most 1000 | | | | | 1299 |
-| THD, dB (thd) | at most -40 | | | | | -38.3 |
-| Core step at code 0, mV (core_step) | at most 4 | | 6.17 | 9.37 | | |
-| Gain of the pairs, calibrated with 100 MHz phases (settle) | 1.97 to 2.03 | 2.153 to 2.154 | | | | |
+| Peak overshoot of the 1 V step, % of the step (settle) | at most 2 | 3.57 | 1.33 | 0 | 10.28 | |
+| Output common mode at the first trial, mV from settled (main) | -5 to 5 | -2.64 | -6.15 | -6.22 | 1.79 | -6.02 |
+| Core step at code 0, mV (core_step) | at most 4 | | 8.59 | 9.00 | | |
+| Gain of the pairs, calibrated with 100 MHz phases (settle) | 1.97 to 2.03 | 2.117 to 2.118 | | | | |
 
-vcmi at the first trial reads within 1 mV of its settled value everywhere. The cmp rows read no wrong decision at 50 and 100 MHz at every corner, with a resolve margin of at least 0.20 ns (ss, 100 MHz). The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS. Calibrated codes at 50 MHz are 16 (tt), 16 (ss), 12 (ss_cold), 18 (ff) and 20 at ff with 1.62 V and 85 C, with code_a equal to code_b, since these runs carry no mismatch (main runs of runs/memory_cancel.md).
+vcmi at the first trial reads within 1 mV of its settled value everywhere. The cmp rows read no wrong decision at 50 and 100 MHz at every corner, with a resolve margin of at least 0.20 ns (ss, 100 MHz). The drawn core is 218 by 220 um (45,801 um2) and passes DRC in both decks and LVS. Calibrated codes at 50 MHz are 16 (tt), 14 (ss), 12 (ss_cold), 17 (ff) and 14 at ff with 1.62 V and 85 C, with code_a equal to code_b, since these runs carry no mismatch.
 
-The 1 V step overshoots because the amplifier input goes past its own top plate: Min's gate charge returns through the amplify switch while S catches up, and the divider's drawn capacitance on S stands against CF. The attempts are in runs/step_overshoot.md, and none is taken. At the fast, hot, low-supply crossing the common mode sags after full-scale steps, because each step pulls vbn down while the tail devices sit at the edge of triode (runs/cm_excursion.md).
+The 1 V step overshoots because the amplifier input goes past its own top plate: Min's gate charge returns through the amplify switch while S catches up, and the divider's drawn capacitance on S stands against CF. The attempts are in runs/step_overshoot.md, and none is taken.
 
-Model records on these circuits (`make core-mismatch model-records`, outside CI): the model's yield over 1000 draws puts 0 (tt, ss, ff) and 13 (ss_cold) parts of 1000 outside 2 +-1.5%, with 33, 25, 84 and 85 searches at code 0 or 31 (runs/model_yield.md); the ss_cold misses stand in `signoff/pending` under records_outside_ci. Records still of the circuits of commit d373312, before the memory cancellation and the recentred trim: calibration over 20 mismatch samples at ss within 1.999 to 2.012 (runs/calibration_mismatch_ss.md) and the 100 MHz settle record (runs/settle_100mhz.md).
+Records made outside CI on these circuits (commit 3118e8b): calibration over 20 mismatch samples at ss ends within 1.9925 to 2.0067 (runs/calibration_mismatch_ss.md); the model's yield over 1000 draws puts no part outside 2 +-1.5% at any corner, with 0, 0, 1 and 5 searches at code 0 or 31 (runs/model_yield.md); the crossings record (runs/crossings.md) and the 100 MHz settle record (runs/settle_100mhz.md) are in `signoff/pending` where they miss.
 
-The CI run on commit 3780879 was green in 42.8 minutes of wall time on 8 cores that it shared with the model records, and its run-time table sums 217.5 CPU-minutes of ngspice user and system time (thd 46.6, main 44.2, settle 37.8, model 36.9, untrim 21.7, core_step 10.6, stab 10.3, cmp 9.6), above the 180 allowed; the load inflates that figure, and an unshared run on these circuits is still to be made (signoff/pending, whole_circuit_cpu).
+The CI run on commit e484cec took 34.6 minutes of wall time on 8 cores, and its run-time table sums 192.5 CPU-minutes of ngspice user and system time (model 37.5, thd 37.3, main 35.5, settle 30.2, untrim 18.3, core_step 13.9, stab 10.2, cmp 9.4), above the 180 and 30 allowed (signoff/pending, whole_circuit_cpu). That run failed one planted fault, sampler_cal_uncrossed, whose residue error at tt (19.2 mV) stayed inside function_tt's 20 mV while its gain read 2.075; the fault is now judged by the gain at tt (row gain_tt).
 
 ## Use
 

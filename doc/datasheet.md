@@ -67,47 +67,47 @@ The code holds for the supply and temperature at which the search ran. After eit
 
 ## Performance
 
-Every row at every corner is in doc/performance.md, which `make plots` writes from the sign-off run's values. The figures there and in this datasheet come from the CI run on commit d373312 (`.ci/run` on a clean clone), in which wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic, unless a sentence names a record. The settling rows compare a step's end of phase with the end of the same phase held about ten times longer; a 1 V step after a sample of the other sign also carries the one-sample memory, which its own row gives apart. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made: the step's overshoot (4.6% at tt and 12.1% at ff against 2%, CI run on commit 3780879), THD at ff with 1.62 V and 85 C (-38.3 dB), the output common mode at the first calibration trial at ss and ss_cold, the core step at ss_cold and code 0, the 100 MHz mode, and the output common mode and start-up at ff with 1.62 V and 85 C.
+Every row at every corner is in doc/performance.md, which `make plots` writes from the sign-off run's values. The figures there and in this datasheet come from the CI run on commit e484cec (`.ci/run` on a clean clone), in which wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic, unless a sentence names a record. The settling rows compare a step's end of phase with the end of the same phase held about ten times longer; a 1 V step after a sample of the other sign also carries the one-sample memory, which its own row gives apart. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made: the step's overshoot (3.6% at tt and 10.3% at ff against 2%), the output common mode at the first calibration trial at ss, ss_cold and ff with 1.62 V and 85 C (-6.1 to -6.2 mV against 5 mV), the core step at code 0 at ss and ss_cold (8.6 and 9.0 mV against 4 mV), and the 100 MHz mode. At ff with 1.62 V and 85 C, THD reads -52.2 dB, the output common mode 0.880 to 0.897 V and the start-up 19.3 ns, all inside their rows.
 
-Over 20 fixed-seed mismatch samples at ss with calibration (`make calibration-mismatch`, runs/calibration_mismatch_ss.md, outside CI, on the circuits of commit d373312 before the memory cancellation and the recentred trim, not yet rerun) every calibrated gain lies within 1.999 to 2.012 and both searches of every sample end inside codes 2 to 28.
+Over 20 fixed-seed mismatch samples at ss with calibration (`make calibration-mismatch`, runs/calibration_mismatch_ss.md, outside CI, on the circuits of commit 3118e8b, extracted core) every calibrated gain lies within 1.9925 to 2.0067, and both searches of every sample end inside codes 4 to 21. With -250 mV held on the signal input during calibration (runs/calibration_signal_input.md) the searches end on the idle input's codes at ss, ss_cold and ff, and one code lower at tt (15 against 16, gain 2.0099 against 2.0018), inside 1.97 to 2.03 everywhere.
 
 ## Stability at the slow corner
 
 | Loop | ss | ss_cold | Bench |
 |---|---|---|---|
-| Local loop, whole circuit, deg | 82.7 | 85.5 | stab |
+| Local loop, whole circuit, deg | 84.2 | 87.0 | stab |
 | Local loop, core alone, deg | 82.4 | 85.6 | stab of signoff/wg_core.toml |
-| CM loop, deg | 100.5 | 81.3 | stab |
-| CM loop DC gain | -12.6 | -15.8 | stab |
+| CM loop, deg | 91.5 | 76.7 | stab |
+| CM loop DC gain | -14.3 | -16.8 | stab |
 
 ## Model
 
-python/wgain/model.py describes the amplifier by its equations: the gain against code from RD, RF's fixed part, the five trim segments and the conductance at S with the follower's transfer, the second- and third-order terms, the input common-mode terms, slew and linear settling, each sampling path's transfer and the one-sample memory, the comparator's threshold in each polarity, and the input-referred noise. It runs the same search and averaging as rtl/wg_cal.sv. The model bench fits it at each corner from its own block runs (the core's DC gain at all 32 codes, .noise, the comparator's thresholds, a sampling and step run, and a reduced whole-circuit calibration that it compares with), so no figure is carried over from another bench. The figures of this section come from the model bench runs recorded in runs/model_bench.md, on the same circuits as commit 8542829; the sign-off runs on commits f3f358d and 306f288 printed the same agreement and codes.
+python/wgain/model.py describes the amplifier by its equations: the gain against code from RD, RF's fixed part, the five trim segments and the conductance at S with the follower's transfer, the second- and third-order terms, the input common-mode terms, slew and linear settling, each sampling path's transfer and the one-sample memory, the comparator's threshold in each polarity, and the input-referred noise. It runs the same search and averaging as rtl/wg_cal.sv. The model bench fits it at each corner from its own block runs (the core's DC gain at all 32 codes, .noise, the comparator's thresholds, a sampling and step run, and a reduced whole-circuit calibration that it compares with), so no figure is carried over from another bench. The figures of this section come from the model bench of the CI run on commit e484cec.
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Calibrated gain, model / transistors | 2.0050 / 2.0147 | 1.9980 / 2.0047 | 2.0149 / 2.0120 | 1.9998 / 2.0014 |
-| Final code, model / transistors | 15 / 14 | 16 / 15 | 11 / 11 | 17 / 17 |
+| Calibrated gain, model / transistors | 2.0028 / 2.0015 | 2.0005 / 2.0012 | 2.0029 / 2.0084 | 2.0030 / 2.0046 |
+| Final code, model / transistors | 16 / 16 | 15 / 14 | 13 / 12 | 17 / 17 |
 | RD and RF fixed part (kohm) | 6.17, 7.93 | 7.19, 9.24 | 6.81, 8.76 | 5.17, 6.64 |
-| DC gain at codes 0, 16 and 31 | 2.238, 2.085, 1.972 | 2.230, 2.076, 1.963 | 2.204, 2.048, 1.934 | 2.241, 2.090, 1.979 |
-| One-sample memory, fitted (%) | 1.75 | 1.20 | 1.63 | 1.62 |
-| Gain change for +50 mV of input common mode (%) | -0.94 | -1.58 | -0.74 | -0.88 |
+| DC gain at codes 0, 16 and 31 | 2.298, 2.128, 2.005 | 2.277, 2.108, 1.985 | 2.272, 2.101, 1.976 | 2.308, 2.140, 2.016 |
+| One-sample memory, fitted (%) | -0.04 | -0.40 | -2.10 | 0.27 |
+| Gain change for +50 mV of input common mode (%) | -0.34 | -0.87 | -0.72 | -0.32 |
 
-These figures come from the model bench of the CI run on commit d373312 (`.ci/run` on a clean clone). Over 1000 fixed-seed model draws of mismatch (core gain, output offset and comparator offset, with the sigmas that `make model-sigmas` takes from runs/core_mismatch.md and runs/comparator_offset.md), 0 parts at tt, ss and ff and 13 at ss_cold end outside 2 +-1.5%, and 33, 25, 84 and 85 searches of 1000 reach code 0 or 31 (runs/model_yield.md, model records on the circuits of commit 3780879). The model's 1024-point spectra read -57.4 (tt), -55.6 (ss), -60.9 (ss_cold) and -54.4 dB (ff) of THD (runs/model_spectrum.md).
+The fitted memory at ss_cold, -2.10%, is far from the settle bench's 2.25 mV for a 1 V step (about 0.2%), and the cause has not been traced (`signoff/pending`, model_memory_ss_cold). Over 1000 fixed-seed model draws of mismatch (core gain, output offset and comparator offset, with the sigmas that `make model-sigmas` takes from runs/core_mismatch.md and runs/comparator_offset.md), no part at any corner ends outside 2 +-1.5%, and 0, 0, 1 and 5 searches of 1000 reach code 0 or 31 at tt, ss, ss_cold and ff (runs/model_yield.md, model records on the circuits of commit 3118e8b). The model's 1024-point spectra read -67.0 (tt), -59.7 (ss), -42.2 (ss_cold) and -66.0 dB (ff) of THD (runs/model_spectrum.md); at ss_cold the settling model, and not the circuit, sets that figure (`signoff/pending`, model_settling).
 
 ## Noise
 
-Noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise on the core at code 16 and on a sampling channel while it tracks. Referred to the amplifier input, the core gives 562 uV rms at tt, 580 uV at ss, 520 uV at ss_cold and 535 uV at ff, and the sampler's tracking noise is 77, 79, 62 and 72 uV rms (about kT/C of 1.2 pF a side), from the model bench of the CI run on commit d373312. The resistors make about 5% of the core's noise. At the output the core's noise is about 1.1 mV rms, against the 15.6 mV step of a 6-bit converter at 1 V full scale.
+Noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise on the core at code 16 and on a sampling channel while it tracks. Referred to the amplifier input, the core gives 561 uV rms at tt, 583 uV at ss, 519 uV at ss_cold and 531 uV at ff, and the sampler's tracking noise is 77, 79, 62 and 72 uV rms (about kT/C of 1.2 pF a side), from the model bench of the CI run on commit e484cec. The resistors make about 5% of the core's noise. At the output the core's noise is about 1.1 mV rms, against the 15.6 mV step of a 6-bit converter at 1 V full scale.
 
 ## Power and area
 
-The whole circuit draws 2.98 mW at tt (1.8 V, 27 C) with 50 MHz phases and 3.37 mW with 100 MHz phases, calibrated and amplifying (CI run on commit d373312). The drawn core, wg_core, is 218 by 220 um (45,801 um2), drawn by layout/wg_core.tcl from the kit's generators, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match.
+The whole circuit draws 2.95 mW at tt (1.8 V, 27 C) with 50 MHz phases and 3.34 mW with 100 MHz phases, calibrated and amplifying (CI run on commit e484cec). The drawn core, wg_core, is 218 by 220 um (45,801 um2), drawn by layout/wg_core.tcl from the kit's generators, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match.
 
 ![Layout of wg_core](layout.png)
 
 ## Curves
 
-The curves are drawn by doc/plots.py (`make plots RUN=FOLDER`) from the run folders of the CI run on commit d373312, its model bench folders included. The PNG files and doc/performance.md are generated and are kept beside their generator.
+The curves are drawn by doc/plots.py (`make plots RUN=FOLDER SOURCE=TEXT`) from the run folders of the CI run on commit e484cec, its model bench folders included. The PNG files and doc/performance.md are generated and are kept beside their generator.
 
 DC gain at +-200 mV against code at every corner, transistors (the model bench's DC run on the extracted core) and the fitted model. The band is 2 +-1.5%.
 

@@ -108,3 +108,7 @@ THD read -38.34 dB at ff with 1.62 V and 85 C, nearly all third harmonic. wg_bia
 ## Untrim samples stopped by a tie cell
 
 Two of the 20 untrim samples at ss_cold stopped at a phase edge with a time step too small, in nodes of the core and the clock generator. The bench tied its constant controls to the rails through sky130_fd_sc_hd__conb_1, whose 45 nm poly strap carries a mismatch sigma of about 80% in the kit's models. Both samples drew a negative strap, and the lo net rang at the time step's rate up to 34 V and 177 V. The seeds of the earlier circuits had missed it only because every netlist change reorders the draws. The bench now drives those controls from sky130_fd_sc_hd__buf_2 cells at the rails.
+
+## Planted calibration fault inside the residue row
+
+With the n-diffusion reference, the planted fault that uncrosses the n side's calibration switch ended the search at code 8 with a gain of 2.075 at tt, and its worst residue error over the staircase read 19.2 mV, inside function_tt's 20 mV, so the sign-off failed its faults check. The gain row catches it, but the gain row runs main at every corner. A row of the project's own holds the gain at tt alone, gain_tt, and the fault is judged by it.
