@@ -22,7 +22,7 @@ The drawn core (amplifier, RD, the switched RF array and the CMFB capacitors) is
 
 ## Results
 
-The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit e484cec beside the shared lock folder, with an empty HOME, on a machine that ran nothing else. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. doc/performance.md holds every row at every corner of this run. Every row of wendel_gain that is missed stands in `signoff/pending` with its reason and attempts, which CI prints, and wg_core signs off.
+The figures below come from `.ci/run` (which calls `make test`) on a clean clone of commit 3bee11d beside the shared lock folder, with an empty HOME, on a machine that ran nothing else; the run on commit e484cec, with the same circuits, printed the same figures. Every whole-circuit bench simulates wg_core as extracted from its layout (capacitance only) and every other block as its schematic, in ngspice 45 with the kit's models and fixed seeds. doc/performance.md holds every row at every corner of this run. Every row of wendel_gain that is missed stands in `signoff/pending` with its reason and attempts, which CI prints, and wg_core signs off.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The 1 V step overshoots because the amplifier input goes past its own top plate:
 
 Records made outside CI on these circuits (commit 3118e8b): calibration over 20 mismatch samples at ss ends within 1.9925 to 2.0067 (runs/calibration_mismatch_ss.md); the model's yield over 1000 draws puts no part outside 2 +-1.5% at any corner, with 0, 0, 1 and 5 searches at code 0 or 31 (runs/model_yield.md); the crossings record (runs/crossings.md) and the 100 MHz settle record (runs/settle_100mhz.md) are in `signoff/pending` where they miss.
 
-The CI run on commit e484cec took 34.6 minutes of wall time on 8 cores, and its run-time table sums 192.5 CPU-minutes of ngspice user and system time (model 37.5, thd 37.3, main 35.5, settle 30.2, untrim 18.3, core_step 13.9, stab 10.2, cmp 9.4), above the 180 and 30 allowed (signoff/pending, whole_circuit_cpu). That run failed one planted fault, sampler_cal_uncrossed, whose residue error at tt (19.2 mV) stayed inside function_tt's 20 mV while its gain read 2.075; the fault is now judged by the gain at tt (row gain_tt).
+The CI run on commit 3bee11d was green in 31.6 minutes of wall time on 8 cores, and its run-time table sums 185.4 CPU-minutes of ngspice user and system time (thd 37.9, main 35.1, model 32.6, settle 30.5, untrim 18.6, core_step 11.5, cmp 10.4, stab 8.7), above the 180 and 30 allowed (signoff/pending, whole_circuit_cpu).
 
 ## Use
 

@@ -67,7 +67,7 @@ The code holds for the supply and temperature at which the search ran. After eit
 
 ## Performance
 
-Every row at every corner is in doc/performance.md, which `make plots` writes from the sign-off run's values. The figures there and in this datasheet come from the CI run on commit e484cec (`.ci/run` on a clean clone), in which wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic, unless a sentence names a record. The settling rows compare a step's end of phase with the end of the same phase held about ten times longer; a 1 V step after a sample of the other sign also carries the one-sample memory, which its own row gives apart. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made: the step's overshoot (3.6% at tt and 10.3% at ff against 2%), the output common mode at the first calibration trial at ss, ss_cold and ff with 1.62 V and 85 C (-6.1 to -6.2 mV against 5 mV), the core step at code 0 at ss and ss_cold (8.6 and 9.0 mV against 4 mV), and the 100 MHz mode. At ff with 1.62 V and 85 C, THD reads -52.2 dB, the output common mode 0.880 to 0.897 V and the start-up 19.3 ns, all inside their rows.
+Every row at every corner is in doc/performance.md, which `make plots` writes from the sign-off run's values. The figures there and in this datasheet come from the CI run on commit 3bee11d (`.ci/run` on a clean clone), in which wg_core is the netlist extracted from its layout (capacitance only) and every other block is its schematic, unless a sentence names a record. The settling rows compare a step's end of phase with the end of the same phase held about ten times longer; a 1 V step after a sample of the other sign also carries the one-sample memory, which its own row gives apart. The rows that are missed stand in `signoff/pending` with their reasons and the attempts made: the step's overshoot (3.6% at tt and 10.3% at ff against 2%), the output common mode at the first calibration trial at ss, ss_cold and ff with 1.62 V and 85 C (-6.1 to -6.2 mV against 5 mV), the core step at code 0 at ss and ss_cold (8.6 and 9.0 mV against 4 mV), and the 100 MHz mode. At ff with 1.62 V and 85 C, THD reads -52.2 dB, the output common mode 0.880 to 0.897 V and the start-up 19.3 ns, all inside their rows.
 
 Over 20 fixed-seed mismatch samples at ss with calibration (`make calibration-mismatch`, runs/calibration_mismatch_ss.md, outside CI, on the circuits of commit 3118e8b, extracted core) every calibrated gain lies within 1.9925 to 2.0067, and both searches of every sample end inside codes 4 to 21. With -250 mV held on the signal input during calibration (runs/calibration_signal_input.md) the searches end on the idle input's codes at ss, ss_cold and ff, and one code lower at tt (15 against 16, gain 2.0099 against 2.0018), inside 1.97 to 2.03 everywhere.
 
@@ -82,7 +82,7 @@ Over 20 fixed-seed mismatch samples at ss with calibration (`make calibration-mi
 
 ## Model
 
-python/wgain/model.py describes the amplifier by its equations: the gain against code from RD, RF's fixed part, the five trim segments and the conductance at S with the follower's transfer, the second- and third-order terms, the input common-mode terms, slew and linear settling, each sampling path's transfer and the one-sample memory, the comparator's threshold in each polarity, and the input-referred noise. It runs the same search and averaging as rtl/wg_cal.sv. The model bench fits it at each corner from its own block runs (the core's DC gain at all 32 codes, .noise, the comparator's thresholds, a sampling and step run, and a reduced whole-circuit calibration that it compares with), so no figure is carried over from another bench. The figures of this section come from the model bench of the CI run on commit e484cec.
+python/wgain/model.py describes the amplifier by its equations: the gain against code from RD, RF's fixed part, the five trim segments and the conductance at S with the follower's transfer, the second- and third-order terms, the input common-mode terms, slew and linear settling, each sampling path's transfer and the one-sample memory, the comparator's threshold in each polarity, and the input-referred noise. It runs the same search and averaging as rtl/wg_cal.sv. The model bench fits it at each corner from its own block runs (the core's DC gain at all 32 codes, .noise, the comparator's thresholds, a sampling and step run, and a reduced whole-circuit calibration that it compares with), so no figure is carried over from another bench. The figures of this section come from the model bench of the CI run on commit 3bee11d.
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
@@ -97,17 +97,17 @@ The fitted memory at ss_cold, -2.10%, is far from the settle bench's 2.25 mV for
 
 ## Noise
 
-Noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise on the core at code 16 and on a sampling channel while it tracks. Referred to the amplifier input, the core gives 561 uV rms at tt, 583 uV at ss, 519 uV at ss_cold and 531 uV at ff, and the sampler's tracking noise is 77, 79, 62 and 72 uV rms (about kT/C of 1.2 pF a side), from the model bench of the CI run on commit e484cec. The resistors make about 5% of the core's noise. At the output the core's noise is about 1.1 mV rms, against the 15.6 mV step of a 6-bit converter at 1 V full scale.
+Noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench runs .noise on the core at code 16 and on a sampling channel while it tracks. Referred to the amplifier input, the core gives 561 uV rms at tt, 583 uV at ss, 519 uV at ss_cold and 531 uV at ff, and the sampler's tracking noise is 77, 79, 62 and 72 uV rms (about kT/C of 1.2 pF a side), from the model bench of the CI run on commit 3bee11d. The resistors make about 5% of the core's noise. At the output the core's noise is about 1.1 mV rms, against the 15.6 mV step of a 6-bit converter at 1 V full scale.
 
 ## Power and area
 
-The whole circuit draws 2.95 mW at tt (1.8 V, 27 C) with 50 MHz phases and 3.34 mW with 100 MHz phases, calibrated and amplifying (CI run on commit e484cec). The drawn core, wg_core, is 218 by 220 um (45,801 um2), drawn by layout/wg_core.tcl from the kit's generators, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match.
+The whole circuit draws 2.95 mW at tt (1.8 V, 27 C) with 50 MHz phases and 3.34 mW with 100 MHz phases, calibrated and amplifying (CI run on commit 3bee11d). The drawn core, wg_core, is 218 by 220 um (45,801 um2), drawn by layout/wg_core.tcl from the kit's generators, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match.
 
 ![Layout of wg_core](layout.png)
 
 ## Curves
 
-The curves are drawn by doc/plots.py (`make plots RUN=FOLDER SOURCE=TEXT`) from the run folders of the CI run on commit e484cec, its model bench folders included. The PNG files and doc/performance.md are generated and are kept beside their generator.
+The curves are drawn by doc/plots.py (`make plots RUN=FOLDER SOURCE=TEXT`) from the run folders of the CI run on commit 3bee11d, its model bench folders included. The PNG files and doc/performance.md are generated and are kept beside their generator.
 
 DC gain at +-200 mV against code at every corner, transistors (the model bench's DC run on the extracted core) and the fitted model. The band is 2 +-1.5%.
 

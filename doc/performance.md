@@ -1,4 +1,4 @@
-Written by `make plots` (doc/plots.py) from build/signoff/wendel_gain/spec/values.csv of the sign-off run of `.ci/run` on a clean clone of commit e484cec and the rows of signoff/wendel_gain.toml. Do not edit by hand. In every bench that holds it, wg_core is the netlist extracted from its layout and every other block is its schematic. A row at ff with vdd 1.62 V and 85 C is the crossing of that corner.
+Written by `make plots` (doc/plots.py) from build/signoff/wendel_gain/spec/values.csv of the sign-off run of `.ci/run` on a clean clone of commit 3bee11d and the rows of signoff/wendel_gain.toml. Do not edit by hand. In every bench that holds it, wg_core is the netlist extracted from its layout and every other block is its schematic. A row at ff with vdd 1.62 V and 85 C is the crossing of that corner.
 
 | Row | Limit | Unit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|---|
@@ -26,6 +26,7 @@ Written by `make plots` (doc/plots.py) from build/signoff/wendel_gain/spec/value
 | Gain change of channel 1's +-200 mV pair between the start and the end of the settle record | at most 0.2 | % | 0.01056 | 0.007059 | 0.01769 | 0.002143 |
 | One-sample memory: the same input held after an opposite and after a same-sign sample, 1 V step | at most 10 | mV | 0.9643 | 1.922 | 2.254 | 1.415 |
 | Gain after trim at the calibration level, each channel, from +-200 mV each held on both channels for four samples a channel | 1.97 to 2.03 | V/V | 2.004 | 1.994 | 2.01 | 2.009 |
+| Gain after trim at the calibration level, each channel, at typical | 1.97 to 2.03 | V/V | 2.001 to 2.002 |  |  |  |
 | Output common mode at the first trial of search A less its value at the last +200 mV pair of channel 1 | -5 to 5 | mV | -2.635 | -6.146 | -6.215 | 1.788 |
 | vcmi at the first trial of search A less its value at the last +200 mV pair of channel 1 | -5 to 5 | mV | 0.3597 | 0.9014 | 0.4209 | 0.09187 |
 | Output common mode at the end of each amplify phase (1.62 V, 85 C) | 0.85 to 0.95 | V |  |  |  | 0.8804 to 0.8971 |

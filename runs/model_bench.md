@@ -117,7 +117,7 @@ A copy of spice/wg_sampler.spice under build/ had the n side's crossed calibrati
 
 The transistors' gain of 2.079 is outside the gain row's 1.97 to 2.03, and the model's fit of the calibration path halves while its rms rises to 57 mV.
 
-The same patch is the planted fault tests/faults/sampler_cal_uncrossed.patch, whose row is function_tt. In a copy of the project with the patch applied (`make build`, then `signoff sim signoff/wendel_gain.toml main --corner tt --out build/fault_tt`, about 5 minutes of one thread), both searches ended at 18 and 0, the final code was 9, main.gain read 2.079 to 2.080 and main.residue_err_mv 25.8 mV against the row's 20 mV, so function_tt and gain missed while output_cm, power and start-up were met.
+The same patch is the planted fault tests/faults/sampler_cal_uncrossed.patch, now judged by the row gain_tt, because on the circuits with the n-diffusion vcmi reference its residue error at tt reads 19.2 mV, inside function_tt's 20 mV, while its gain reads 2.075 (doc/failures.md). On this record's circuits, in a copy of the project with the patch applied (`make build`, then `signoff sim signoff/wendel_gain.toml main --corner tt --out build/fault_tt`, about 5 minutes of one thread), both searches ended at 18 and 0, the final code was 9, main.gain read 2.079 to 2.080 and main.residue_err_mv 25.8 mV against the row's 20 mV, so function_tt and gain missed while output_cm, power and start-up were met.
 
 ## Code-edge share
 
